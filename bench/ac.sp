@@ -1,0 +1,48 @@
+gamma-boost ac bench
+* ----------------------------------------------------------------------------
+* ac.sp  small-signal gain and match, both modes
+* ----------------------------------------------------------------------------
+
+.include ../ip/gb_gm.spice
+.include ../ip/gb_casc.spice
+.include ../ip/gb_cb.spice
+.include ../ip/gb_bias.spice
+.include ../ip/gb_load.spice
+.include ../ip/gamma_boost_core.spice
+.include lib/gb_network.spice
+
+.param iref_a = 110e-6
+
+* supply, reference and mode pin
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.1
+iref vdd iref {iref_a}
+vhg  hgsrc 0 {vdd}
+rhg  hgsrc hg 1k
+rlop vdd lop 1k
+
+* 50 ohm source, ac 2 so that v(rfout) is the gain and v(port) - 1 is S11
+vs  src 0 dc 0 ac 2
+rs  src port 50
+
+xin   port rfin 0             gb_input
+xls   s1 0                    gb_degen
+xld   vdd out                 gb_drain
+xdut  rfin s1 out rfout hg iref vdd 0 gamma_boost_core
+xmix  rfout lop 0 bbp bbm 0   gb_mixer
+
+.control
+set num_threads=1
+set filetype=binary
+save v(port) v(rfout)
+
+* high gain
+ac lin 61 2.3e9 2.6e9
+write ac_hg.raw v(port) v(rfout)
+
+* high linearity, pin low
+alter vhg dc=0
+ac lin 61 2.3e9 2.6e9
+write ac_hl.raw v(port) v(rfout)
+.endc
+.end

@@ -1,0 +1,36 @@
+ac_hg.raw and ac_hl.raw for meas.test, made by tests/cases/ac_case.cir
+* ----------------------------------------------------------------------------
+* ac_case.cir  series RLC port loads for post_ac.tcl
+* ----------------------------------------------------------------------------
+
+.param rload = 100
+.param again = 4
+
+* port source and load
+Vsrc   src    0      dc 0 ac 2
+Rsrc   src    port   50
+Rload  port   n1     {rload}
+Lload  n1     n2     5n
+Cload  n2     0      8.4399153388036457e-13
+
+* output buffer
+Eout   rfout  0      port 0 {again}
+
+.control
+set num_threads=1
+
+* high gain, binary
+ac lin 61 2.3e9 2.6e9
+set filetype=binary
+write ac_hg.raw v(port) v(rfout)
+
+* high linearity, ascii
+alterparam rload = 25
+alterparam again = 1
+reset
+ac lin 61 2.3e9 2.6e9
+set filetype=ascii
+write ac_hl.raw v(port) v(rfout)
+.endc
+
+.end
