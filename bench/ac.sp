@@ -1,6 +1,6 @@
 gamma-boost ac bench
 * ----------------------------------------------------------------------------
-* ac.sp  small-signal gain and match, both modes
+* ac.sp  gain, S11 and Re Zin in both modes
 * ----------------------------------------------------------------------------
 
 .include ../ip/gb_gm.spice
@@ -11,7 +11,7 @@ gamma-boost ac bench
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
-.param iref_a = 110e-6
+.param iref_a = 120e-6
 
 * supply, reference and mode pin
 vsup vsrc 0 {vdd}
@@ -21,7 +21,7 @@ vhg  hgsrc 0 {vdd}
 rhg  hgsrc hg 1k
 rlop vdd lop 1k
 
-* 50 ohm source, ac 2 so that v(rfout) is the gain and v(port) - 1 is S11
+* ac 2 behind 50 ohm, so v(rfout) is the gain and v(port) - 1 is S11
 vs  src 0 dc 0 ac 2
 rs  src port 50
 
@@ -36,9 +36,14 @@ set num_threads=1
 set filetype=binary
 save v(port) v(rfout)
 
-* high gain
+* high gain, pin at vdd
 ac lin 61 2.3e9 2.6e9
 write ac_hg.raw v(port) v(rfout)
+
+* high gain, pin driven from a 1.2 V logic level
+alter vhg dc=1.2
+ac lin 61 2.3e9 2.6e9
+write ac_pin.raw v(port) v(rfout)
 
 * high linearity, pin low
 alter vhg dc=0

@@ -12,17 +12,17 @@ xrcas vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xccas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xccas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* M2 cascode, 16 x 4 um, carries the whole core current in high gain
-xm2 out vcas d vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16
-+ ad=9.28 as=10.44 pd=68.64 ps=77.22
+* M2 cascode, 24 x 4 um, wide for low vgs so d keeps headroom at ss_hot
+xm2 out vcas d vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24
++ ad=13.92 as=15.08 pd=102.96 ps=111.54
 
-* M4 steering device, 19 x 4 um; W4/W2 of 1.19 gives 6.8 dB of split
-xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=76 nf=19
-+ ad=11.6 as=11.6 pd=85.8 ps=85.8
+* M4 steering device, 28 x 4 um, W4/W2 of 1.17 for about 6.7 dB of split
+xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=112 nf=28
++ ad=16.24 as=17.4 pd=120.12 ps=128.7
 
-* steer feed from vcas, 80 kohm and 1 pF, about 80 ns to settle
-xrst vcas steer vss sky130_fd_pr__res_high_po_0p35 l=85
-xcst steer vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* steer feed from vcas, 40 kohm and 0.5 pF, about 25 ns to settle
+xrst vcas steer vss sky130_fd_pr__res_high_po_0p35 l=42.5
+xcst steer vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * steer pull-down, on in high gain whatever level drives hg
 xmpd steer hg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1

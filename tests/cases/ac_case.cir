@@ -1,4 +1,4 @@
-ac_hg.raw and ac_hl.raw for meas.test, made by tests/cases/ac_case.cir
+ac_hg.raw, ac_pin.raw and ac_hl.raw for meas.test, made by tests/cases/ac_case.cir
 * ----------------------------------------------------------------------------
 * ac_case.cir  series RLC port loads for post_ac.tcl
 * ----------------------------------------------------------------------------
@@ -23,6 +23,12 @@ set num_threads=1
 ac lin 61 2.3e9 2.6e9
 set filetype=binary
 write ac_hg.raw v(port) v(rfout)
+
+* high gain from a low pin level, binary
+alterparam again = 2
+reset
+ac lin 61 2.3e9 2.6e9
+write ac_pin.raw v(port) v(rfout)
 
 * high linearity, ascii
 alterparam rload = 25

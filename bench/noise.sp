@@ -1,0 +1,44 @@
+gamma-boost noise bench
+* ----------------------------------------------------------------------------
+* noise.sp  high-gain noise figure at 2.45 GHz
+* ----------------------------------------------------------------------------
+
+.include ../ip/gb_gm.spice
+.include ../ip/gb_casc.spice
+.include ../ip/gb_cb.spice
+.include ../ip/gb_bias.spice
+.include ../ip/gb_load.spice
+.include ../ip/gamma_boost_core.spice
+.include lib/gb_network.spice
+
+.param iref_a = 120e-6
+
+* supply, reference and mode pin
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.1
+iref vdd iref {iref_a}
+vhg  hgsrc 0 {vdd}
+rhg  hgsrc hg 1k
+rlop vdd lop 1k
+
+* The source resistor is held at 290 K whatever the corner's temperature,
+* because the noise figure is referred to a 290 K source.
+vs  src 0 dc 0 ac 1
+rs  src port 50 temp=16.85
+
+xin   port rfin 0             gb_input
+xls   s1 0                    gb_degen
+xld   vdd out                 gb_drain
+xdut  rfin s1 out rfout hg iref vdd 0 gamma_boost_core
+xmix  rfout lop 0 bbp bbm 0   gb_mixer
+
+.control
+set num_threads=1
+set filetype=binary
+
+* one point, with every generator's share
+noise v(rfout) vs lin 1 2.45e9 2.45e9 1
+setplot noise1
+write noise.raw all
+.endc
+.end

@@ -1,0 +1,45 @@
+gamma-boost stability bench
+* ----------------------------------------------------------------------------
+* stab.sp  two-port S-parameters, RF pin to rfout, both modes
+* ----------------------------------------------------------------------------
+
+.include ../ip/gb_gm.spice
+.include ../ip/gb_casc.spice
+.include ../ip/gb_cb.spice
+.include ../ip/gb_bias.spice
+.include ../ip/gb_load.spice
+.include ../ip/gamma_boost_core.spice
+.include lib/gb_network.spice
+
+.param iref_a = 120e-6
+
+* supply, reference and mode pin
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.1
+iref vdd iref {iref_a}
+vhg  hgsrc 0 {vdd}
+rhg  hgsrc hg 1k
+
+* ports at the source side of LG and at rfout, with the mixer removed
+vp1 port 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+xin   port rfin 0             gb_input
+xls   s1 0                    gb_degen
+xld   vdd out                 gb_drain
+xdut  rfin s1 out rfout hg iref vdd 0 gamma_boost_core
+
+.control
+set num_threads=1
+set filetype=binary
+
+* high gain
+sp dec 50 1e8 1e10
+write stab_hg.raw S_1_1 S_1_2 S_2_1 S_2_2
+
+* high linearity
+alter vhg dc=0
+sp dec 50 1e8 1e10
+write stab_hl.raw S_1_1 S_1_2 S_2_1 S_2_2
+.endc
+.end

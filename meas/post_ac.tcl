@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# post_ac.tcl  gain, S11 and Re Zin from the AC benches
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here raw.tcl]
+source [file join $here rf.tcl]
+
+# signoff runs a post script from the project root with the run folder in
+# SIGNOFF_DIR
+set folder .
+if {[info exists ::env(SIGNOFF_DIR)]} {
+    set folder $::env(SIGNOFF_DIR)
+}
+if {$argc > 1} {
+    puts stderr "usage: post_ac.tcl ?folder?"
+    exit 2
+} elseif {$argc == 1} {
+    set folder [lindex $argv 0]
+}
+
+set centre  2.45e9
+set bandLow 2.4e9
+set bandTop 2.5e9
+set z0      50.0
+
+if {[catch {
+    foreach mode {hg hl pin} {
+        set plots [::meas::read_raw [file join $folder ac_$mode.raw]]
+        set plot [::meas::find_plot $plots "AC Analysis"]
+        set freqs [::meas::real_vector $plot frequency]
+        set rfout [::meas::vector $plot v(rfout)]
+        set s11 [lmap vport [::meas::vector $plot v(port)] {
+            ::meas::s11_from_port $vport
+        }]
+
+        # The source is 2 V open circuit behind 50 ohm, so v(rfout) is
+        # already the gain from half the open-circuit voltage.
+        set gain($mode) [::meas::db20 [::meas::interp $freqs $rfout $centre]]
+        set match($mode) [::meas::s11_worst_db $freqs $s11 $bandLow $bandTop]
+        set zin [::meas::zin [::meas::interp $freqs $s11 $centre] $z0]
+        set rezin($mode) [lindex $zin 0]
+    }
+
+    set figures [list \
+        gain_hg_db   $gain(hg) \
+        gain_hl_db   $gain(hl) \
+        gain_step_db [expr {$gain(hg) - $gain(hl)}] \
+        gain_pin_db  $gain(pin) \
+        gain_step_pin_db [expr {$gain(pin) - $gain(hl)}] \
+        s11_hg_db    $match(hg) \
+        s11_hl_db    $match(hl) \
+        rezin_hg_ohm $rezin(hg) \
+        rezin_hl_ohm $rezin(hl)]
+} message]} {
+    puts stderr "post_ac: $message"
+    exit 1
+}
+
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,67 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# post_noise.tcl  noise figure and each generator's share
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here raw.tcl]
+
+# signoff runs a post script from the project root with the run folder in
+# SIGNOFF_DIR
+set folder .
+if {[info exists ::env(SIGNOFF_DIR)]} {
+    set folder $::env(SIGNOFF_DIR)
+}
+if {$argc > 1} {
+    puts stderr "usage: post_noise.tcl ?folder?"
+    exit 2
+} elseif {$argc == 1} {
+    set folder [lindex $argv 0]
+}
+
+# source resistor of the deck, held at 290 K
+set sourceVector onoise_rs
+
+# Device totals only. ngspice also writes each device's parts (channel,
+# flicker, gate and body resistances), which are already in the total.
+set partPattern {(\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|1overf)|_1overf|_thermal)$}
+
+if {[catch {
+    set plot [::meas::find_plot [::meas::read_raw [file join $folder noise.raw]] \
+        "Noise Spectral Density Curves"]
+    set total [lindex [::meas::real_vector $plot onoise_spectrum] 0]
+    set source [lindex [::meas::real_vector $plot $sourceVector] 0]
+    if {!($source > 0 && $total > $source)} {
+        error "source noise $source V/rtHz against total $total V/rtHz"
+    }
+
+    # share of each generator in F - 1
+    set shares {}
+    set sum [expr {$source ** 2}]
+    foreach name [dict get $plot names] {
+        if {![string match onoise* $name] || $name in [list onoise_spectrum $sourceVector]
+                || [regexp $partPattern $name]} {
+            continue
+        }
+        set density [lindex [::meas::real_vector $plot $name] 0]
+        set sum [expr {$sum + $density ** 2}]
+        lappend shares [list $name [expr {($density / $source) ** 2}]]
+    }
+
+    # the totals must add up, or a part was counted twice or missed
+    if {abs($sum / $total ** 2 - 1.0) > 0.02} {
+        error "generator totals add to [format %.4f [expr {$sum / $total ** 2}]] of\
+            the output noise power"
+    }
+
+    set noiseFigure [expr {20.0 * log10($total / $source)}]
+} message]} {
+    puts stderr "post_noise: $message"
+    exit 1
+}
+
+puts "share of F - 1, largest first"
+foreach item [lrange [lsort -real -decreasing -index 1 $shares] 0 11] {
+    puts [format "  %-64s %8.4f" {*}$item]
+}
+puts [format "nf_hg_db = %.6g" $noiseFigure]

@@ -1,0 +1,65 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# post_stab.tcl  Rollett K and |D| from the S-parameter benches
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here raw.tcl]
+source [file join $here rf.tcl]
+
+# signoff runs a post script from the project root with the run folder in
+# SIGNOFF_DIR
+set folder .
+if {[info exists ::env(SIGNOFF_DIR)]} {
+    set folder $::env(SIGNOFF_DIR)
+}
+if {$argc > 1} {
+    puts stderr "usage: post_stab.tcl ?folder?"
+    exit 2
+} elseif {$argc == 1} {
+    set folder [lindex $argv 0]
+}
+
+set bandLow 0.1e9
+set bandTop 10e9
+
+# A deck's own write names the vectors s_1_1, a batch run with -r names
+# them v(S_1_1), so both are looked up.
+proc sparameter {plot name} {
+    if {[lsearch -exact -nocase [dict get $plot names] $name] >= 0} {
+        return [::meas::vector $plot $name]
+    }
+    ::meas::vector $plot v($name)
+}
+
+if {[catch {
+    set figures {}
+    foreach mode {hg hl} {
+        set plots [::meas::read_raw [file join $folder stab_$mode.raw]]
+        set plot [::meas::find_plot $plots "SP Analysis"]
+        set freqs [::meas::real_vector $plot frequency]
+        set traces {}
+        foreach name {S_1_1 S_1_2 S_2_1 S_2_2} {
+            lappend traces [sparameter $plot $name]
+        }
+        set stability($mode) [::meas::rollett $freqs {*}$traces $bandLow $bandTop]
+    }
+
+    foreach mode {hg hl} {
+        lappend figures k_${mode}_min [dict get $stability($mode) kmin]
+    }
+    foreach mode {hg hl} {
+        lappend figures k_${mode}_fmin_ghz \
+            [expr {[dict get $stability($mode) fmin] / 1e9}]
+    }
+    foreach mode {hg hl} {
+        lappend figures delta_${mode}_max [dict get $stability($mode) deltamax]
+    }
+} message]} {
+    puts stderr "post_stab: $message"
+    exit 1
+}
+
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

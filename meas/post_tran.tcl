@@ -1,0 +1,101 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# post_tran.tcl  gain, power and mode change from the transient bench
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here raw.tcl]
+source [file join $here rf.tcl]
+source [file join $here tone.tcl]
+
+# signoff runs a post script from the project root with the run folder in
+# SIGNOFF_DIR
+set folder .
+if {[info exists ::env(SIGNOFF_DIR)]} {
+    set folder $::env(SIGNOFF_DIR)
+}
+if {$argc > 1} {
+    puts stderr "usage: post_tran.tcl ?folder?"
+    exit 2
+} elseif {$argc == 1} {
+    set folder [lindex $argv 0]
+}
+
+# ------------------------------------------------------------ timing --------
+# Windows of exactly 245 periods at 2.45 GHz. They must agree with t_mode in
+# the deck: the high-gain window ends at the mode edge.
+set tone       2.45e9
+set hgWindow   {400e-9 500e-9}
+set hlWindow   {900e-9 1000e-9}
+set stepWindow 20e-9
+set settleBand 0.5
+
+if {[catch {
+    set plot [::meas::find_plot [::meas::read_raw [file join $folder tran.raw]] \
+        "Transient Analysis (linearized)"]
+    set time   [::meas::real_vector $plot time]
+    set source [::meas::real_vector $plot v(src)]
+    set rfout  [::meas::real_vector $plot v(rfout)]
+    set hg     [::meas::real_vector $plot v(hg)]
+    set supply [::meas::real_vector $plot v(vsrc)]
+
+    # ngspice counts a source's current from its plus node through it, so
+    # the supply delivers negative current and the 0 V sense sources read
+    # positive.
+    set supplyCurrent [lmap value [::meas::real_vector $plot i(vsup)] {expr {-$value}}]
+    set coreCurrent   [::meas::real_vector $plot i(vild)]
+    set refCurrent    [::meas::real_vector $plot i(viref)]
+
+    # gain against half the open-circuit source amplitude
+    foreach mode {hg hl} {
+        lassign [set ${mode}Window] t1 t2
+        set input [expr {[::meas::tone_amplitude $time $source $tone $t1 $t2] / 2.0}]
+        set output [::meas::tone_amplitude $time $rfout $tone $t1 $t2]
+        set gain($mode) [::meas::db20 [expr {$output / $input}]]
+    }
+
+    # power and mirror ratio in high gain
+    lassign $hgWindow t1 t2
+    set power [::meas::average_product $time $supply $supplyCurrent $t1 $t2]
+    set core [::meas::average $time $coreCurrent $t1 $t2]
+    set reference [::meas::average $time $refCurrent $t1 $t2]
+    if {!($power > 0 && $core > 0 && $reference > 0)} {
+        error "supply, core or reference current is not positive\
+            ($power W, $core A, $reference A)"
+    }
+
+    # settling after the mode edge, in whole 49-period windows
+    set vddLevel [::meas::average $time $supply {*}$hgWindow]
+    set edge [::meas::crossing $time $hg [expr {$vddLevel / 2.0}] fall 0]
+    set final [::meas::tone_amplitude $time $rfout $tone {*}$hlWindow]
+    set settled {}
+    for {set t1 $edge} {$t1 + $stepWindow <= [lindex $hlWindow 1]} \
+            {set t1 [expr {$t1 + $stepWindow}]} {
+        set t2 [expr {$t1 + $stepWindow}]
+        set amplitude [::meas::tone_amplitude $time $rfout $tone $t1 $t2]
+        if {abs([::meas::db20 [expr {$amplitude / $final}]]) > $settleBand} {
+            set settled {}
+        } elseif {$settled eq ""} {
+            set settled $t2
+        }
+    }
+    if {$settled eq ""} {
+        error "high-linearity gain did not settle within $settleBand dB"
+    }
+
+    set figures [list \
+        gain_hg_db      $gain(hg) \
+        gain_hl_db      $gain(hl) \
+        gain_step_db    [expr {$gain(hg) - $gain(hl)}] \
+        power_hg_mw     [expr {$power * 1e3}] \
+        core_over_iref  [expr {$core / $reference}] \
+        core_ma         [expr {$core * 1e3}] \
+        settle_hl_ns    [expr {($settled - $edge) * 1e9}]]
+} message]} {
+    puts stderr "post_tran: $message"
+    exit 1
+}
+
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

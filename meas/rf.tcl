@@ -1,0 +1,214 @@
+# ----------------------------------------------------------------------------
+# rf.tcl  complex helpers and RF figures
+# ----------------------------------------------------------------------------
+
+namespace eval ::meas {
+
+    # Band edges and interpolation points are matched to sweep points within
+    # this relative slack, because a log sweep seldom lands exactly on 0.1 or
+    # 10 GHz.
+    variable slack 1e-9
+}
+
+# ----------------------------------------------------------------------------
+# Complex arithmetic
+# ----------------------------------------------------------------------------
+
+proc ::meas::complex {z} {
+    switch -exact -- [llength $z] {
+        1 { set z [list $z 0.0] }
+        2 { }
+        default { error "not a real or complex value: \"$z\"" }
+    }
+    lassign $z real imaginary
+    if {![string is double -strict $real] || ![string is double -strict $imaginary]} {
+        error "not a real or complex value: \"$z\""
+    }
+    return [list [expr {double($real)}] [expr {double($imaginary)}]]
+}
+
+proc ::meas::cadd {a b} {
+    lassign [complex $a] ar ai
+    lassign [complex $b] br bi
+    list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
+proc ::meas::csub {a b} {
+    lassign [complex $a] ar ai
+    lassign [complex $b] br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc ::meas::cmul {a b} {
+    lassign [complex $a] ar ai
+    lassign [complex $b] br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc ::meas::cdiv {a b} {
+    lassign [complex $a] ar ai
+    lassign [complex $b] br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0.0} {
+        error "complex division by zero"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $denominator}] \
+        [expr {($ai * $br - $ar * $bi) / $denominator}]
+}
+
+proc ::meas::cabs {z} {
+    lassign [complex $z] real imaginary
+    expr {hypot($real, $imaginary)}
+}
+
+proc ::meas::db20 {z} {
+    set magnitude [cabs $z]
+    if {$magnitude == 0.0} {
+        error "magnitude is zero, no dB value"
+    }
+    expr {20.0 * log10($magnitude)}
+}
+
+# ----------------------------------------------------------------------------
+# Traces
+# ----------------------------------------------------------------------------
+
+proc ::meas::CheckTrace {freqs args} {
+    if {![llength $freqs]} {
+        error "empty trace"
+    }
+    foreach values $args {
+        if {[llength $values] != [llength $freqs]} {
+            error "trace has [llength $values] values for [llength $freqs]\
+                frequencies"
+        }
+    }
+    set previous ""
+    foreach f $freqs {
+        if {![string is double -strict $f]} {
+            error "frequency \"$f\" is not a number"
+        }
+        if {$previous ne "" && $f <= $previous} {
+            error "frequencies do not rise at $f"
+        }
+        set previous $f
+    }
+}
+
+proc ::meas::BandIndices {freqs f1 f2} {
+    variable slack
+    if {$f1 >= $f2} {
+        error "band $f1 to $f2 is empty"
+    }
+    set margin [expr {$slack * max(abs($f1), abs($f2))}]
+    set indices {}
+    set index 0
+    foreach f $freqs {
+        if {$f >= $f1 - $margin && $f <= $f2 + $margin} {
+            lappend indices $index
+        }
+        incr index
+    }
+    if {![llength $indices]} {
+        error "no sweep point between $f1 and $f2 Hz"
+    }
+    return $indices
+}
+
+proc ::meas::interp {freqs values f} {
+    variable slack
+    CheckTrace $freqs $values
+
+    set first [lindex $freqs 0]
+    set last [lindex $freqs end]
+    set margin [expr {$slack * max(abs($first), abs($last))}]
+    if {$f < $first - $margin || $f > $last + $margin} {
+        error "$f Hz is outside the sweep, $first to $last Hz"
+    }
+
+    if {[llength $freqs] == 1} {
+        return [lindex $values 0]
+    }
+
+    # segment holding f
+    set index 0
+    while {$index < [llength $freqs] - 2 && $f > [lindex $freqs $index+1]} {
+        incr index
+    }
+    set fa [lindex $freqs $index]
+    set fb [lindex $freqs $index+1]
+    set weight [expr {min(1.0, max(0.0, ($f - $fa) / double($fb - $fa)))}]
+
+    set a [lindex $values $index]
+    set b [lindex $values $index+1]
+    if {[llength $a] == 1 && [llength $b] == 1} {
+        return [expr {$a + $weight * ($b - $a)}]
+    }
+    cadd $a [cmul $weight [csub $b $a]]
+}
+
+# ----------------------------------------------------------------------------
+# Port figures
+# ----------------------------------------------------------------------------
+
+proc ::meas::s11_from_port {vport} {
+    csub $vport 1.0
+}
+
+proc ::meas::zin {s11 z0} {
+    cmul $z0 [cdiv [cadd 1.0 $s11] [csub 1.0 $s11]]
+}
+
+proc ::meas::s11_worst_db {freqs s11 f1 f2} {
+    CheckTrace $freqs $s11
+    set samples {}
+    foreach index [BandIndices $freqs $f1 $f2] {
+        lappend samples [lindex $freqs $index] [lindex $s11 $index]
+    }
+    lappend samples $f1 [interp $freqs $s11 $f1] $f2 [interp $freqs $s11 $f2]
+
+    set worst 0.0
+    foreach {f value} $samples {
+        set magnitude [cabs $value]
+        if {$magnitude > 1.0} {
+            error [format "|S11| is %+.2f dB at %.6g Hz, above 0 dB;\
+                the trace is mis-referenced" [db20 $value] $f]
+        }
+        set worst [expr {max($worst, $magnitude)}]
+    }
+    db20 $worst
+}
+
+# ----------------------------------------------------------------------------
+# Stability
+# ----------------------------------------------------------------------------
+
+proc ::meas::rollett {freqs s11 s12 s21 s22 f1 f2} {
+    CheckTrace $freqs $s11 $s12 $s21 $s22
+
+    set kmin ""
+    set fmin ""
+    set deltamax 0.0
+    foreach index [BandIndices $freqs $f1 $f2] {
+        set a [lindex $s11 $index]
+        set b [lindex $s12 $index]
+        set c [lindex $s21 $index]
+        set d [lindex $s22 $index]
+        set f [lindex $freqs $index]
+
+        set transfer [cabs [cmul $b $c]]
+        if {$transfer == 0.0} {
+            error "|S12 S21| is zero at $f Hz, K is undefined"
+        }
+        set delta [cabs [csub [cmul $a $d] [cmul $b $c]]]
+        set k [expr {(1.0 - [cabs $a] ** 2 - [cabs $d] ** 2 + $delta ** 2)
+            / (2.0 * $transfer)}]
+
+        if {$kmin eq "" || $k < $kmin} {
+            set kmin $k
+            set fmin $f
+        }
+        set deltamax [expr {max($deltamax, $delta)}]
+    }
+    dict create kmin $kmin fmin $fmin deltamax $deltamax
+}

@@ -1,0 +1,27 @@
+noise.raw for meas.test, made by tests/cases/noise_case.cir
+* ----------------------------------------------------------------------------
+* noise_case.cir  resistive divider and noiseless buffer for post_noise.tcl
+* ----------------------------------------------------------------------------
+
+.temp 125
+
+* ngspice 45 adds TNOM to a resistor's temp= in noise analysis, so rs is held
+* at 290 K by a dtemp against the deck temperature instead.
+vs     src      0        dc 0 ac 1
+rs     src      port     50    dtemp=-108.15
+rin    port     0        200
+
+* noiseless buffer into a 100-ohm divider
+ebuf   drive    0        port 0 10
+rout   drive    rfout    100
+rl     rfout    0        100
+
+.control
+set num_threads=1
+set filetype=binary
+noise v(rfout) vs lin 1 2.45e9 2.45e9 1
+setplot noise1
+write noise.raw all
+.endc
+
+.end

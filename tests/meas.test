@@ -1,0 +1,681 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# meas.test  tcltest suite of the measurement code
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set testDir [file dirname [file normalize [info script]]]
+set measDir [file join [file dirname $testDir] meas]
+set cases   [file join $testDir cases]
+
+source [file join $measDir raw.tcl]
+source [file join $measDir rf.tcl]
+source [file join $measDir worst.tcl]
+
+# ----------------------------------------------------------------------------
+# Scratch folder and helpers
+# ----------------------------------------------------------------------------
+
+set scratchRoot /tmp
+if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
+    set scratchRoot $env(TMPDIR)
+}
+set scratch [file join $scratchRoot meas-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# numeric lists equal within 1e-6, or within the tolerance given first
+proc closeMatch {expected actual} {
+    set tolerance 1e-6
+    if {[lindex $expected 0] eq "tolerance"} {
+        set tolerance [lindex $expected 1]
+        set expected [lrange $expected 2 end]
+    }
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {[string is double -strict $e]} {
+            if {![string is double -strict $a] || abs($e - $a) > $tolerance} {
+                return 0
+            }
+        } elseif {$e ne $a} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close closeMatch
+
+proc readBytes {path} {
+    set channel [open $path rb]
+    set content [read $channel]
+    close $channel
+    return $content
+}
+
+proc writeBytes {path content} {
+    set channel [open $path wb]
+    puts -nonewline $channel $content
+    close $channel
+    return $path
+}
+
+# copy of a case file, passed through a command that alters its bytes
+proc derive {source name script} {
+    set content [readBytes [file join $::cases $source]]
+    set content [apply [list content $script] $content]
+    writeBytes [file join $::scratch $name] $content
+}
+
+proc firstPlot {path} {
+    lindex [::meas::read_raw $path] 0
+}
+
+proc c* {a b} {
+    ::meas::cmul $a $b
+}
+
+# post script run, returns exit status, stdout and stderr
+proc runPost {script args} {
+    set out [file join $::scratch post.out]
+    set err [file join $::scratch post.err]
+    set status 0
+    if {[catch {
+        exec [info nameofexecutable] [file join $::measDir $script] {*}$args \
+            > $out 2> $err
+    } message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error $message
+        }
+        set status [lindex $code 2]
+    }
+    list $status [readBytes $out] [readBytes $err]
+}
+
+# figure values in printed order, checking the "name = number" form
+proc figures {text} {
+    set values {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]
+                || ![string is double -strict $value]} {
+            error "bad figure line \"$line\""
+        }
+        lappend values $name $value
+    }
+    return $values
+}
+
+# closed form of the series RLC port loads in cases/ac_case.cir
+proc portLoad {resistance f} {
+    set omega [expr {2 * acos(-1) * $f}]
+    set reactance [expr {$omega * 5e-9 - 1.0 / ($omega * 8.4399153388036457e-13)}]
+    ::meas::cdiv [list [expr {$resistance - 50.0}] $reactance] \
+        [list [expr {$resistance + 50.0}] $reactance]
+}
+
+proc worstS11 {resistance} {
+    expr {max([::meas::db20 [portLoad $resistance 2.4e9]],
+              [::meas::db20 [portLoad $resistance 2.5e9]])}
+}
+
+# ----------------------------------------------------------------------------
+# Raw reader, good files
+# ----------------------------------------------------------------------------
+
+test raw-1.1 {binary AC plot header and sizes} -body {
+    set plots [::meas::read_raw [file join $cases rc_ac_bin.raw]]
+    set plot [lindex $plots 0]
+    list [llength $plots] [dict get $plot plotname] [dict get $plot complex] \
+        [dict get $plot names] [llength [::meas::vector $plot v(out)]]
+} -result {1 {AC Analysis} 1 {frequency v(out) v(in)} 41}
+
+test raw-1.2 {ascii AC plot header and sizes} -body {
+    set plot [firstPlot [file join $cases rc_ac_asc.raw]]
+    list [dict get $plot plotname] [dict get $plot complex] \
+        [dict get $plot names] [llength [::meas::vector $plot v(out)]] \
+        [string match *rc_lowpass.cir [dict get $plot title]]
+} -result {{AC Analysis} 1 {frequency v(out) v(in)} 41 1}
+
+test raw-1.3 {binary and ascii files hold the same values} -body {
+    set binary [firstPlot [file join $cases rc_ac_bin.raw]]
+    set ascii [firstPlot [file join $cases rc_ac_asc.raw]]
+    set largest 0.0
+    foreach name [dict get $binary names] {
+        foreach b [::meas::vector $binary $name] a [::meas::vector $ascii $name] {
+            set error [::meas::cabs [::meas::csub $b $a]]
+            set largest [expr {max($largest, $error / max(1e-30, [::meas::cabs $b]))}]
+        }
+    }
+    expr {$largest < 1e-14}
+} -result 1
+
+test raw-1.4 {RC low-pass matches 1/(1 + j f/fc) with fc = 1 kHz} -body {
+    set plot [firstPlot [file join $cases rc_ac_bin.raw]]
+    set largest 0.0
+    foreach f [::meas::real_vector $plot frequency] v [::meas::vector $plot v(out)] {
+        set expected [::meas::cdiv 1.0 [list 1.0 [expr {$f / 1e3}]]]
+        set largest [expr {max($largest, [::meas::cabs [::meas::csub $v $expected]])}]
+    }
+    expr {$largest < 1e-9}
+} -result 1
+
+test raw-1.5 {RC low-pass is -3.0103 dB and -45 degrees at 1 kHz} -body {
+    set plot [firstPlot [file join $cases rc_ac_asc.raw]]
+    set v [::meas::interp [::meas::real_vector $plot frequency] \
+        [::meas::vector $plot v(out)] 1e3]
+    list [::meas::db20 $v] [expr {atan2([lindex $v 1], [lindex $v 0]) * 180 / acos(-1)}]
+} -match close -result {tolerance 1e-4 -3.0103 -45.0}
+
+test raw-1.6 {two plots in one binary file, real then complex} -body {
+    set plots [::meas::read_raw [file join $cases rc_two_bin.raw]]
+    lassign $plots dc ac
+    list [llength $plots] [dict get $dc plotname] [dict get $dc complex] \
+        [dict get $dc names] [::meas::vector $dc v(out)] \
+        [dict get $ac plotname] [dict get $ac complex] \
+        [llength [::meas::vector $ac v(out)]]
+} -result {2 {DC transfer characteristic} 0 {v(v-sweep) v(out) v(in)} {0.0 0.25 0.5 0.75 1.0} {AC Analysis} 1 41}
+
+test raw-1.7 {two plots in one ascii file, real then complex} -body {
+    set plots [::meas::read_raw [file join $cases rc_two_asc.raw]]
+    lassign $plots dc ac
+    list [llength $plots] [dict get $dc complex] [::meas::vector $dc v(out)] \
+        [dict get $ac complex] [lindex [::meas::vector $ac v(in)] end]
+} -result {2 0 {0.0 0.25 0.5 0.75 1.0} 1 {1.0 0.0}}
+
+test raw-1.8 {S-parameter vectors of a deck write} -body {
+    dict get [firstPlot [file join $cases stab stab_hg.raw]] names
+} -result {frequency s_1_1 s_1_2 s_2_1 s_2_2}
+
+test raw-1.9 {S-parameter vectors of a batch rawfile} -body {
+    set names [dict get [firstPlot [file join $cases stab stab_hl.raw]] names]
+    lsearch -all -inline -glob $names v(S_*
+} -result {v(S_1_1) v(S_1_2) v(S_2_1) v(S_2_2)}
+
+test raw-1.10 {vector lookup ignores case as ngspice does} -body {
+    set plot [firstPlot [file join $cases stab stab_hg.raw]]
+    expr {[::meas::vector $plot S_2_1] eq [::meas::vector $plot s_2_1]}
+} -result 1
+
+test raw-1.11 {missing vector names the vector} -body {
+    ::meas::vector [firstPlot [file join $cases rc_ac_bin.raw]] v(rfout)
+} -returnCodes error -match glob -result {vector "v(rfout)" not found*}
+
+test raw-1.12 {batch rawfile frequency reads as real} -body {
+    set freqs [::meas::real_vector [firstPlot [file join $cases stab stab_hl.raw]] frequency]
+    list [llength $freqs] [lindex $freqs 0] [lindex $freqs end]
+} -match close -result {tolerance 1e-3 21 1e7 1e11}
+
+test raw-1.13 {real vector of a complex trace fails} -body {
+    ::meas::real_vector [firstPlot [file join $cases rc_ac_bin.raw]] v(out)
+} -returnCodes error -match glob -result {*nonzero imaginary part*}
+
+test raw-1.14 {plot lookup by name} -body {
+    set plots [::meas::read_raw [file join $cases rc_two_bin.raw]]
+    dict get [::meas::find_plot $plots "AC Analysis"] names
+} -result {frequency v(out) v(in)}
+
+test raw-1.15 {plot lookup fails when the plot is absent} -body {
+    set plots [::meas::read_raw [file join $cases rc_two_bin.raw]]
+    ::meas::find_plot $plots "SP Analysis"
+} -returnCodes error -result {expected one "SP Analysis" plot, found 0}
+
+# ----------------------------------------------------------------------------
+# Raw reader, broken files
+# ----------------------------------------------------------------------------
+
+test raw-2.1 {missing file fails} -body {
+    ::meas::read_raw [file join $scratch no_such.raw]
+} -returnCodes error -match glob -result {*no such file*}
+
+test raw-2.2 {empty file fails} -body {
+    ::meas::read_raw [writeBytes [file join $scratch empty.raw] ""]
+} -returnCodes error -match glob -result {*no plot*}
+
+test raw-2.3 {binary file short of its last 8 bytes fails} -body {
+    ::meas::read_raw [derive rc_ac_bin.raw short_bin.raw {
+        string range $content 0 end-8
+    }]
+} -returnCodes error -match glob -result {*Binary section holds*}
+
+test raw-2.4 {binary file cut inside the header fails} -body {
+    ::meas::read_raw [derive rc_ac_bin.raw header_bin.raw {
+        string range $content 0 [string first \nVariables: $content]+13
+    }]
+} -returnCodes error -match glob -result {*Variables section ends*}
+
+test raw-2.5 {binary file cut before the Binary line fails} -body {
+    ::meas::read_raw [derive rc_ac_bin.raw nodata_bin.raw {
+        string range $content 0 [string first Binary: $content]-1
+    }]
+} -returnCodes error -match glob -result {*without a Values or Binary section*}
+
+test raw-2.6 {binary file declaring one point more fails} -body {
+    ::meas::read_raw [derive rc_ac_bin.raw points_bin.raw {
+        string map {"No. Points: 41" "No. Points: 42"} $content
+    }]
+} -returnCodes error -match glob -result {*Binary section holds*}
+
+test raw-2.7 {binary second plot cut short fails, no partial result} -body {
+    ::meas::read_raw [derive rc_two_bin.raw two_short_bin.raw {
+        string range $content 0 end-100
+    }]
+} -returnCodes error -match glob -result {*Binary section holds*}
+
+test raw-2.8 {binary value that is not a number fails} -body {
+    ::meas::read_raw [derive rc_ac_bin.raw nan_bin.raw {
+        set start [expr {[string first Binary:\n $content] + 8 + 16}]
+        string replace $content $start $start+7 [binary format w 0x7ff8000000000000]
+    }]
+} -returnCodes error -match glob -result {*not a finite number}
+
+test raw-2.9 {ascii file without its last point fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw short_asc.raw {
+        string range $content 0 [string last "\n 40\t" $content]
+    }]
+} -returnCodes error -match glob -result {*Values section ends after 40 of 41 points}
+
+test raw-2.10 {ascii file cut inside its last value fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw cut_asc.raw {
+        string range $content 0 end-10
+    }]
+} -returnCodes error -match glob -result {*Values section ends inside point 40 of 41}
+
+test raw-2.11 {ascii file declaring one point more fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw points_asc.raw {
+        string map {"No. Points: 41" "No. Points: 42"} $content
+    }]
+} -returnCodes error -match glob -result {*Values section ends after 41 of 42 points}
+
+test raw-2.12 {ascii file declaring one point less fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw fewer_asc.raw {
+        string map {"No. Points: 41" "No. Points: 40"} $content
+    }]
+} -returnCodes error -match glob -result {*bad header line "40*}
+
+test raw-2.13 {ascii first plot cut short before a second plot fails} -body {
+    ::meas::read_raw [derive rc_two_asc.raw two_short_asc.raw {
+        set second [string first "\nTitle:" $content]
+        set cut [string last "\n 4\t" $content $second]
+        string replace $content $cut $second-1
+    }]
+} -returnCodes error -match glob -result {*Values section ends after 4 of 5 points}
+
+test raw-2.14 {garbled ascii value fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw garbled_asc.raw {
+        regsub {\n\t[-0-9.e+]+,} $content "\n\t0.9x6e-01," content
+        return $content
+    }]
+} -returnCodes error -match glob -result {*bad value line "?0.9x6e-01,*}
+
+test raw-2.15 {ascii nan value fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw nan_asc.raw {
+        regsub {\n\t[-0-9.e+]+,} $content "\n\tnan," content
+        return $content
+    }]
+} -returnCodes error -match glob -result {*bad value line*}
+
+test raw-2.16 {real value in a complex plot fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw real_asc.raw {
+        regsub {\n\t([-0-9.e+]+),[-0-9.e+]+\n} $content "\n\t\\1\n" content
+        return $content
+    }]
+} -returnCodes error -match glob -result {*bad value line*}
+
+test raw-2.17 {unknown flag fails} -body {
+    ::meas::read_raw [derive rc_ac_bin.raw flag_bin.raw {
+        string map {"Flags: complex" "Flags: complex forward"} $content
+    }]
+} -returnCodes error -match glob -result {*unknown flag "forward"}
+
+test raw-2.18 {unpadded flag fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw unpadded_asc.raw {
+        string map {"Flags: complex" "Flags: complex unpadded"} $content
+    }]
+} -returnCodes error -match glob -result {*unpadded*not supported}
+
+test raw-2.19 {unknown header line fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw header_asc.raw {
+        string map {"Flags:" "Sweep: log\nFlags:"} $content
+    }]
+} -returnCodes error -match glob -result {*unknown header line "Sweep: log"}
+
+test raw-2.20 {bad variable count fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw count_asc.raw {
+        string map {"No. Variables: 3" "No. Variables: three"} $content
+    }]
+} -returnCodes error -match glob -result {*bad "no. variables" value*}
+
+test raw-2.21 {variable line out of order fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw order_asc.raw {
+        string map {"\t1\tv(out)" "\t2\tv(out)"} $content
+    }]
+} -returnCodes error -match glob -result {*bad variable line*expected variable 1}
+
+test raw-2.22 {bytes after the last binary plot fail} -body {
+    ::meas::read_raw [derive rc_ac_bin.raw tail_bin.raw {
+        return "$content\x01\x02garbage\n"
+    }]
+} -returnCodes error -match glob -result {*bad header line*}
+
+test raw-2.23 {point index out of step fails} -body {
+    ::meas::read_raw [derive rc_ac_asc.raw index_asc.raw {
+        string map {"\n 7\t" "\n 8\t"} $content
+    }]
+} -returnCodes error -match glob -result {*bad value line " 8*at point 7}
+
+# ----------------------------------------------------------------------------
+# Complex helpers
+# ----------------------------------------------------------------------------
+
+test rf-1.1 {dB of complex and real values} -body {
+    list [::meas::db20 {0.6 0.8}] [::meas::db20 0.1] [::meas::db20 -2.0] \
+        [::meas::db20 {0.0 -10.0}]
+} -match close -result {tolerance 1e-4 0.0 -20.0 6.0206 20.0}
+
+test rf-1.2 {dB of zero fails} -body {
+    ::meas::db20 {0 0}
+} -returnCodes error -result {magnitude is zero, no dB value}
+
+test rf-1.3 {complex arithmetic} -body {
+    concat [c* {1 2} {3 -4}] [::meas::cdiv {11 2} {3 -4}] \
+        [::meas::cadd 1 {0 1}] [::meas::csub {1 1} 3]
+} -match close -result {11.0 2.0 1.0 2.0 1.0 1.0 -2.0 1.0}
+
+test rf-1.4 {interpolation of real values} -body {
+    list [::meas::interp {1 2 4} {10 20 0} 3] [::meas::interp {1 2 4} {10 20 0} 1] \
+        [::meas::interp {1 2 4} {10 20 0} 4] [::meas::interp {1 2 4} {10 20 0} 1.5]
+} -match close -result {10.0 10.0 0.0 15.0}
+
+test rf-1.5 {interpolation of complex values} -body {
+    ::meas::interp {1 2 4} {{1 0} {0 1} {0 -1}} 3
+} -match close -result {0.0 0.0}
+
+test rf-1.6 {interpolation at a sweep end off by rounding} -body {
+    list [::meas::interp {1e8 9.999999999e9} {1.0 2.0} 1e10] \
+        [::meas::interp {1.0000000000000002e8 1e10} {1.0 2.0} 1e8]
+} -match close -result {2.0 1.0}
+
+test rf-1.7 {interpolation outside the sweep fails} -body {
+    ::meas::interp {1 2 4} {10 20 0} 4.5
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test rf-1.8 {interpolation over falling frequencies fails} -body {
+    ::meas::interp {1 3 2} {10 20 0} 1.5
+} -returnCodes error -match glob -result {frequencies do not rise*}
+
+test rf-1.9 {interpolation with unequal lengths fails} -body {
+    ::meas::interp {1 2 3} {10 20} 1.5
+} -returnCodes error -match glob -result {trace has 2 values for 3 frequencies}
+
+# ----------------------------------------------------------------------------
+# Port figures
+# ----------------------------------------------------------------------------
+
+test rf-2.1 {100-ohm load gives S11 = 1/3 and Zin = 100 ohm} -body {
+    set s11 [::meas::s11_from_port [expr {2.0 * 100 / 150}]]
+    concat $s11 [::meas::db20 $s11] [::meas::zin $s11 50.0]
+} -match close -result {tolerance 1e-4 0.33333 0.0 -9.5424 100.0 0.0}
+
+test rf-2.2 {25-ohm load gives S11 = -1/3 and Zin = 25 ohm} -body {
+    set s11 [::meas::s11_from_port [expr {2.0 * 25 / 75}]]
+    concat $s11 [::meas::zin $s11 50.0]
+} -match close -result {tolerance 1e-9 -0.333333333333 0.0 25.0 0.0}
+
+test rf-2.3 {reactive load gives Zin back} -body {
+    set z {30.0 -20.0}
+    set vport [::meas::cdiv [c* 2.0 $z] [::meas::cadd $z 50.0]]
+    ::meas::zin [::meas::s11_from_port $vport] 50.0
+} -match close -result {30.0 -20.0}
+
+test rf-2.4 {worst S11 of a flat 100-ohm trace with edges between points} -body {
+    set freqs {2.3e9 2.38e9 2.43e9 2.47e9 2.55e9}
+    set s11 [lrepeat 5 {0.333333333333333 0.0}]
+    ::meas::s11_worst_db $freqs $s11 2.4e9 2.5e9
+} -match close -result {tolerance 1e-6 -9.5424251}
+
+test rf-2.5 {worst S11 takes interpolated band edges} -body {
+    set freqs {2.3e9 2.45e9 2.6e9}
+    set s11 {{0.8 0.0} {0.1 0.0} {0.5 0.0}}
+    ::meas::s11_worst_db $freqs $s11 2.4e9 2.5e9
+} -match close -result {tolerance 1e-6 -9.5424251}
+
+test rf-2.6 {worst S11 of the series RLC case matches the closed form} -body {
+    set plot [firstPlot [file join $cases ac ac_hg.raw]]
+    set s11 [lmap v [::meas::vector $plot v(port)] {::meas::s11_from_port $v}]
+    expr {[::meas::s11_worst_db [::meas::real_vector $plot frequency] $s11 \
+        2.4e9 2.5e9] - [worstS11 100.0]}
+} -match close -result 0.0
+
+test rf-2.7 {S11 taken as v(port) + 1 fails as above 0 dB} -body {
+    set plot [firstPlot [file join $cases ac ac_hg.raw]]
+    set s11 [lmap v [::meas::vector $plot v(port)] {::meas::cadd $v 1.0}]
+    ::meas::s11_worst_db [::meas::real_vector $plot frequency] $s11 2.4e9 2.5e9
+} -returnCodes error -match glob -result {|S11| is +* dB at * Hz, above 0 dB*}
+
+test rf-2.8 {S11 above 0 dB at one point inside the band fails} -body {
+    ::meas::s11_worst_db {1 2 3 4} {0.1 0.1 {0.9 -0.5} 0.1} 1.5 3.5
+} -returnCodes error -match glob -result {|S11| is +0.25 dB at 3 Hz*}
+
+test rf-2.9 {S11 above 0 dB outside the band is ignored} -body {
+    ::meas::s11_worst_db {1 2 3 4 5} {1.5 0.1 0.1 0.1 1.5} 2 4
+} -match close -result {-20.0}
+
+test rf-2.10 {worst S11 over a band without sweep points fails} -body {
+    ::meas::s11_worst_db {1 2 3 4} {0.1 0.1 0.1 0.1} 2.2 2.8
+} -returnCodes error -result {no sweep point between 2.2 and 2.8 Hz}
+
+test rf-2.11 {worst S11 over a band past the sweep fails} -body {
+    ::meas::s11_worst_db {1 2 3 4} {0.1 0.1 0.1 0.1} 2 5
+} -returnCodes error -match glob -result {5 Hz is outside the sweep*}
+
+test rf-2.12 {Zin of total reflection S11 = 1 fails} -body {
+    ::meas::zin {1.0 0.0} 50.0
+} -returnCodes error -result {complex division by zero}
+
+# ----------------------------------------------------------------------------
+# Stability
+# ----------------------------------------------------------------------------
+
+# A 50-ohm T has S11 = S21 = 1/4, D = 0 and K = 7. A matched 6 dB pad has
+# S11 = 0, S21 = 1/2, |D| = 1/4 and K = 17/8.
+test rf-3.1 {Rollett K of a 50-ohm T and a 6 dB pad} -body {
+    set freqs {1e9 2e9 3e9}
+    set s11 {0.25 0.0 0.25}
+    set s21 {0.25 0.5 0.25}
+    set all [::meas::rollett $freqs $s11 $s21 $s21 $s11 1e9 3e9]
+    set low [::meas::rollett $freqs $s11 $s21 $s21 $s11 1e9 1.5e9]
+    concat [dict values $all] [dict values $low]
+} -match close -result {2.125 2e9 0.25 7.0 1e9 0.0}
+
+test rf-3.2 {Rollett K of a potentially unstable device} -body {
+    set result [::meas::rollett {1e9} {{0.9 0.0}} {{0.1 0.0}} {{3.0 0.0}} \
+        {{0.8 0.0}} 0.5e9 2e9]
+    dict values $result
+} -match close -result {tolerance 1e-9 -0.456 1e9 0.42}
+
+test rf-3.3 {Rollett K ties go to the lowest frequency} -body {
+    set s11 [lrepeat 3 0.25]
+    dict get [::meas::rollett {1e9 2e9 3e9} $s11 $s11 $s11 $s11 1e9 3e9] fmin
+} -result 1e9
+
+test rf-3.4 {Rollett K with zero S12 S21 fails} -body {
+    ::meas::rollett {1 2} {0.1 0.1} {0.0 0.0} {2.0 2.0} {0.1 0.1} 1 2
+} -returnCodes error -match glob -result {|S12 S21| is zero at 1 Hz*}
+
+test rf-3.5 {Rollett K over an empty band fails} -body {
+    ::meas::rollett {1 2} {0.1 0.1} {0.1 0.1} {2.0 2.0} {0.1 0.1} 3 4
+} -returnCodes error -result {no sweep point between 3 and 4 Hz}
+
+test rf-3.6 {Rollett K of the ngspice T network and pad} -body {
+    set result {}
+    foreach name {stab_hg.raw stab_hl.raw} {
+        set plot [firstPlot [file join $cases stab $name]]
+        set traces {}
+        foreach sparameter {S_1_1 S_1_2 S_2_1 S_2_2} {
+            if {$name eq "stab_hl.raw"} {
+                set sparameter v($sparameter)
+            }
+            lappend traces [::meas::vector $plot $sparameter]
+        }
+        set stability [::meas::rollett [::meas::real_vector $plot frequency] \
+            {*}$traces 0.1e9 10e9]
+        lappend result {*}[dict values $stability]
+    }
+    set result
+} -match close -result {tolerance 1e-3 7.0 1e8 0.0 2.125 1e10 0.25}
+
+# ----------------------------------------------------------------------------
+# Worst corner
+# ----------------------------------------------------------------------------
+
+set gains {{tt 12.4} {ss_hot 11.2} {ff_cold 13.9}}
+set noise {{tt 3.6} {ss_hot 4.3} {ff_cold 3.1}}
+
+test worst-1.1 {least gain is worst} -body {
+    ::meas::worst $gains min
+} -result {ss_hot 11.2}
+
+test worst-1.2 {least gain is worst in reversed order} -body {
+    ::meas::worst [lreverse $gains] min
+} -result {ss_hot 11.2}
+
+test worst-1.3 {most noise is worst} -body {
+    ::meas::worst $noise max
+} -result {ss_hot 4.3}
+
+test worst-1.4 {most noise is worst in reversed order} -body {
+    ::meas::worst [lreverse $noise] max
+} -result {ss_hot 4.3}
+
+test worst-1.5 {ties go to the first corner name in any order} -body {
+    list [::meas::worst {{tt 5} {ff_cold 5.0} {ss_hot 6}} min] \
+        [::meas::worst {{ss_hot 6} {ff_cold 5.0} {tt 5}} min] \
+        [::meas::worst {{tt 6} {ss_hot 5} {ff_cold 6.0}} max] \
+        [::meas::worst {{ff_cold 6.0} {ss_hot 5} {tt 6}} max]
+} -result {{ff_cold 5.0} {ff_cold 5.0} {ff_cold 6.0} {ff_cold 6.0}}
+
+test worst-1.6 {empty list fails} -body {
+    ::meas::worst {} min
+} -returnCodes error -result {no corner values}
+
+test worst-1.7 {non-numeric value fails} -body {
+    ::meas::worst {{tt 12.4} {ss_hot failed}} min
+} -returnCodes error -result {corner "ss_hot" value "failed" is not a finite number}
+
+test worst-1.8 {NaN value fails} -body {
+    ::meas::worst {{tt 12.4} {ss_hot NaN}} max
+} -returnCodes error -result {corner "ss_hot" value "NaN" is not a finite number}
+
+test worst-1.9 {unknown sense fails} -body {
+    ::meas::worst $gains least
+} -returnCodes error -result {sense "least" is neither min nor max}
+
+test worst-1.10 {malformed pair fails} -body {
+    ::meas::worst {{tt 12.4} {ss_hot}} min
+} -returnCodes error -result {"ss_hot" is not a corner and value pair}
+
+# ----------------------------------------------------------------------------
+# Post scripts
+# ----------------------------------------------------------------------------
+
+test post-1.1 {post_ac figures of the series RLC case} -body {
+    lassign [runPost post_ac.tcl [file join $cases ac]] status out err
+    set values [figures $out]
+    set expected [list \
+        gain_hg_db   [expr {20 * log10(16.0 / 3)}] \
+        gain_hl_db   [expr {20 * log10(2.0 / 3)}] \
+        gain_step_db [expr {20 * log10(8.0)}] \
+        gain_pin_db  [expr {20 * log10(8.0 / 3)}] \
+        gain_step_pin_db [expr {20 * log10(4.0)}] \
+        s11_hg_db    [worstS11 100.0] \
+        s11_hl_db    [worstS11 25.0] \
+        rezin_hg_ohm 100.0 \
+        rezin_hl_ohm 25.0]
+    list $status $err [closeMatch [concat tolerance 1e-4 $expected] $values]
+} -result {0 {} 1}
+
+test post-1.2 {post_ac reads the current folder without an argument} -body {
+    set here [pwd]
+    cd [file join $cases ac]
+    try {
+        lassign [runPost post_ac.tcl] status out err
+    } finally {
+        cd $here
+    }
+    list $status [dict get [figures $out] rezin_hl_ohm]
+} -result {0 25}
+
+test post-1.3 {post_stab figures of the T network and pad} -body {
+    lassign [runPost post_stab.tcl [file join $cases stab]] status out err
+    set values [figures $out]
+    set expected {
+        k_hg_min      7.0
+        k_hl_min      2.125
+        k_hg_fmin_ghz 0.1
+        k_hl_fmin_ghz 10.0
+        delta_hg_max  0.0
+        delta_hl_max  0.25
+    }
+    list $status $err [closeMatch [concat tolerance 1e-3 $expected] $values]
+} -result {0 {} 1}
+
+test post-1.4 {post_ac on a folder without raw files fails} -body {
+    file mkdir [file join $scratch empty]
+    lassign [runPost post_ac.tcl [file join $scratch empty]] status out err
+    list [expr {$status != 0}] $out [string match {post_ac: *ac_hg.raw*} $err]
+} -result {1 {} 1}
+
+test post-1.5 {post_stab on a folder that is absent fails} -body {
+    lassign [runPost post_stab.tcl [file join $scratch absent]] status out err
+    list [expr {$status != 0}] $out [string match {post_stab: *stab_hg.raw*} $err]
+} -result {1 {} 1}
+
+test post-1.6 {post_ac with a truncated high-linearity file fails} -body {
+    set folder [file join $scratch ac_short]
+    file mkdir $folder
+    file copy -force [file join $cases ac ac_hg.raw] $folder
+    writeBytes [file join $folder ac_hl.raw] \
+        [string range [readBytes [file join $cases ac ac_hl.raw]] 0 end-200]
+    lassign [runPost post_ac.tcl $folder] status out err
+    list [expr {$status != 0}] $out [string match {post_ac: *ac_hl.raw*} $err]
+} -result {1 {} 1}
+
+test post-1.7 {post_stab with a missing high-linearity file fails} -body {
+    set folder [file join $scratch stab_half]
+    file mkdir $folder
+    file copy -force [file join $cases stab stab_hg.raw] $folder
+    lassign [runPost post_stab.tcl $folder] status out err
+    list [expr {$status != 0}] $out [string match {post_stab: *stab_hl.raw*} $err]
+} -result {1 {} 1}
+
+test post-1.8 {post_ac with a band outside the sweep fails} -body {
+    set folder [file join $scratch ac_narrow]
+    file mkdir $folder
+    file copy -force [file join $cases ac ac_hg.raw] $folder
+    derive ac/ac_hl.raw ac_narrow/ac_hl.raw {
+        set keep [string first "\n 25\t" $content]
+        string map {"No. Points: 61" "No. Points: 25"} \
+            [string range $content 0 $keep]
+    }
+    lassign [runPost post_ac.tcl $folder] status out err
+    list [expr {$status != 0}] $out [string match {post_ac: *outside the sweep*} $err]
+} -result {1 {} 1}
+
+test post-1.9 {post_stab with too many arguments fails} -body {
+    lassign [runPost post_stab.tcl a b] status out err
+    list $status $out [string match usage:* $err]
+} -result {2 {} 1}
+
+# ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+file delete -force $scratch
+exit [expr {$failed > 0}]
