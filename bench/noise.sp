@@ -21,10 +21,11 @@ vhg  hgsrc 0 {vdd}
 rhg  hgsrc hg 1k
 rlop vdd lop 1k
 
-* The source resistor is held at 290 K whatever the corner's temperature,
-* because the noise figure is referred to a 290 K source.
+* The source resistor stays at the corner temperature and post_noise.tcl
+* rescales its term to 290 K. An instance temp= is not used, because
+* ngspice adds TNOM to it in the noise analysis.
 vs  src 0 dc 0 ac 1
-rs  src port 50 temp=16.85
+rs  src port 50
 
 xin   port rfin 0             gb_input
 xls   s1 0                    gb_degen

@@ -19,8 +19,9 @@ if {$argc > 1} {
     set folder [lindex $argv 0]
 }
 
-# source resistor of the deck, held at 290 K
+# source resistor of the deck, at the corner temperature
 set sourceVector onoise_rs
+set reference 290.0
 
 # Device totals only. ngspice also writes each device's parts (channel,
 # flicker, gate and body resistances), which are already in the total.
@@ -35,6 +36,15 @@ if {[catch {
         error "source noise $source V/rtHz against total $total V/rtHz"
     }
 
+    # the source term rescaled from the corner temperature to 290 K
+    if {![info exists ::env(SIGNOFF_TEMP)]
+            || ![string is double -strict $::env(SIGNOFF_TEMP)]} {
+        error "SIGNOFF_TEMP does not give the corner temperature"
+    }
+    set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+    set sourcePower [expr {$source ** 2 * $reference / $kelvin}]
+    set totalPower [expr {$total ** 2 - $source ** 2 + $sourcePower}]
+
     # share of each generator in F - 1
     set shares {}
     set sum [expr {$source ** 2}]
@@ -45,7 +55,7 @@ if {[catch {
         }
         set density [lindex [::meas::real_vector $plot $name] 0]
         set sum [expr {$sum + $density ** 2}]
-        lappend shares [list $name [expr {($density / $source) ** 2}]]
+        lappend shares [list $name [expr {$density ** 2 / $sourcePower}]]
     }
 
     # the totals must add up, or a part was counted twice or missed
@@ -54,7 +64,7 @@ if {[catch {
             the output noise power"
     }
 
-    set noiseFigure [expr {20.0 * log10($total / $source)}]
+    set noiseFigure [expr {10.0 * log10($totalPower / $sourcePower)}]
 } message]} {
     puts stderr "post_noise: $message"
     exit 1

@@ -34,6 +34,14 @@ proc ::meas::window {time t1 t2} {
     }
     set first [expr {int(round(($t1 - $start) / $step))}]
     set last [expr {int(round(($t2 - $start) / $step)) - 1}]
+
+    # every sample of the window, since one out of step biases the tone
+    for {set index $first} {$index <= $last} {incr index} {
+        set expected [expr {$start + $index * $step}]
+        if {abs([lindex $time $index] - $expected) > 1e-3 * $step} {
+            error "time scale is not uniform near sample $index"
+        }
+    }
     return [list $first $last $step]
 }
 
@@ -91,7 +99,12 @@ proc ::meas::crossing {time values level direction t0} {
             set rising [expr {$vp < $level && $value >= $level}]
             set falling [expr {$vp > $level && $value <= $level}]
             if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
-                return [expr {$tp + ($level - $vp) * ($t - $tp) / ($value - $vp)}]
+                set crossing [expr {$tp + ($level - $vp) * ($t - $tp) / ($value - $vp)}]
+
+                # the sample pair can straddle t0
+                if {$crossing >= $t0} {
+                    return $crossing
+                }
             }
         }
         set previous [list $t $value]

@@ -14,6 +14,7 @@ set cases   [file join $testDir cases]
 source [file join $measDir raw.tcl]
 source [file join $measDir rf.tcl]
 source [file join $measDir worst.tcl]
+source [file join $measDir tone.tcl]
 
 # ----------------------------------------------------------------------------
 # Scratch folder and helpers
@@ -66,7 +67,11 @@ proc writeBytes {path content} {
 
 # copy of a case file, passed through a command that alters its bytes
 proc derive {source name script} {
-    set content [readBytes [file join $::cases $source]]
+    deriveFrom $::cases $source $name $script
+}
+
+proc deriveFrom {folder source name script} {
+    set content [readBytes [file join $folder $source]]
     set content [apply [list content $script] $content]
     writeBytes [file join $::scratch $name] $content
 }
@@ -97,6 +102,22 @@ proc runPost {script args} {
     list $status [readBytes $out] [readBytes $err]
 }
 
+# script run with SIGNOFF_DIR set to folder, or unset for "", then restored
+proc withSignoffDir {folder script} {
+    set saved [array get ::env SIGNOFF_DIR]
+    if {$folder eq ""} {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+    } else {
+        set ::env(SIGNOFF_DIR) $folder
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+        array set ::env $saved
+    }
+}
+
 # figure values in printed order, checking the "name = number" form
 proc figures {text} {
     set values {}
@@ -121,6 +142,74 @@ proc portLoad {resistance f} {
 proc worstS11 {resistance} {
     expr {max([::meas::db20 [portLoad $resistance 2.4e9]],
               [::meas::db20 [portLoad $resistance 2.5e9]])}
+}
+
+# 0.25 V dc, 0.3 V at 2.45 GHz and 0.1 V at 4.9 GHz, uniform from 0
+proc toneRecord {step count} {
+    set pi [expr {acos(-1)}]
+    set time {}
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        set t [expr {$index * $step}]
+        lappend time $t
+        lappend values [expr {0.25 + 0.3 * sin(2 * $pi * 2.45e9 * $t + 0.7)
+            + 0.1 * sin(2 * $pi * 4.9e9 * $t - 1.2)}]
+    }
+    list $time $values
+}
+
+# Closed form of settle_hl_ns for the gain 4 + 6 exp(-t/tau) of
+# cases/tran_case.cir. The tone amplitude of a 20 ns window is the window
+# mean of the gain.
+proc settleTime {tau} {
+    set window 20e-9
+    set band [expr {10 ** (0.5 / 20.0)}]
+    set settled {}
+    for {set count 1} {500.5e-9 + $count * $window <= 1000e-9} {incr count} {
+        set mean [expr {$tau / $window * (exp(-($count - 1) * $window / $tau)
+            - exp(-$count * $window / $tau))}]
+        if {(4.0 + 6.0 * $mean) / 4.0 > $band} {
+            set settled {}
+        } elseif {$settled eq ""} {
+            set settled [expr {$count * $window * 1e9}]
+        }
+    }
+    return $settled
+}
+
+# v(rfout) of a binary tran.raw with a 30 % envelope swing at 10 MHz after
+# the mode edge
+proc ringRecord {content} {
+    regexp {No. Variables: (\d+)} $content -> width
+    regexp {\n\t(\d+)\tv\(rfout\)\t} $content -> column
+    set start [expr {[string first "Binary:\n" $content] + 8}]
+    binary scan $content @${start}q* numbers
+    set pi [expr {acos(-1)}]
+    for {set base 0} {$base < [llength $numbers]} {incr base $width} {
+        set t [lindex $numbers $base]
+        if {$t > 500.5e-9} {
+            set index [expr {$base + $column}]
+            lset numbers $index [expr {[lindex $numbers $index]
+                * (1.0 + 0.3 * sin(2 * $pi * 1e7 * ($t - 500.5e-9)))}]
+        }
+    }
+    string replace $content $start end [binary format q* $numbers]
+}
+
+# share lines and the figure line of post_noise
+proc noiseReport {text} {
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "share of F - 1, largest first"} {
+        error "bad share heading \"[lindex $lines 0]\""
+    }
+    set shares {}
+    foreach line [lrange $lines 1 end-1] {
+        if {![regexp {^  (\S+) +(\S+)$} $line -> name value]} {
+            error "bad share line \"$line\""
+        }
+        lappend shares $name $value
+    }
+    list $shares [figures [lindex $lines end]]
 }
 
 # ----------------------------------------------------------------------------
@@ -580,6 +669,105 @@ test worst-1.10 {malformed pair fails} -body {
 } -returnCodes error -result {"ss_hot" is not a corner and value pair}
 
 # ----------------------------------------------------------------------------
+# Tone and averages
+# ----------------------------------------------------------------------------
+
+lassign [toneRecord 5e-12 24001] toneTime toneValues
+
+test tone-1.1 {2.45 GHz amplitude beside dc and 4.9 GHz over 245 periods} -body {
+    expr {[::meas::tone_amplitude $toneTime $toneValues 2.45e9 10e-9 110e-9] / 0.3}
+} -match close -result {tolerance 1e-6 1.0}
+
+test tone-1.2 {4.9 GHz amplitude over 98 periods} -body {
+    ::meas::tone_amplitude $toneTime $toneValues 4.9e9 50e-9 70e-9
+} -match close -result {tolerance 1e-7 0.1}
+
+test tone-1.3 {dc level over a whole number of periods} -body {
+    ::meas::average $toneTime $toneValues 10e-9 110e-9
+} -match close -result {tolerance 1e-9 0.25}
+
+test tone-1.4 {window of 245.49 periods fails} -body {
+    ::meas::tone_amplitude $toneTime $toneValues 2.45e9 10e-9 110.2e-9
+} -returnCodes error -result {window holds 245.490 periods of 2.45e9 Hz}
+
+test tone-1.5 {window of less than two periods fails} -body {
+    ::meas::tone_amplitude $toneTime $toneValues 2.45e9 10e-9 [expr {10e-9 + 1 / 2.45e9}]
+} -returnCodes error -match glob -result {window holds 1.00? periods of 2.45e9 Hz}
+
+test tone-1.6 {time scale of an unlinearized record fails} -body {
+    set time {}
+    set t 0.0
+    for {set index 0} {$index < 24001} {incr index} {
+        lappend time $t
+        set t [expr {$t + ($index % 2 ? 6e-12 : 4e-12)}]
+    }
+    ::meas::tone_amplitude $time $toneValues 2.45e9 10e-9 110e-9
+} -returnCodes error -match glob -result {time scale is not uniform near sample *}
+
+test tone-1.7 {time scale with one sample out of step inside the window fails} -body {
+    set time [lreplace $toneTime 5000 5000 [expr {5000 * 5e-12 + 2.5e-12}]]
+    ::meas::tone_amplitude $time $toneValues 2.45e9 10e-9 110e-9
+} -returnCodes error -match glob -result {time scale is not uniform near sample 5000}
+
+test tone-1.8 {window past the end of the record fails} -body {
+    ::meas::tone_amplitude $toneTime $toneValues 2.45e9 50e-9 150e-9
+} -returnCodes error -result {window 50e-9 to 150e-9 lies outside the record}
+
+test tone-1.9 {window before the start of the record fails} -body {
+    ::meas::average $toneTime $toneValues -20e-9 80e-9
+} -returnCodes error -match glob -result {window -20e-9 to 80e-9 lies outside*}
+
+test tone-1.10 {reversed window fails} -body {
+    ::meas::average $toneTime $toneValues 80e-9 20e-9
+} -returnCodes error -result {empty window 80e-9 to 20e-9}
+
+# ramp 3 - 2k in 1 ns steps, the mean of k^2 over samples 10 to 29 is 413.5
+set rampTime   {}
+set rampRising {}
+set rampValues {}
+for {set index 0} {$index <= 100} {incr index} {
+    lappend rampTime   [expr {$index * 1e-9}]
+    lappend rampRising [expr {double($index)}]
+    lappend rampValues [expr {3.0 - 2.0 * $index}]
+}
+
+test tone-2.1 {average of a falling ramp over samples 10 to 29} -body {
+    ::meas::average $rampTime $rampValues 10e-9 30e-9
+} -match close -result {-36.0}
+
+test tone-2.2 {average of the product of two ramps} -body {
+    ::meas::average_product $rampTime $rampRising $rampValues 10e-9 30e-9
+} -match close -result {-768.5}
+
+test tone-2.3 {window edges between samples round to the nearest sample} -body {
+    ::meas::average $rampTime $rampRising 9.6e-9 30.4e-9
+} -match close -result {19.5}
+
+set edgeTime   {0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9 9e-9 10e-9}
+set edgeValues {0.0 0.25 0.5 0.75 1.0 1.0 1.0 0.5 0.0 0.0 0.0}
+
+test tone-3.1 {rise and fall crossings of a known ramp} -body {
+    list [::meas::crossing $edgeTime $edgeValues 0.6 rise 0] \
+        [::meas::crossing $edgeTime $edgeValues 0.6 fall 0]
+} -match close -result {tolerance 1e-18 2.4e-9 6.8e-9}
+
+test tone-3.2 {fall crossing after a later start time} -body {
+    ::meas::crossing $edgeTime $edgeValues 0.25 fall 7e-9
+} -match close -result {tolerance 1e-18 7.5e-9}
+
+test tone-3.3 {crossing just before the start time is not taken} -body {
+    ::meas::crossing $edgeTime $edgeValues 0.6 rise 2.5e-9
+} -returnCodes error -result {no rise crossing of 0.6 after 2.5e-9}
+
+test tone-3.4 {level never reached fails} -body {
+    ::meas::crossing $edgeTime $edgeValues 1.5 rise 0
+} -returnCodes error -result {no rise crossing of 1.5 after 0}
+
+test tone-3.5 {no fall crossing after the last edge fails} -body {
+    ::meas::crossing $edgeTime $edgeValues 0.6 fall 8e-9
+} -returnCodes error -result {no fall crossing of 0.6 after 8e-9}
+
+# ----------------------------------------------------------------------------
 # Post scripts
 # ----------------------------------------------------------------------------
 
@@ -603,7 +791,9 @@ test post-1.2 {post_ac reads the current folder without an argument} -body {
     set here [pwd]
     cd [file join $cases ac]
     try {
-        lassign [runPost post_ac.tcl] status out err
+        withSignoffDir "" {
+            lassign [runPost post_ac.tcl] status out err
+        }
     } finally {
         cd $here
     }
@@ -670,6 +860,118 @@ test post-1.9 {post_stab with too many arguments fails} -body {
     lassign [runPost post_stab.tcl a b] status out err
     list $status $out [string match usage:* $err]
 } -result {2 {} 1}
+
+# The tone case is 1 us at 5 ps, 13 MB, so its record is made here from
+# cases/tran_case.cir instead of being kept with the other cases.
+set tranFolder [file join $scratch tran]
+file mkdir $tranFolder
+file copy [file join $cases tran_case.cir] $tranFolder
+exec sh -c "cd '$tranFolder' && ngspice -b tran_case.cir > tran_case.log 2>&1"
+if {![file exists [file join $tranFolder tran.raw]]} {
+    error "ngspice wrote no tran.raw for cases/tran_case.cir"
+}
+
+test post-2.1 {post_tran figures of the ideal tone case} -body {
+    lassign [runPost post_tran.tcl $tranFolder] status out err
+    set values [figures $out]
+    set expected [list \
+        gain_hg_db     20.0 \
+        gain_hl_db     [expr {20 * log10(4.0)}] \
+        gain_step_db   [expr {20 * log10(2.5)}] \
+        power_hg_mw    [expr {1.8 * (6.0 + 0.12)}] \
+        core_over_iref 50.0 \
+        core_ma        6.0 \
+        settle_hl_ns   [settleTime 20e-9]]
+    list $status $err [closeMatch [concat tolerance 1e-4 $expected] $values]
+} -result {0 {} 1}
+
+test post-2.2 {closed form settling of the tone case is four windows} -body {
+    settleTime 20e-9
+} -match close -result {80.0}
+
+test post-2.3 {post_tran on a folder without tran.raw fails} -body {
+    lassign [runPost post_tran.tcl [file join $cases noise]] status out err
+    list [expr {$status != 0}] $out [string match {post_tran: *tran.raw*} $err]
+} -result {1 {} 1}
+
+test post-2.4 {post_tran with a truncated tran.raw fails} -body {
+    file mkdir [file join $scratch tran_short]
+    deriveFrom $tranFolder tran.raw tran_short/tran.raw {
+        string range $content 0 end-64
+    }
+    lassign [runPost post_tran.tcl [file join $scratch tran_short]] status out err
+    list [expr {$status != 0}] $out [string match {post_tran: *Binary section holds*} $err]
+} -result {1 {} 1}
+
+test post-2.5 {post_tran with a ringing high-linearity gain fails} -body {
+    file mkdir [file join $scratch tran_ring]
+    deriveFrom $tranFolder tran.raw tran_ring/tran.raw {
+        ringRecord $content
+    }
+    lassign [runPost post_tran.tcl [file join $scratch tran_ring]] status out err
+    list [expr {$status != 0}] $out $err
+} -result {1 {} {post_tran: high-linearity gain did not settle within 0.5 dB
+}}
+
+# The divider case runs at 125 C, which post_noise takes from SIGNOFF_TEMP.
+# F - 1 = (398.15 K / 290 K) (200 + 25 + 25) / 800 for cases/noise_case.cir
+set ::env(SIGNOFF_TEMP) 125
+
+test post-3.1 {post_noise figure and shares of the divider case} -body {
+    lassign [runPost post_noise.tcl [file join $cases noise]] status out err
+    lassign [noiseReport $out] shares values
+    set hot [expr {398.15 / 290.0}]
+    list $status $err [llength $shares] [lindex $shares 0] \
+        [closeMatch [list tolerance 1e-4 [expr {$hot * 200 / 800}]] [lindex $shares 1]] \
+        [closeMatch [list tolerance 1e-4 nf_hg_db \
+            [expr {10 * log10(1 + $hot * 250 / 800)}]] $values]
+} -result {0 {} 6 onoise_rin 1 1}
+
+test post-3.2 {post_noise reads SIGNOFF_DIR without an argument} -body {
+    set here [pwd]
+    cd $scratch
+    try {
+        withSignoffDir [file join $cases noise] {
+            lassign [runPost post_noise.tcl] status out err
+        }
+    } finally {
+        cd $here
+    }
+    list $status [lindex [noiseReport $out] 1 0]
+} -result {0 nf_hg_db}
+
+test post-3.3 {post_noise on a file without onoise_rs fails} -body {
+    file mkdir [file join $scratch noise_nors]
+    derive noise/noise.raw noise_nors/noise.raw {
+        string map [list \tonoise_rs\t \tonoise_rx\t] $content
+    }
+    lassign [runPost post_noise.tcl [file join $scratch noise_nors]] status out err
+    list [expr {$status != 0}] $out [string match {post_noise: vector "onoise_rs" not found*} $err]
+} -result {1 {} 1}
+
+test post-3.4 {post_noise with a truncated noise.raw fails} -body {
+    file mkdir [file join $scratch noise_short]
+    derive noise/noise.raw noise_short/noise.raw {
+        string range $content 0 end-8
+    }
+    lassign [runPost post_noise.tcl [file join $scratch noise_short]] status out err
+    list [expr {$status != 0}] $out [string match {post_noise: *Binary section holds*} $err]
+} -result {1 {} 1}
+
+test post-3.5 {post_noise without the corner temperature fails} -body {
+    unset ::env(SIGNOFF_TEMP)
+    lassign [runPost post_noise.tcl [file join $cases noise]] status out err
+    list [expr {$status != 0}] $out [string match {post_noise: SIGNOFF_TEMP*} $err]
+} -result {1 {} 1}
+
+test post-3.6 {post_noise scales the source term by the temperature given} -body {
+    set ::env(SIGNOFF_TEMP) 16.85
+    lassign [runPost post_noise.tcl [file join $cases noise]] status out err
+    lassign [noiseReport $out] shares values
+    closeMatch [list tolerance 1e-4 nf_hg_db [expr {10 * log10(1 + 250.0 / 800)}]] $values
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+} -result 1
 
 # ----------------------------------------------------------------------------
 # Summary

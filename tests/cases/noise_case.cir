@@ -5,10 +5,9 @@ noise.raw for meas.test, made by tests/cases/noise_case.cir
 
 .temp 125
 
-* ngspice 45 adds TNOM to a resistor's temp= in noise analysis, so rs is held
-* at 290 K by a dtemp against the deck temperature instead.
+* rs is at the deck temperature, and post_noise.tcl rescales it to 290 K
 vs     src      0        dc 0 ac 1
-rs     src      port     50    dtemp=-108.15
+rs     src      port     50
 rin    port     0        200
 
 * noiseless buffer into a 100-ohm divider
