@@ -5,27 +5,17 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
+source [file join $here post.tcl]
 source [file join $here rf.tcl]
 
-# signoff runs a post script from the project root with the run folder in
-# SIGNOFF_DIR
-set folder .
-if {[info exists ::env(SIGNOFF_DIR)]} {
-    set folder $::env(SIGNOFF_DIR)
-}
-if {$argc > 1} {
-    puts stderr "usage: post_ac.tcl ?folder?"
-    exit 2
-} elseif {$argc == 1} {
-    set folder [lindex $argv 0]
-}
+set folder [::meas::run_folder post_ac $argv]
 
 set centre  2.45e9
 set bandLow 2.4e9
 set bandTop 2.5e9
 set z0      50.0
 
-if {[catch {
+::meas::report post_ac {
     foreach mode {hg hl pin} {
         set plots [::meas::read_raw [file join $folder ac_$mode.raw]]
         set plot [::meas::find_plot $plots "AC Analysis"]
@@ -53,11 +43,4 @@ if {[catch {
         s11_hl_db    $match(hl) \
         rezin_hg_ohm $rezin(hg) \
         rezin_hl_ohm $rezin(hl)]
-} message]} {
-    puts stderr "post_ac: $message"
-    exit 1
-}
-
-foreach {name value} $figures {
-    puts [format "%s = %.6g" $name $value]
 }

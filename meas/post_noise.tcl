@@ -5,19 +5,9 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
+source [file join $here post.tcl]
 
-# signoff runs a post script from the project root with the run folder in
-# SIGNOFF_DIR
-set folder .
-if {[info exists ::env(SIGNOFF_DIR)]} {
-    set folder $::env(SIGNOFF_DIR)
-}
-if {$argc > 1} {
-    puts stderr "usage: post_noise.tcl ?folder?"
-    exit 2
-} elseif {$argc == 1} {
-    set folder [lindex $argv 0]
-}
+set folder [::meas::run_folder post_noise $argv]
 
 # source resistor of the deck, at the corner temperature
 set sourceVector onoise_rs
@@ -27,7 +17,7 @@ set reference 290.0
 # flicker, gate and body resistances), which are already in the total.
 set partPattern {(\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|1overf)|_1overf|_thermal)$}
 
-if {[catch {
+::meas::report post_noise {
     set plot [::meas::find_plot [::meas::read_raw [file join $folder noise.raw]] \
         "Noise Spectral Density Curves"]
     set total [lindex [::meas::real_vector $plot onoise_spectrum] 0]
@@ -64,14 +54,10 @@ if {[catch {
             the output noise power"
     }
 
-    set noiseFigure [expr {10.0 * log10($totalPower / $sourcePower)}]
-} message]} {
-    puts stderr "post_noise: $message"
-    exit 1
-}
+    puts "share of F - 1, largest first"
+    foreach item [lrange [lsort -real -decreasing -index 1 $shares] 0 11] {
+        puts [format "  %-64s %8.4f" {*}$item]
+    }
 
-puts "share of F - 1, largest first"
-foreach item [lrange [lsort -real -decreasing -index 1 $shares] 0 11] {
-    puts [format "  %-64s %8.4f" {*}$item]
+    list nf_hg_db [expr {10.0 * log10($totalPower / $sourcePower)}]
 }
-puts [format "nf_hg_db = %.6g" $noiseFigure]

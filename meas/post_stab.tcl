@@ -5,20 +5,10 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
+source [file join $here post.tcl]
 source [file join $here rf.tcl]
 
-# signoff runs a post script from the project root with the run folder in
-# SIGNOFF_DIR
-set folder .
-if {[info exists ::env(SIGNOFF_DIR)]} {
-    set folder $::env(SIGNOFF_DIR)
-}
-if {$argc > 1} {
-    puts stderr "usage: post_stab.tcl ?folder?"
-    exit 2
-} elseif {$argc == 1} {
-    set folder [lindex $argv 0]
-}
+set folder [::meas::run_folder post_stab $argv]
 
 set bandLow 0.1e9
 set bandTop 10e9
@@ -32,7 +22,7 @@ proc sparameter {plot name} {
     ::meas::vector $plot v($name)
 }
 
-if {[catch {
+::meas::report post_stab {
     set figures {}
     foreach mode {hg hl} {
         set plots [::meas::read_raw [file join $folder stab_$mode.raw]]
@@ -55,11 +45,5 @@ if {[catch {
     foreach mode {hg hl} {
         lappend figures delta_${mode}_max [dict get $stability($mode) deltamax]
     }
-} message]} {
-    puts stderr "post_stab: $message"
-    exit 1
-}
-
-foreach {name value} $figures {
-    puts [format "%s = %.6g" $name $value]
+    set figures
 }

@@ -5,21 +5,11 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
+source [file join $here post.tcl]
 source [file join $here rf.tcl]
 source [file join $here tone.tcl]
 
-# signoff runs a post script from the project root with the run folder in
-# SIGNOFF_DIR
-set folder .
-if {[info exists ::env(SIGNOFF_DIR)]} {
-    set folder $::env(SIGNOFF_DIR)
-}
-if {$argc > 1} {
-    puts stderr "usage: post_tran.tcl ?folder?"
-    exit 2
-} elseif {$argc == 1} {
-    set folder [lindex $argv 0]
-}
+set folder [::meas::run_folder post_tran $argv]
 
 # ------------------------------------------------------------ timing --------
 # Windows of exactly 245 periods at 2.45 GHz. They must agree with t_mode in
@@ -30,7 +20,7 @@ set hlWindow   {900e-9 1000e-9}
 set stepWindow 20e-9
 set settleBand 0.5
 
-if {[catch {
+::meas::report post_tran {
     set plot [::meas::find_plot [::meas::read_raw [file join $folder tran.raw]] \
         "Transient Analysis (linearized)"]
     set time   [::meas::real_vector $plot time]
@@ -91,11 +81,4 @@ if {[catch {
         core_over_iref  [expr {$core / $reference}] \
         core_ma         [expr {$core * 1e3}] \
         settle_hl_ns    [expr {($settled - $edge) * 1e9}]]
-} message]} {
-    puts stderr "post_tran: $message"
-    exit 1
-}
-
-foreach {name value} $figures {
-    puts [format "%s = %.6g" $name $value]
 }
