@@ -24,9 +24,9 @@ CORNER`` on the schematic; figures quoted here come from those runs.
      - A 1.5 nH Ls with the full shunt at g (Cgs3, Miller Cgd, Cb0, pad)
        leaves Re Zin near 25 to 35 ohm, and HL S11 at ss_hot near -6 dB.
      - blocks s11_hl
-     - Ls set to 3 nH with the shunt counted, LG centred between the modes,
-       Cb step 120 fF, pad 100 fF in the bench. Re Zin is 33.5 ohm (HG) and
-       28.9 ohm (HL) at ss_hot, HL S11 -9.4 dB.
+     - Ls set to 3 nH with the shunt counted, LG tuned to 6 nH for the
+       high-gain match, Cb step held to 120 fF, pad 100 fF in the bench.
+       Re Zin is 33.5 ohm (HG) and 28.9 ohm (HL) at ss_hot, HL S11 -9.4 dB.
      - ``ac`` at every corner prints ``rezin_hg_ohm`` and ``rezin_hl_ohm``
    * - 2
      - M4's gate on the mode pin makes the HL split follow the pin's level.
@@ -123,8 +123,8 @@ columns.
      - Ca 0.37 pF, LG 6 nH.
      - ``noise`` at every corner
    * - 13
-     - Without ``ngbehavior=hsa`` ngspice reads the kit's multi-finger
-       devices with 9 % more current than the kit intends.
+     - signoff runs each deck without the kit's ``ngbehavior=hsa``, and a
+       24-finger M1 then carries 9 % more current than with it.
      - wrong figures
      - The setting is given once in the sign-off configuration's
        ``[spice] init``, so every bench runs with it.
