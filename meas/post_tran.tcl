@@ -40,8 +40,8 @@ set settleBand 0.5
     foreach mode {hg hl} {
         lassign [set ${mode}Window] t1 t2
         set input [expr {[::meas::tone_amplitude $time $source $tone $t1 $t2] / 2.0}]
-        set output [::meas::tone_amplitude $time $rfout $tone $t1 $t2]
-        set gain($mode) [::meas::db20 [expr {$output / $input}]]
+        set output($mode) [::meas::tone_amplitude $time $rfout $tone $t1 $t2]
+        set gain($mode) [::meas::db20 [expr {$output($mode) / $input}]]
     }
 
     # power and mirror ratio in high gain
@@ -57,13 +57,12 @@ set settleBand 0.5
     # settling after the mode edge, in whole 49-period windows
     set vddLevel [::meas::average $time $supply {*}$hgWindow]
     set edge [::meas::crossing $time $hg [expr {$vddLevel / 2.0}] fall 0]
-    set final [::meas::tone_amplitude $time $rfout $tone {*}$hlWindow]
     set settled {}
     for {set t1 $edge} {$t1 + $stepWindow <= [lindex $hlWindow 1]} \
             {set t1 [expr {$t1 + $stepWindow}]} {
         set t2 [expr {$t1 + $stepWindow}]
         set amplitude [::meas::tone_amplitude $time $rfout $tone $t1 $t2]
-        if {abs([::meas::db20 [expr {$amplitude / $final}]]) > $settleBand} {
+        if {abs([::meas::db20 [expr {$amplitude / $output(hl)}]]) > $settleBand} {
             set settled {}
         } elseif {$settled eq ""} {
             set settled $t2

@@ -23,20 +23,19 @@ proc ::meas::window {time t1 t2} {
     if {!($step > 0)} {
         error "time scale does not increase"
     }
-    foreach index [list 1 [expr {$count / 2}] [expr {$count - 1}]] {
-        set expected [expr {$start + $index * $step}]
-        if {abs([lindex $time $index] - $expected) > 1e-3 * $step} {
-            error "time scale is not uniform near sample $index"
-        }
-    }
     if {$t1 < $start - 0.5 * $step || $t2 > [lindex $time end] + 0.5 * $step} {
         error "window $t1 to $t2 lies outside the record"
     }
     set first [expr {int(round(($t1 - $start) / $step))}]
     set last [expr {int(round(($t2 - $start) / $step)) - 1}]
 
-    # every sample of the window, since one out of step biases the tone
+    # three samples of the record, and every sample of the window, since one
+    # out of step biases the tone
+    set indices [list 1 [expr {$count / 2}] [expr {$count - 1}]]
     for {set index $first} {$index <= $last} {incr index} {
+        lappend indices $index
+    }
+    foreach index $indices {
         set expected [expr {$start + $index * $step}]
         if {abs([lindex $time $index] - $expected) > 1e-3 * $step} {
             error "time scale is not uniform near sample $index"
