@@ -2,7 +2,7 @@
 * gb_casc.spice  cascode and gain-steering pair
 * ----------------------------------------------------------------------------
 * Topology: common-gate cascode M2 to the load, with the steering device M4
-* from d to vdd. Both gates sit at vcas in high-linearity mode, so the split is
+* from d to vdd. Both gates sit at vdd in high-linearity mode, so the split is
 * the width ratio. The mode pin only drives the steer pull-down.
 
 .subckt gb_casc d out hg steer vdd vss
@@ -20,8 +20,11 @@ xm2 out vcas d vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24
 xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=112 nf=28
 + ad=16.24 as=17.4 pd=120.12 ps=128.7
 
-* steer feed from vcas, 40 kohm and 0.5 pF, about 25 ns to settle
-xrst vcas steer vss sky130_fd_pr__res_high_po_0p35 l=42.5
+* steer feed, 40 kohm and 0.5 pF, about 25 ns to settle. It is taken from
+* vdd beside xrcas, not from vcas, so the pull-down current in high gain
+* never flows in xrcas. No dc current flows in either resistor in high
+* linearity, so steer and vcas both sit at vdd there.
+xrst vdd steer vss sky130_fd_pr__res_high_po_0p35 l=42.5
 xcst steer vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * steer pull-down, on in high gain whatever level drives hg

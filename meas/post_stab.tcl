@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# post_stab.tcl  Rollett K and |D| from the S-parameter benches
+# post_stab.tcl  Rollett K, |D| and mu from the S-parameter benches
 # ----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -44,6 +44,9 @@ proc sparameter {plot name} {
     }
     foreach mode {hg hl} {
         lappend figures delta_${mode}_max [dict get $stability($mode) deltamax]
+    }
+    foreach mode {hg hl} {
+        lappend figures mu_${mode}_min [dict get $stability($mode) mumin]
     }
     set figures
 }

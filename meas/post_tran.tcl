@@ -44,9 +44,12 @@ set settleBand 0.5
         set gain($mode) [::meas::db20 [expr {$output($mode) / $input}]]
     }
 
-    # power and mirror ratio in high gain
+    # power and mirror ratio in high gain, supply current in both modes
     lassign $hgWindow t1 t2
     set power [::meas::average_product $time $supply $supplyCurrent $t1 $t2]
+    foreach mode {hg hl} {
+        set drawn($mode) [::meas::average $time $supplyCurrent {*}[set ${mode}Window]]
+    }
     set core [::meas::average $time $coreCurrent $t1 $t2]
     set reference [::meas::average $time $refCurrent $t1 $t2]
     if {!($power > 0 && $core > 0 && $reference > 0)} {
@@ -77,6 +80,8 @@ set settleBand 0.5
         gain_hl_db      $gain(hl) \
         gain_step_db    [expr {$gain(hg) - $gain(hl)}] \
         power_hg_mw     [expr {$power * 1e3}] \
+        supply_hg_ma    [expr {$drawn(hg) * 1e3}] \
+        supply_hl_ma    [expr {$drawn(hl) * 1e3}] \
         core_over_iref  [expr {$core / $reference}] \
         core_ma         [expr {$core * 1e3}] \
         settle_hl_ns    [expr {($settled - $edge) * 1e9}]]

@@ -183,12 +183,15 @@ proc ::meas::s11_worst_db {freqs s11 f1 f2} {
 # Stability
 # ----------------------------------------------------------------------------
 
+# Rollett K and |D|, and the mu factor, whose least value above 1 alone
+# proves unconditional stability, where K needs |D| below 1 beside it.
 proc ::meas::rollett {freqs s11 s12 s21 s22 f1 f2} {
     CheckTrace $freqs $s11 $s12 $s21 $s22
 
     set kmin ""
     set fmin ""
     set deltamax 0.0
+    set mumin ""
     foreach index [BandIndices $freqs $f1 $f2] {
         set a [lindex $s11 $index]
         set b [lindex $s12 $index]
@@ -200,15 +203,22 @@ proc ::meas::rollett {freqs s11 s12 s21 s22 f1 f2} {
         if {$transfer == 0.0} {
             error "|S12 S21| is zero at $f Hz, K is undefined"
         }
-        set delta [cabs [csub [cmul $a $d] [cmul $b $c]]]
+        set determinant [csub [cmul $a $d] [cmul $b $c]]
+        set delta [cabs $determinant]
         set k [expr {(1.0 - [cabs $a] ** 2 - [cabs $d] ** 2 + $delta ** 2)
             / (2.0 * $transfer)}]
+        lassign [complex $a] re im
+        set mismatch [cabs [csub $d [cmul $determinant [list $re [expr {-$im}]]]]]
+        set mu [expr {(1.0 - [cabs $a] ** 2) / ($mismatch + $transfer)}]
 
         if {$kmin eq "" || $k < $kmin} {
             set kmin $k
             set fmin $f
         }
         set deltamax [expr {max($deltamax, $delta)}]
+        if {$mumin eq "" || $mu < $mumin} {
+            set mumin $mu
+        }
     }
-    dict create kmin $kmin fmin $fmin deltamax $deltamax
+    dict create kmin $kmin fmin $fmin deltamax $deltamax mumin $mumin
 }

@@ -570,8 +570,8 @@ test rf-2.12 {Zin of total reflection S11 = 1 fails} -body {
 # Stability
 # ----------------------------------------------------------------------------
 
-# A 50-ohm T has S11 = S21 = 1/4, D = 0 and K = 7. A matched 6 dB pad has
-# S11 = 0, S21 = 1/2, |D| = 1/4 and K = 17/8.
+# A 50-ohm T has S11 = S21 = 1/4, D = 0, K = 7 and mu = 3. A matched 6 dB
+# pad has S11 = 0, S21 = 1/2, |D| = 1/4, K = 17/8 and mu = 4.
 test rf-3.1 {Rollett K of a 50-ohm T and a 6 dB pad} -body {
     set freqs {1e9 2e9 3e9}
     set s11 {0.25 0.0 0.25}
@@ -579,13 +579,13 @@ test rf-3.1 {Rollett K of a 50-ohm T and a 6 dB pad} -body {
     set all [::meas::rollett $freqs $s11 $s21 $s21 $s11 1e9 3e9]
     set low [::meas::rollett $freqs $s11 $s21 $s21 $s11 1e9 1.5e9]
     concat [dict values $all] [dict values $low]
-} -match close -result {2.125 2e9 0.25 7.0 1e9 0.0}
+} -match close -result {2.125 2e9 0.25 3.0 7.0 1e9 0.0 3.0}
 
 test rf-3.2 {Rollett K of a potentially unstable device} -body {
     set result [::meas::rollett {1e9} {{0.9 0.0}} {{0.1 0.0}} {{3.0 0.0}} \
         {{0.8 0.0}} 0.5e9 2e9]
     dict values $result
-} -match close -result {tolerance 1e-9 -0.456 1e9 0.42}
+} -match close -result {tolerance 1e-9 -0.456 1e9 0.42 0.263157894737}
 
 test rf-3.3 {Rollett K ties go to the lowest frequency} -body {
     set s11 [lrepeat 3 0.25]
@@ -600,6 +600,16 @@ test rf-3.5 {Rollett K over an empty band fails} -body {
     ::meas::rollett {1 2} {0.1 0.1} {0.1 0.1} {2.0 2.0} {0.1 0.1} 3 4
 } -returnCodes error -result {no sweep point between 3 and 4 Hz}
 
+# With S11 = 0.5j, S12 = 0.1, S21 = 2 and S22 = 0.3j, D = -0.35 and
+# |S22 - D conj(S11)| = 0.125, so mu = 0.75 / 0.325. Without the conjugate
+# the same sum reads 0.475 and mu 1.111.
+test rf-3.7 {mu factor takes the conjugate of S11} -body {
+    dict get [::meas::rollett {1e9} {{0.0 0.5}} {{0.1 0.0}} {{2.0 0.0}} \
+        {{0.0 0.3}} 0.5e9 2e9] mumin
+} -match close -result {tolerance 1e-9 2.307692307692}
+
+# The pad's 10 pH shunt arm leaves S11 at 0.0016 at 10 GHz, which moves its
+# least mu from 4 to 3.981 there (closed form from the pad's ABCD matrix).
 test rf-3.6 {Rollett K of the ngspice T network and pad} -body {
     set result {}
     foreach name {stab_hg.raw stab_hl.raw} {
@@ -616,7 +626,7 @@ test rf-3.6 {Rollett K of the ngspice T network and pad} -body {
         lappend result {*}[dict values $stability]
     }
     set result
-} -match close -result {tolerance 1e-3 7.0 1e8 0.0 2.125 1e10 0.25}
+} -match close -result {tolerance 1e-3 7.0 1e8 0.0 3.0 2.125 1e10 0.25 3.981}
 
 # ----------------------------------------------------------------------------
 # Worst corner
@@ -810,6 +820,8 @@ test post-1.3 {post_stab figures of the T network and pad} -body {
         k_hl_fmin_ghz 10.0
         delta_hg_max  0.0
         delta_hl_max  0.25
+        mu_hg_min     3.0
+        mu_hl_min     3.981
     }
     list $status $err [closeMatch [concat tolerance 1e-3 $expected] $values]
 } -result {0 {} 1}
@@ -879,6 +891,8 @@ test post-2.1 {post_tran figures of the ideal tone case} -body {
         gain_hl_db     [expr {20 * log10(4.0)}] \
         gain_step_db   [expr {20 * log10(2.5)}] \
         power_hg_mw    [expr {1.8 * (6.0 + 0.12)}] \
+        supply_hg_ma   6.12 \
+        supply_hl_ma   3.12 \
         core_over_iref 50.0 \
         core_ma        6.0 \
         settle_hl_ns   [settleTime 20e-9]]
