@@ -9,7 +9,7 @@
 * CL tunes LD to 2.45 GHz with M2's drain and the mixer
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* Co coupling to the mixer, 2 pF
+* Co coupling to the mixer, 2 pF, metal3 plate on rfout
 xco1 out rfout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xco2 out rfout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
