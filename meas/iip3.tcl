@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------
+# iip3.tcl  third-order intercept from two-tone records
+# ----------------------------------------------------------------------------
+
+namespace eval ::meas {
+
+    # A product more than 140 dB below the tones, or a tone as far below
+    # the record's peak, is taken as absent. A record made by an ideal source
+    # leaves more than that after the DFT.
+    variable absentProduct 1e-7
+}
+
+# ----------------------------------------------------------------------------
+# Intercept
+# ----------------------------------------------------------------------------
+
+# Input-referred intercept in dBm from the available input power of one tone,
+# and the output amplitudes of the tone and of the product.
+proc ::meas::intercept {pin_dbm tone product} {
+    if {![string is double -strict $pin_dbm]} {
+        error "input power \"$pin_dbm\" is not a number"
+    }
+    foreach {name value} [list tone $tone product $product] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "$name amplitude \"$value\" is not positive"
+        }
+    }
+    expr {$pin_dbm + 10.0 * log10($tone / $product)}
+}
+
+# ----------------------------------------------------------------------------
+# Two-tone record
+# ----------------------------------------------------------------------------
+
+# Output amplitudes of both tones and of both third-order products, and the
+# intercept. The intercept takes the larger product against the two tones'
+# mean level in dB. product1 is 2 f1 - f2 and product2 is 2 f2 - f1, in
+# whichever order the tones are given.
+proc ::meas::two_tone {time values f1 f2 t1 t2 pin_dbm} {
+    variable absentProduct
+
+    foreach freq [list $f1 $f2] {
+        if {![string is double -strict $freq] || !($freq > 0)} {
+            error "tone frequency \"$freq\" is not positive"
+        }
+    }
+
+    # the four frequencies must fall on distinct bins of the window
+    set span [expr {$t2 - $t1}]
+    set p1 [expr {2.0 * $f1 - $f2}]
+    set p2 [expr {2.0 * $f2 - $f1}]
+    if {abs($f2 - $f1) * $span < 0.99} {
+        error "tones $f1 and $f2 Hz are not distinct in a window of $span s"
+    }
+    if {!($p1 > 0 && $p2 > 0)} {
+        error "third-order products of $f1 and $f2 Hz lie below zero frequency"
+    }
+
+    set tone1    [tone_amplitude $time $values $f1 $t1 $t2]
+    set tone2    [tone_amplitude $time $values $f2 $t1 $t2]
+    set product1 [tone_amplitude $time $values $p1 $t1 $t2]
+    set product2 [tone_amplitude $time $values $p2 $t1 $t2]
+
+    # tones far below the record's own peak are taken as absent
+    lassign [window $time $t1 $t2] first last
+    set peak 0.0
+    foreach value [lrange $values $first $last] {
+        set peak [expr {max($peak, abs($value))}]
+    }
+    foreach {freq value} [list $f1 $tone1 $f2 $tone2] {
+        if {!($value > $absentProduct * $peak)} {
+            error "no tone at $freq Hz ([format %.3g $value] against a peak of\
+                [format %.3g $peak])"
+        }
+    }
+    set tone [expr {sqrt($tone1 * $tone2)}]
+    foreach {name value freq} [list product1 $product1 $p1 product2 $product2 $p2] {
+        if {!($value > $absentProduct * $tone)} {
+            error "no third-order product at $freq Hz\
+                ([format %.3g $value] against tones of [format %.3g $tone])"
+        }
+    }
+
+    set worst [expr {max($product1, $product2)}]
+    dict create \
+        f1       $f1 \
+        f2       $f2 \
+        pin_dbm  $pin_dbm \
+        tone1    $tone1 \
+        tone2    $tone2 \
+        product1 $product1 \
+        product2 $product2 \
+        iip3_dbm [intercept $pin_dbm $tone $worst]
+}
+
+# Slope in dB/dB of each product against the input tone power between two
+# two_tone results at different levels, as a list {product1 product2}.
+proc ::meas::product_slopes {first second} {
+    foreach key {f1 f2} {
+        if {[dict get $first $key] != [dict get $second $key]} {
+            error "the two levels have different tones"
+        }
+    }
+    set step [expr {[dict get $second pin_dbm] - [dict get $first pin_dbm]}]
+    if {abs($step) < 0.1} {
+        error "levels [dict get $first pin_dbm] and [dict get $second pin_dbm] dBm\
+            are too close for a slope"
+    }
+    set slopes {}
+    foreach key {product1 product2} {
+        set low [dict get $first $key]
+        set high [dict get $second $key]
+        if {!($low > 0 && $high > 0)} {
+            error "$key amplitudes $low and $high are not positive"
+        }
+        lappend slopes [expr {20.0 * log10($high / $low) / $step}]
+    }
+    return $slopes
+}

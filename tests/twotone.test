@@ -1,0 +1,405 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# twotone.test  tcltest suite of the two-tone intercept code
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set testDir [file dirname [file normalize [info script]]]
+set measDir [file join [file dirname $testDir] meas]
+
+source [file join $measDir raw.tcl]
+source [file join $measDir rf.tcl]
+source [file join $measDir tone.tcl]
+source [file join $measDir iip3.tcl]
+
+# ----------------------------------------------------------------------------
+# Scratch folder and helpers
+# ----------------------------------------------------------------------------
+
+set scratchRoot /tmp
+if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
+    set scratchRoot $env(TMPDIR)
+}
+set scratch [file join $scratchRoot twotone-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# numeric lists equal within 1e-6, or within the tolerance given first
+proc closeMatch {expected actual} {
+    set tolerance 1e-6
+    if {[lindex $expected 0] eq "tolerance"} {
+        set tolerance [lindex $expected 1]
+        set expected [lrange $expected 2 end]
+    }
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {[string is double -strict $e]} {
+            if {![string is double -strict $a] || abs($e - $a) > $tolerance} {
+                return 0
+            }
+        } elseif {$e ne $a} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close closeMatch
+
+proc readBytes {path} {
+    set channel [open $path rb]
+    set content [read $channel]
+    close $channel
+    return $content
+}
+
+proc writeBytes {path content} {
+    set channel [open $path wb]
+    puts -nonewline $channel $content
+    close $channel
+    return $path
+}
+
+# ------------------------------------------------------------ records -------
+set f1    2.449e9
+set f2    2.451e9
+set lower [expr {2 * $f1 - $f2}]
+set upper [expr {2 * $f2 - $f1}]
+set step  20e-12
+
+# Output of a two-tone record from t = 0: a dc level, the two tones, the two
+# third-order products, a fifth-order product (3 f1 - 2 f2) and the second
+# harmonic of f1, each with its own phase. Amplitudes are tone1 tone2
+# lower upper.
+proc outputRecord {count amplitudes} {
+    lassign $amplitudes tone1 tone2 product1 product2
+    set pi2 [expr {2 * acos(-1)}]
+    set fifth [expr {3 * $::f1 - 2 * $::f2}]
+    set time {}
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        set t [expr {$index * $::step}]
+        lappend time $t
+        lappend values [expr {0.6
+            + $tone1 * sin($pi2 * $::f1 * $t + 0.3)
+            + $tone2 * sin($pi2 * $::f2 * $t - 1.1)
+            + $product1 * sin($pi2 * $::lower * $t + 2.0)
+            + $product2 * sin($pi2 * $::upper * $t - 0.4)
+            + 3e-5 * sin($pi2 * $fifth * $t + 0.9)
+            + 0.01 * sin($pi2 * 2 * $::f1 * $t)}]
+    }
+    list $time $values
+}
+
+# Source of the same record: both tones at the open-circuit amplitude given.
+proc sourceRecord {count amplitude} {
+    set pi2 [expr {2 * acos(-1)}]
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        set t [expr {$index * $::step}]
+        lappend values [expr {$amplitude * (sin($pi2 * $::f1 * $t)
+            + sin($pi2 * $::f2 * $t))}]
+    }
+    return $values
+}
+
+# binary transient raw file with time, v(src) and v(rfout), as ngspice writes
+proc writeRaw {path time source output} {
+    set count [llength $time]
+    set header [join [list \
+        "Title: two-tone case for twotone.test" \
+        "Date: none" \
+        "Plotname: Transient Analysis (linearized)" \
+        "Flags: real" \
+        "No. Variables: 3" \
+        "No. Points: $count" \
+        "Variables:" \
+        "\t0\ttime\ttime" \
+        "\t1\tv(src)\tvoltage" \
+        "\t2\tv(rfout)\tvoltage" \
+        "Binary:"] \n]
+    set numbers {}
+    foreach t $time s $source o $output {
+        lappend numbers $t $s $o
+    }
+    writeBytes $path "$header\n[binary format q* $numbers]"
+}
+
+# dBm available from 50 ohm for an open-circuit amplitude
+proc availableDbm {amplitude} {
+    expr {10 * log10($amplitude * $amplitude / 400.0 / 1e-3)}
+}
+
+# post script run, returns exit status, stdout and stderr
+proc runPost {script args} {
+    set out [file join $::scratch post.out]
+    set err [file join $::scratch post.err]
+    set status 0
+    if {[catch {
+        exec [info nameofexecutable] [file join $::measDir $script] {*}$args \
+            > $out 2> $err
+    } message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error $message
+        }
+        set status [lindex $code 2]
+    }
+    list $status [readBytes $out] [readBytes $err]
+}
+
+# figures of a post script as a dict, checking the "name = number" form
+proc figures {text} {
+    set values {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]
+                || ![string is double -strict $value]} {
+            error "bad figure line \"$line\""
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc pick {values names} {
+    lmap name $names {dict get $values $name}
+}
+
+# ------------------------------------------------------------ known cases ---
+# Tones of 0.1 V and products of 0.1 and 0.2 mV at -30 dBm per tone give
+# IIP3 = -30 + 10 log10(0.1 / 2e-4), from the larger product.
+set base      -30.0
+set knownIip3 [expr {-30.0 + 10 * log10(0.1 / 2e-4)}]
+
+# 1.1 us at 20 ps, so a window of 0 to 1 us fits with room to spare
+set count 55001
+lassign [outputRecord $count {0.1 0.1 1e-4 2e-4}] time upperLarger
+lassign [outputRecord $count {0.1 0.1 3e-4 1.5e-4}] time lowerLarger
+
+# ----------------------------------------------------------------------------
+# Intercept
+# ----------------------------------------------------------------------------
+
+test iip3-1.1 {intercept of a product 60 dB below the tone is 30 dB up} -body {
+    list [::meas::intercept -30 0.1 1e-4] [::meas::intercept -25 0.2 2e-4]
+} -match close -result {0.0 5.0}
+
+test iip3-1.2 {intercept is half the tone to product ratio in dB} -body {
+    ::meas::intercept -30 0.1 2e-4
+} -match close -result [list tolerance 1e-9 [expr {-30 + 10 * log10(500.0)}]]
+
+test iip3-1.3 {zero product amplitude fails} -body {
+    ::meas::intercept -30 0.1 0.0
+} -returnCodes error -result {product amplitude "0.0" is not positive}
+
+test iip3-1.4 {negative tone amplitude fails} -body {
+    ::meas::intercept -30 -0.1 1e-4
+} -returnCodes error -result {tone amplitude "-0.1" is not positive}
+
+test iip3-1.5 {input power that is not a number fails} -body {
+    ::meas::intercept x 0.1 1e-4
+} -returnCodes error -result {input power "x" is not a number}
+
+# ----------------------------------------------------------------------------
+# Two-tone record
+# ----------------------------------------------------------------------------
+
+test iip3-2.1 {amplitudes and intercept, upper product larger} -body {
+    set result [::meas::two_tone $time $upperLarger $f1 $f2 0 1e-6 $base]
+    pick $result {tone1 tone2 product1 product2 iip3_dbm}
+} -match close -result [list tolerance 1e-8 0.1 0.1 1e-4 2e-4 $knownIip3]
+
+test iip3-2.2 {same record with the tones given high first} -body {
+    set result [::meas::two_tone $time $upperLarger $f2 $f1 0 1e-6 $base]
+    pick $result {tone1 tone2 product1 product2 iip3_dbm}
+} -match close -result [list tolerance 1e-8 0.1 0.1 2e-4 1e-4 $knownIip3]
+
+test iip3-2.3 {lower product larger, tones low first} -body {
+    set result [::meas::two_tone $time $lowerLarger $f1 $f2 0 1e-6 $base]
+    pick $result {product1 product2 iip3_dbm}
+} -match close -result [list tolerance 1e-8 3e-4 1.5e-4 [expr {-30 + 10 * log10(0.1 / 3e-4)}]]
+
+test iip3-2.4 {lower product larger, tones high first} -body {
+    set result [::meas::two_tone $time $lowerLarger $f2 $f1 0 1e-6 $base]
+    pick $result {product1 product2 iip3_dbm}
+} -match close -result [list tolerance 1e-8 1.5e-4 3e-4 [expr {-30 + 10 * log10(0.1 / 3e-4)}]]
+
+test iip3-2.5 {unequal tones enter by their mean level in dB} -body {
+    lassign [outputRecord $count {0.1 0.025 1e-4 2e-4}] time values
+    dict get [::meas::two_tone $time $values $f1 $f2 0 1e-6 $base] iip3_dbm
+} -match close -result [list tolerance 1e-6 [expr {-30 + 10 * log10(0.05 / 2e-4)}]]
+
+test iip3-2.6 {window 50 ns later gives the same figures} -body {
+    set result [::meas::two_tone $time $upperLarger $f1 $f2 50e-9 1050e-9 $base]
+    pick $result {product1 product2 iip3_dbm}
+} -match close -result [list tolerance 1e-8 1e-4 2e-4 $knownIip3]
+
+test iip3-2.7 {absent lower product fails} -body {
+    lassign [outputRecord $count {0.1 0.1 0.0 2e-4}] time values
+    ::meas::two_tone $time $values $f1 $f2 0 1e-6 $base
+} -returnCodes error -match glob -result {no third-order product at 2447000000.0 Hz*}
+
+test iip3-2.8 {absent upper product fails with the tones high first} -body {
+    lassign [outputRecord $count {0.1 0.1 1e-4 0.0}] time values
+    ::meas::two_tone $time $values $f2 $f1 0 1e-6 $base
+} -returnCodes error -match glob -result {no third-order product at 2453000000.0 Hz*}
+
+test iip3-2.9 {window off the 1 MHz grid fails} -body {
+    ::meas::two_tone $time $upperLarger $f1 $f2 0 1.0004e-6 $base
+} -returnCodes error -match glob -result {window holds 2449.980 periods of 2.449e9 Hz}
+
+test iip3-2.10 {equal tones fail} -body {
+    ::meas::two_tone $time $upperLarger $f1 $f1 0 1e-6 $base
+} -returnCodes error -match glob -result {tones * are not distinct*}
+
+test iip3-2.11 {tones 0.5 MHz apart in a 1 us window fail} -body {
+    ::meas::two_tone $time $upperLarger $f1 [expr {$f1 + 5e5}] 0 1e-6 $base
+} -returnCodes error -match glob -result {tones * are not distinct*}
+
+test iip3-2.12 {record shorter than the window fails} -body {
+    ::meas::two_tone [lrange $time 0 25000] [lrange $upperLarger 0 25000] \
+        $f1 $f2 0 1e-6 $base
+} -returnCodes error -match glob -result {window * lies outside the record}
+
+test iip3-2.13 {products below zero frequency fail} -body {
+    ::meas::two_tone $time $upperLarger 1e6 3e6 0 1e-6 $base
+} -returnCodes error -match glob -result {*below zero frequency}
+
+test iip3-2.14 {record without tones fails} -body {
+    ::meas::two_tone $time [lrepeat $count 0.6] $f1 $f2 0 1e-6 $base
+} -returnCodes error -match glob -result {no tone at 2.449e9 Hz*}
+
+# ----------------------------------------------------------------------------
+# Slope between two levels
+# ----------------------------------------------------------------------------
+
+# 5 dB up: tones 5 dB up, products 15 dB up
+set tone5    [expr {0.1 * 10 ** (5 / 20.0)}]
+set product5 [expr {10 ** (15 / 20.0)}]
+lassign [outputRecord $count [list $tone5 $tone5 [expr {1e-4 * $product5}] \
+    [expr {2e-4 * $product5}]]] time raisedValues
+set baseResult [::meas::two_tone $time $upperLarger $f1 $f2 0 1e-6 -30]
+set raisedResult [::meas::two_tone $time $raisedValues $f1 $f2 0 1e-6 -25]
+
+test iip3-3.1 {products 15 dB up for tones 5 dB up have a slope of 3} -body {
+    ::meas::product_slopes $baseResult $raisedResult
+} -match close -result {tolerance 1e-6 3.0 3.0}
+
+test iip3-3.2 {slope is the same with the levels in either order} -body {
+    ::meas::product_slopes $raisedResult $baseResult
+} -match close -result {tolerance 1e-6 3.0 3.0}
+
+test iip3-3.3 {intercept of a slope-3 pair is the same at both levels} -body {
+    expr {[dict get $raisedResult iip3_dbm] - [dict get $baseResult iip3_dbm]}
+} -match close -result {tolerance 1e-6 0.0}
+
+test iip3-3.4 {two results at one level fail} -body {
+    ::meas::product_slopes $baseResult $baseResult
+} -returnCodes error -match glob -result {*too close for a slope}
+
+test iip3-3.5 {results with different tones fail} -body {
+    ::meas::product_slopes $baseResult [dict replace $raisedResult f1 $f2 f2 $f1]
+} -returnCodes error -result {the two levels have different tones}
+
+# ----------------------------------------------------------------------------
+# Post script
+# ----------------------------------------------------------------------------
+
+# Four raw files of 1.25 us at 20 ps. High gain has a gain of 10 and the
+# products of the known case. High linearity has a gain of 4, products of
+# 8 and 4 uV, and a lower product that rises 12.5 dB for the 5 dB step.
+set postCount 62501
+set postFolder [file join $scratch post]
+file mkdir $postFolder
+set drive [expr {0.02}]
+set raise [expr {10 ** (5 / 20.0)}]
+set cases [list \
+    hg_base   [list $drive 0.1 1e-4 2e-4] \
+    hg_raised [list [expr {$drive * $raise}] [expr {0.1 * $raise}] \
+        [expr {1e-4 * $raise ** 3}] [expr {2e-4 * $raise ** 3}]] \
+    hl_base   [list $drive 0.04 8e-6 4e-6] \
+    hl_raised [list [expr {$drive * $raise}] [expr {0.04 * $raise}] \
+        [expr {8e-6 * $raise ** 2.5}] [expr {4e-6 * $raise ** 3}]]]
+foreach {name values} $cases {
+    lassign $values amplitude tone product1 product2
+    lassign [outputRecord $postCount [list $tone $tone $product1 $product2]] \
+        postTime output
+    writeRaw [file join $postFolder twotone_$name.raw] $postTime \
+        [sourceRecord $postCount $amplitude] $output
+}
+
+test iip3-4.1 {post_twotone figures of the synthetic cases} -body {
+    lassign [runPost post_twotone.tcl $postFolder] status out err
+    set values [figures $out]
+    set hl [expr {-30 + 10 * log10(0.04 / 8e-6)}]
+    list $status $err [closeMatch [list tolerance 1e-4 \
+        $knownIip3 $hl [expr {$hl - $knownIip3}] 20.0 [expr {20 * log10(4.0)}] \
+        3.0 3.0 2.5 3.0 -30.0 -25.0 $knownIip3] \
+        [pick $values {iip3_hg_dbm iip3_hl_dbm iip3_step_db gain_hg_db gain_hl_db
+            im3_slope_hg_lower im3_slope_hg_upper im3_slope_hl_lower
+            im3_slope_hl_upper hg_base_pin_dbm hl_raised_pin_dbm
+            hg_raised_iip3_dbm}]]
+} -result {0 {} 1}
+
+test iip3-4.2 {post_twotone amplitudes in mV} -body {
+    lassign [runPost post_twotone.tcl $postFolder] status out err
+    pick [figures $out] {hg_base_tone1_mv hg_base_tone2_mv hg_base_im3_lower_mv
+        hg_base_im3_upper_mv hl_base_im3_lower_mv hl_base_im3_upper_mv}
+} -match close -result {tolerance 1e-6 100.0 100.0 0.1 0.2 0.008 0.004}
+
+test iip3-4.3 {empty bins of the synthetic cases are far below the products} -body {
+    lassign [runPost post_twotone.tcl $postFolder] status out err
+    set values [figures $out]
+    expr {[dict get $values floor_hg_db] < -150 && [dict get $values floor_hl_db] < -150}
+} -result 1
+
+test iip3-4.4 {post_twotone with a truncated raw file fails} -body {
+    set folder [file join $scratch post_short]
+    file copy -force $postFolder $folder
+    set path [file join $folder twotone_hl_raised.raw]
+    writeBytes $path [string range [readBytes $path] 0 end-64]
+    lassign [runPost post_twotone.tcl $folder] status out err
+    list [expr {$status != 0}] $out [string match {post_twotone: *Binary section holds*} $err]
+} -result {1 {} 1}
+
+test iip3-4.5 {post_twotone without one of the four files fails} -body {
+    set folder [file join $scratch post_three]
+    file copy -force $postFolder $folder
+    file delete [file join $folder twotone_hg_raised.raw]
+    lassign [runPost post_twotone.tcl $folder] status out err
+    list [expr {$status != 0}] $out [string match {post_twotone: *twotone_hg_raised.raw*} $err]
+} -result {1 {} 1}
+
+test iip3-4.6 {post_twotone with a product absent fails} -body {
+    set folder [file join $scratch post_absent]
+    file copy -force $postFolder $folder
+    lassign [outputRecord $postCount {0.04 0.04 8e-6 0.0}] postTime output
+    writeRaw [file join $folder twotone_hl_base.raw] $postTime \
+        [sourceRecord $postCount $drive] $output
+    lassign [runPost post_twotone.tcl $folder] status out err
+    list [expr {$status != 0}] $out [string match {post_twotone: no third-order product at 2453000000.0 Hz*} $err]
+} -result {1 {} 1}
+
+test iip3-4.7 {post_twotone with a record too short for the window fails} -body {
+    set folder [file join $scratch post_brief]
+    file copy -force $postFolder $folder
+    set short 50001
+    lassign [outputRecord $short {0.1 0.1 1e-4 2e-4}] postTime output
+    writeRaw [file join $folder twotone_hg_base.raw] $postTime \
+        [sourceRecord $short $drive] $output
+    lassign [runPost post_twotone.tcl $folder] status out err
+    list [expr {$status != 0}] $out [string match {post_twotone: *lies outside the record*} $err]
+} -result {1 {} 1}
+
+# ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+file delete -force $scratch
+exit [expr {$failed > 0}]

@@ -1,0 +1,89 @@
+# gamma-boost transistor two-tone at tt
+
+The core was run on its schematic (estimated wire loads) in the lumped
+testbench network of `bench/twotone.sp`, with two tones at 2.449 and
+2.451 GHz of equal available power from the 50 ohm source, in both modes and
+at two levels per mode. The run was made by `make iip3-transistor`, which
+started on Wed Dec 23 22:56:17 UTC 2026 on commit e28b18c, with no change in
+`ip/` beside it (the files of this bench were new and not yet committed). It
+took 374 s of wall time, of which each of the four ngspice cases took 75 to
+94 s and `meas/post_twotone.tcl` 40 s, while other simulations shared the
+machine.
+
+## 1. Method
+
+The deck starts from the operating point at the tt corner of the locked
+limits (tt, 1.8 V, 27 C), through `signoff sim sweeps/iip3_transistor.toml
+twotone --corner tt --samples 0`. Each case runs 1.25 us with a fixed
+1.25 ps step, reltol 1e-6, vntol 1 nV and abstol 1 fA, and the window is
+250 ns to 1.25 us, so every tone, product and empty bin lies on a whole
+1 MHz bin. The input power of each tone is taken from the source record.
+IIP3 is Pin + (Pfund - Pim3)/2, with the larger of the two products against
+the mean level of the two tones in dB. The slope is that of each product
+against the input power between the base level (-30 dBm per tone) and the
+raised level (-25 dBm per tone).
+
+## 2. Results
+
+The table gives the figures of this run (schematic, tt).
+
+| Figure | HG | HL | Limit |
+|---|---|---|---|
+| IIP3 at -30 dBm per tone (dBm) | -0.62 | 3.38 | HG at least -12 |
+| HL less HG IIP3 (dB) | | 4.00 | at least 3 (stretch) |
+| Tone gain at -30 dBm (dB) | 21.99 | 14.03 | |
+| Slope, 2f1 - f2 (dB/dB) | 3.17 | 3.18 | |
+| Slope, 2f2 - f1 (dB/dB) | 3.16 | 3.18 | |
+| IIP3 at -25 dBm per tone (dBm) | -1.05 | 2.93 | |
+
+The IIP3 rows of the specification are judged on the model, so these
+figures stand beside them and judge nothing. Both rows would be met by the
+transistors at tt.
+
+The table gives the output amplitudes at the two levels (schematic, tt).
+
+| Mode | Pin per tone (dBm) | 2.449 GHz (mV) | 2.451 GHz (mV) | 2.447 GHz (mV) | 2.453 GHz (mV) |
+|---|---|---|---|---|---|
+| HG | -30.0004 | 125.72 | 125.75 | 0.1426 | 0.1449 |
+| HG | -25.0003 | 222.51 | 222.57 | 0.8826 | 0.8959 |
+| HL | -30.0004 | 50.26 | 50.27 | 0.02305 | 0.02307 |
+| HL | -25.0003 | 89.16 | 89.18 | 0.1436 | 0.1437 |
+
+The slopes lie 0.16 to 0.18 above 3, and IIP3 falls by 0.43 dB (HG) and
+0.46 dB (HL) from the base to the raised level. The fifth-order products at
+2.445 and 2.455 GHz read 94 dB below the tones at the base level and 85 dB
+at the raised level in HG, so the higher-order terms account for the excess
+slope.
+
+## 3. Numerical floor
+
+The bins at 2.448, 2.450 and 2.452 GHz hold no intermodulation product of
+any order, so they show the floor of the integration and of the settling.
+The largest of them lies 90 dB (HG) and 71 dB (HL) below the larger product
+at the base level, and 66 dB (HG) below it at the raised level. A floor
+66 dB down moves a product by at most 0.005 dB.
+
+The step and tolerances were chosen from single-case runs of the HG base
+level on the circuit of commit 3ae5037, with the same network and window in
+a scratch deck. The table gives their intercepts.
+
+| Internal step (ps) | Tolerances | IIP3 (dBm) | Empty bins below the products (dB) |
+|---|---|---|---|
+| 5 | reltol 1e-4, default vntol | -0.956 | 93 |
+| 2.5 | reltol 1e-5, default vntol | -0.919 | 86 |
+| 1.25 | reltol 1e-5, default vntol | -0.879 | 89 |
+| 0.625 | reltol 1e-5, default vntol | -0.774 | 91 |
+| 2.5 | reltol 1e-6, vntol 1 nV, abstol 1 fA | -0.914 | 62 |
+| 1.25 | reltol 1e-6, vntol 1 nV, abstol 1 fA | -0.920 | 102 |
+
+With the default vntol of 1 uV the products did not converge with the step.
+The 2f1 - f2 product moved by 0.8 dB between 5 and 0.625 ps, although the
+empty bins stayed low. With the tight tolerances 2.5 and 1.25 ps agree within 0.006 dB. At
+2.5 ps the linearized source tones read 0.001 dB low, which shows points off
+the output grid, and the empty bins rose, so the bench uses 1.25 ps. The
+same pair of runs in HL, on the circuit of commit dbfd9f9, gave 3.210 and
+3.174 dBm.
+
+On the circuit of commit 3ae5037, before the steer and HL changes that
+followed it, the converged HG figure of -0.92 dBm agrees with the -0.97 dBm of
+the design review (R1). HL was not run on that circuit here.
