@@ -13,7 +13,7 @@ gamma-boost transient bench
 
 .param iref_a  = 120e-6
 .param t_ramp  = 100e-9
-.param t_mode  = 500e-9
+.param t_mode  = 1000e-9
 .param t_edge  = 1e-9
 .param v_tone  = 20e-3
 
@@ -44,7 +44,7 @@ xmix  rfout lop 0 bbp bbm 0   gb_mixer
 set num_threads=1
 set filetype=binary
 save v(src) v(rfout) v(hg) v(vsrc) i(vsup) i(vild) i(viref)
-tran 5p 1u 0 5p
+tran 5p 1.5u 0 5p
 linearize v(src) v(rfout) v(hg) v(vsrc) i(vsup) i(vild) i(viref)
 write tran.raw v(src) v(rfout) v(hg) v(vsrc) i(vsup) i(vild) i(viref)
 .endc

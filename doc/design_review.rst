@@ -136,3 +136,114 @@ columns.
      - The source resistor stays at the corner temperature and the post
        script rescales its term to 290 K from SIGNOFF_TEMP.
      - tcltest cases post-3.1, post-3.5 and post-3.6
+
+3. Review of the first circuit
+==============================
+
+The first circuit was read as netlists, operating points and the ``tran``
+waveform, with three runs beside its own benches. The table keeps each
+finding with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A transistor two-tone at tt read HG IIP3 -0.97 dBm and HL IIP3
+       -1.05 dBm, so the steering step bought no linearity.
+     - stretch row iip3_step missed by about 3 dB
+     - Two recorded attempts (notes on high-linearity attempts 1 and 2).
+       The second damps a 1.6 pF Cb1 with a 186 ohm poly resistor and cuts
+       M4 to 14 fingers. HL IIP3 is now 4.00 dB above HG at tt.
+     - ``make iip3-transistor`` in both modes at tt, recorded in the
+       transistor two-tone record
+   * - R2
+     - In HG the steer pull-down drew about 40 uA through the cascode gate
+       resistor, so vcas sat 80 mV low in that mode only and the supply
+       current stepped by 7 % at the mode edge.
+     - costs margin
+     - Steer fed from vdd through its own resistor (note on the steer
+       feed). vcas reads 1.799 V in both modes.
+     - ``tran`` prints ``supply_hg_ma`` and ``supply_hl_ma`` at every
+       corner (5.17 and 5.42 mA at tt)
+   * - R3
+     - Only K was gated, and |D| read 0.992 to 0.994, so the stability
+       claim lacked its companion condition.
+     - a stability claim without its proof
+     - Own rows ``delta_hg`` and ``delta_hl`` hold |D| below 1 at every
+       corner. ``stab`` also prints the least mu factor in each mode.
+     - ``stab`` at every corner; tcltest cases rf-3.1 to rf-3.7
+
+4. Findings of the crossing runs
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - With the 0.41 pF Cb1 of attempt 1, HL S11 read -5.77 dB at the
+       ff_passives_high crossing (ff, 1.98 V, -40 C, res and cap high),
+       because the HL resonance sat below the band and the match rested on
+       the switch's on-resistance.
+     - blocked s11_hl at a crossing
+     - Attempt 2 (damped Cb1 branch). HL S11 is -10.37 dB or lower at every
+       corner and crossing.
+     - ``make crossings``, recorded in the crossing record
+
+5. Review of the high-linearity change
+======================================
+
+The change of attempts 1 and 2 was reviewed by a reviewer who had no part
+in it, with the benches run at every corner and crossing on the schematic
+of commit f0ef762, the ``ac`` mismatch samples at tt, and the two-tone at
+ss_hot and ff_cold. No row failed. HL IIP3 read 4.32 dB above HG at ss_hot
+and 4.80 dB at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - In HG the 1.6 pF Cb1 charges through the 20 kohm hold resistor and
+       Rb2, which slows the gate bias to a time constant near 80 ns. The
+       ``tran`` bench read its HG window at 400 to 500 ns, 3 % short of the
+       settled supply current at ss_hot, so power read low.
+     - wrong figures, in the direction that hides a miss
+     - The mode edge moved to 1 us and the record to 1.5 us. The post
+       script places its windows from the mode edge and the record's end,
+       and fails when the HG supply current moves by more than 0.5 %
+       between a window 200 ns earlier and the HG window.
+     - ``tran`` at every corner; tcltest case post-2.6 (a drifting bias
+       must fail)
+   * - 17
+     - HG noise figure at ss_hot reads 4.01 dB, a margin of 0.99 dB against
+       the 1 dB margin rule. The off-state Cb1 branch loads g and cost
+       0.07 dB.
+     - costs margin
+     - None on the schematic. The figure after extraction is the one that
+       counts, and it is given in the README.
+     - ``noise`` at ss_hot
+   * - 18
+     - The new nodes damp and bank carry no wire-load estimate, and the
+       MIM model has no bottom-plate capacitance. An estimate of 16 fF on
+       damp and 5 fF on bank moved HG S11 at ss_hot from -11.71 to
+       -10.88 dB.
+     - costs margin
+     - The extracted core replaces every estimate, bottom plates included.
+     - every bench on the extracted core

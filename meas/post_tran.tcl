@@ -12,13 +12,17 @@ source [file join $here tone.tcl]
 set folder [::meas::run_folder post_tran $argv]
 
 # ------------------------------------------------------------ timing --------
-# Windows of exactly 245 periods at 2.45 GHz. They must agree with t_mode in
-# the deck: the high-gain window ends at the mode edge.
-set tone       2.45e9
-set hgWindow   {400e-9 500e-9}
-set hlWindow   {900e-9 1000e-9}
-set stepWindow 20e-9
-set settleBand 0.5
+# Windows of exactly 245 periods at 2.45 GHz, placed from the record: the
+# high-gain window ends 5 ns before the mode edge and the high-linearity
+# window ends with the record. A second high-gain window 200 ns earlier
+# checks that the bias has settled before anything is read.
+set tone        2.45e9
+set span        100e-9
+set guard       5e-9
+set checkOffset 200e-9
+set settledBias 0.005
+set stepWindow  20e-9
+set settleBand  0.5
 
 ::meas::report post_tran {
     set plot [::meas::find_plot [::meas::read_raw [file join $folder tran.raw]] \
@@ -35,6 +39,21 @@ set settleBand 0.5
     set supplyCurrent [lmap value [::meas::real_vector $plot i(vsup)] {expr {-$value}}]
     set coreCurrent   [::meas::real_vector $plot i(vild)]
     set refCurrent    [::meas::real_vector $plot i(viref)]
+
+    set recordEnd [lindex $time end]
+    set hlWindow [list [expr {$recordEnd - $span}] $recordEnd]
+    set vddLevel [::meas::average $time $supply {*}$hlWindow]
+    set edge [::meas::crossing $time $hg [expr {$vddLevel / 2.0}] fall 0]
+    set hgWindow [list [expr {$edge - $guard - $span}] [expr {$edge - $guard}]]
+    set checkWindow [lmap t $hgWindow {expr {$t - $checkOffset}}]
+
+    # bias settled before the high-gain window
+    set early [::meas::average $time $supplyCurrent {*}$checkWindow]
+    set late  [::meas::average $time $supplyCurrent {*}$hgWindow]
+    if {!(abs($late - $early) <= $settledBias * abs($late))} {
+        error "supply current moves from $early A to $late A in the\
+            $checkOffset s before the high-gain window, the bias has not settled"
+    }
 
     # gain against half the open-circuit source amplitude
     foreach mode {hg hl} {
@@ -58,8 +77,6 @@ set settleBand 0.5
     }
 
     # settling after the mode edge, in whole 49-period windows
-    set vddLevel [::meas::average $time $supply {*}$hgWindow]
-    set edge [::meas::crossing $time $hg [expr {$vddLevel / 2.0}] fall 0]
     set settled {}
     for {set t1 $edge} {$t1 + $stepWindow <= [lindex $hlWindow 1]} \
             {set t1 [expr {$t1 + $stepWindow}]} {

@@ -927,6 +927,26 @@ test post-2.5 {post_tran with a ringing high-linearity gain fails} -body {
 } -result {1 {} {post_tran: high-linearity gain did not settle within 0.5 dB
 }}
 
+# The drift case adds 0.2 mA decaying with 300 ns to the core current, so
+# the supply current still moves by 0.7 % between the check window (195.5 to
+# 295.5 ns) and the high-gain window (395.5 to 495.5 ns).
+set driftFolder [file join $scratch tran_drift]
+file mkdir $driftFolder
+set driftDeck [string map {
+    "bild   ldtop    0        i = 3m + 3m * v(hg) / 1.8"
+    "bild   ldtop    0        i = 3m + 3m * v(hg) / 1.8 + 0.2m * exp(-time / 300n)"
+} [readBytes [file join $cases tran_case.cir]]]
+if {[string first "exp(-time / 300n)" $driftDeck] < 0} {
+    error "the drift case could not be derived from cases/tran_case.cir"
+}
+writeBytes [file join $driftFolder tran_drift.cir] $driftDeck
+exec sh -c "cd '$driftFolder' && ngspice -b tran_drift.cir > tran_drift.log 2>&1"
+
+test post-2.6 {post_tran on a bias still drifting before the mode edge fails} -body {
+    lassign [runPost post_tran.tcl $driftFolder] status out err
+    list [expr {$status != 0}] $out [string match {post_tran: *the bias has not settled*} $err]
+} -result {1 {} 1}
+
 # The divider case runs at 125 C, which post_noise takes from SIGNOFF_TEMP.
 # F - 1 = (398.15 K / 290 K) (200 + 25 + 25) / 800 for cases/noise_case.cir
 set ::env(SIGNOFF_TEMP) 125
