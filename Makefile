@@ -44,7 +44,7 @@ CROSSINGS        = ss_cold ff_hot_low ss_passives_low ff_passives_high
 
 .PHONY: crossings $(CROSSING_BENCHES:%=crossing-%)
 
-crossings:
+crossings: layout
 	rm -rf $(CROSSING_LOGS)
 	mkdir -p $(CROSSING_LOGS) runs
 	echo "date: $$(date)" > $(CROSSING_LOGS)/run.txt
@@ -79,7 +79,7 @@ IIP3_LOG    = build/iip3_transistor
 
 .PHONY: iip3-transistor
 
-iip3-transistor:
+iip3-transistor: layout
 	mkdir -p $(IIP3_LOG)
 	@started=$$(date +%s); \
 	{ echo "date: $$(date)"; \

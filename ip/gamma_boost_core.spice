@@ -12,10 +12,4 @@ xcb   g steer vss             gb_cb
 xbias iref g vss              gb_bias
 xload out rfout vdd vss       gb_load
 
-* wire load estimates, to be removed when drawn
-cwg   g   vss 15f
-cws1  s1  vss 10f
-cwd   d   vss 20f
-cwout out vss 20f
-
 .ends gamma_boost_core

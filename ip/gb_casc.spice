@@ -16,10 +16,10 @@ xccas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xm2 out vcas d vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24
 + ad=13.92 as=15.08 pd=102.96 ps=111.54
 
-* M4 steering device, 14 x 4 um, W4/W2 of 0.58 for about 4 dB of split,
+* M4 steering device, 13 x 4 um, W4/W2 of 0.54 for about 3.8 dB of split,
 * the rest of the step comes from the damped Cb1 branch
-xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=56 nf=14
-+ ad=8.12 as=9.28 pd=60.06 ps=68.64
+xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=52 nf=13
++ ad=8.12 as=8.12 pd=60.06 ps=60.06
 
 * steer feed, 40 kohm and 0.5 pF, about 25 ns to settle. It is taken from
 * vdd beside xrcas, not from vcas, so the pull-down current in high gain

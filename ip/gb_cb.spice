@@ -7,8 +7,9 @@
 
 .subckt gb_cb g steer vss
 
-* Cb0 fixed, 100 fF
-xcb0 g vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* Cb0 fixed, about 20 fF. The drawn wiring at g adds about 40 fF, and a
+* larger Cb0 cut the high-gain real part at g and with it the match.
+xcb0 g vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Cb1 switched, 1.6 pF, so the branch is mostly its 186 ohm resistor at
 * 2.45 GHz. The resistor takes part of the input power in high linearity,

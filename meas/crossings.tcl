@@ -64,7 +64,7 @@ proc ::crossings::read_config {path root {depth 0}} {
         error "missing configuration $path"
     }
 
-    set config [dict create file $path rows {} corners {}]
+    set config [dict create file $path rows {} corners {} library {}]
     set section top
     set entry {}
     set lines [read_lines $path]
@@ -97,6 +97,7 @@ proc ::crossings::read_config {path root {depth 0}} {
             top     { list include }
             spec    { list name figure corners samples }
             corner  { list name process vdd temp res cap }
+            library { list cells layout parasitics }
             default { list }
         }]
         if {$key ni $wanted} {
@@ -118,6 +119,8 @@ proc ::crossings::read_config {path root {depth 0}} {
                     }
                 }
             }
+        } elseif {$section eq "library"} {
+            dict set config library $key $parsed
         } else {
             dict set entry $key $parsed
         }
@@ -194,8 +197,12 @@ proc ::crossings::read_log {path bench corner} {
                 }
                 dict set figures $name $value
             }
-        } elseif {[regexp {^row ([A-Za-z0-9_]+), (met|missed) on the ([^:]+): (\S+)( [^ (]+)? \(([^)]+)\) at (\S+)$} \
+        } elseif {[regexp {^row ([A-Za-z0-9_]+), (met|missed)(?: on the ([^:]+))?: (\S+)( [^ (]+)? \(([^)]+)\) at (\S+)$} \
                 $line -> row verdict netlist value unit limit rowCorner]} {
+            # signoff sim names no netlist when it runs the configured one
+            if {$netlist eq ""} {
+                set netlist "configured netlists"
+            }
             if {![is_number $value]} {
                 error "$where: row $row value $value is not a number"
             }
@@ -452,6 +459,17 @@ proc ::crossings::tree_changes {changed} {
     return "with these files changed or added beside it: [join $files {, }]"
 }
 
+# what the configured netlists are, from the configuration's library
+proc ::crossings::drawn_note {config} {
+    set library [dict get $config library]
+    if {![dict exists $library layout] || ![dict exists $library parasitics]} {
+        return ""
+    }
+    return " The configuration lists [prose_list [dict get $library cells]] with\
+            its layout, so the configured netlist is that layout as signoff\
+            extracts it (parasitics \"[dict get $library parasitics]\")."
+}
+
 proc ::crossings::document {config runs info benches corners} {
     set netlists {}
     set rowNetlists {}
@@ -491,7 +509,7 @@ proc ::crossings::document {config runs info benches corners} {
     lappend text "Every figure is given as its bench printed it, with the verdict of\
             `signoff sim` on each row that it bears on. Mismatch rows are not run\
             here. The netlists were, as signoff sim named them: [join $netlists {; }].\
-            Each verdict was made on the [join $rowNetlists { and }]." ""
+            Each verdict was made on the [join $rowNetlists { and }].[drawn_note $config]" ""
     lappend text $figureTable ""
     if {$scoped} {
         lappend text "A row marked with its corners is bound by the specification to\

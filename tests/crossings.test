@@ -126,6 +126,22 @@ test log-1.1 {figures, verdicts and time of a met run} -body {
         [dict get $run rows s11_hl]
 } -result {0 1.5 {gain_hg_db 21.796 gain_hl_db 13.219 gain_step_db 8.5764 s11_hl_db -6.5084} {verdict met netlist schematic value -6.50842 unit dB limit {at most -6}}}
 
+test log-1.14 {a verdict that names no netlist is on the configured netlists} -body {
+    set run [::crossings::read_log [file join $cases crossings_ac.drawn.log] ac cold]
+    list [dict get $run status] [dict get $run rows gain_step]
+} -result {0 {verdict met netlist {configured netlists} value 7.32858 unit dB limit {at least 6, at most 10}}}
+
+test config-1.5 {a drawn cell names its extraction in the record} -body {
+    set path [file join $scratch drawn.toml]
+    writeText $path [string map {
+        {schematic = "ip/{cell}.spice"}
+        {layout = "build/layout/{cell}.gds"
+parasitics = "c"}
+    } [readText [file join $cases crossings_rows.toml]]]
+    list [::crossings::drawn_note $config] \
+        [::crossings::drawn_note [::crossings::read_config $path $root]]
+} -result {{} { The configuration lists gb_gm and gb_casc with its layout, so the configured netlist is that layout as signoff extracts it (parasitics "c").}}
+
 test log-1.2 {a missed row is read as missed} -body {
     set run [::crossings::read_log [file join $cases crossings_ac.hot.log] ac hot]
     list [dict get $run status] [dict get $run rows s11_hl verdict] \

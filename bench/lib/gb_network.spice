@@ -4,7 +4,7 @@
 
 * ------------------------------------------------------------ values --------
 .param freq_rf = 2.45e9
-.param lg_h    = 6.0e-9
+.param lg_h    = 6.45e-9
 .param lp_h    = 1.0e-9
 .param ls_h    = 3.0e-9
 .param ld_h    = 4.0e-9

@@ -1,0 +1,642 @@
+# ----------------------------------------------------------------------------
+# gamma_boost_core.tcl  drawn LNA core from the kit generators
+# ----------------------------------------------------------------------------
+
+# ------------------------------------------------------------ sizes ---------
+# Transistors give one finger's width and the finger count, capacitors the
+# plate, resistors the length and the kit's width code. Rows and the blocks
+# beside Cb1 move with these sizes, but the grid of the upper rows holds
+# plates up to 30 um only.
+set size {
+    m1     {w 4    l 0.15 units 12}
+    m3     {w 4    l 0.15 units 12}
+    m2     {w 4    l 0.15 nf 24}
+    m4     {w 4    l 0.15 nf 13}
+    mb     {w 4    l 0.15 nf 1}
+    msw    {w 4    l 0.15 nf 8}
+    mpd    {w 1    l 0.15 nf 1}
+    ci     {w 22.2 l 22.2}
+    ca     {w 12.75 l 12.75}
+    cb0    {w 3    l 3}
+    cb1    {w 28   l 28}
+    cl     {w 20   l 20}
+    co     {w 22.2 l 22.2}
+    cd     {w 22.2 l 22.2}
+    cn     {w 22.2 l 22.2}
+    ccas   {w 22.2 l 22.2}
+    cst    {w 15.6 l 15.6}
+    rb1    {l 1.17 type 0p35}
+    rb2    {l 10   type 0p35}
+    rcas   {l 1.2  type 0p35}
+    rst    {l 42.5 type 0p35}
+    rhold  {l 20.6 type 0p35}
+    rdamp  {l 2    type 5p73}
+}
+
+set out_dir build/layout
+file mkdir $out_dir
+
+# ------------------------------------------------------------ helpers -------
+proc param {name key} {
+    global size
+    return [dict get $size $name $key]
+}
+
+proc grid {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    box values [grid $xa] [grid $ya] [grid $xb] [grid $yb]
+    paint $layer
+}
+
+# Metal from layer low to high over the box, with cuts inside it.
+proc stack {low high x1 y1 x2 y2} {
+    set grow [expr {$high == 5 ? 0.15 : 0.06}]
+    for {set level $low} {$level <= $high} {incr level} {
+        set margin [expr {$level == $low || $level == $high ? $grow : 0.06}]
+        rect metal$level [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+            [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+# Places a generator cell with its origin at (x, y), turned a quarter clockwise
+# on request.
+proc place {name device x y params {turn 0}} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
+    select cell $name
+    if {$turn} {clockwise 90}
+    lassign [select bbox] x1 y1 x2 y2
+    move e [expr {[grid $x] - ($x1 + $x2) / 2}]
+    move n [expr {[grid $y] - ($y1 + $y2) / 2}]
+    select clear
+}
+
+proc pin {net layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $net c $layer
+}
+
+# MIM with its cell's left edge at x and its top (or bottom) edge at y.
+# The kit cell sets the plate 0.73 um left of the cell centre.
+proc cap {name key x y {edge top}} {
+    global caps
+    set w [param $key w]
+    set l [param $key l]
+    set cx [expr {$x + $w / 2.0 + 0.93}]
+    set cy [expr {$edge eq "top" ? $y - $l / 2.0 - 0.2 : $y + $l / 2.0 + 0.2}]
+    place $name cap_mim_m3_1 $cx $cy [list w $w l $l]
+    set caps($name) [list $cx $cy $w $l]
+}
+
+proc plate {name} {
+    global caps
+    lassign $caps($name) cx cy w l
+    return [list [expr {$cx - $w / 2.0 - 0.53}] [expr {$cy - $l / 2.0 + 0.2}] \
+        [expr {$cx + $w / 2.0 - 0.93}] [expr {$cy + $l / 2.0 - 0.2}]]
+}
+
+proc bottom {name} {
+    global caps
+    lassign $caps($name) cx cy w l
+    return [list [expr {$cx - $w / 2.0 - 0.93}] [expr {$cy - $l / 2.0 - 0.2}] \
+        [expr {$cx + $w / 2.0 + 0.93}] [expr {$cy + $l / 2.0 + 0.2}]]
+}
+
+# Metal4 from the top plate straight up or down to y.
+proc stub {name y} {
+    lassign [plate $name] x1 y1 x2 y2
+    if {$y > $y2} {
+        rect metal4 $x1 [expr {$y2 - 0.2}] $x2 $y
+    } else {
+        rect metal4 $x1 $y $x2 [expr {$y1 + 0.2}]
+    }
+}
+
+# res_high_po with its centre at (x, y), upright or turned to lie along x.
+proc resistor {name key x y {turn 0}} {
+    global resistors
+    place $name res_high_po_[param $key type] $x $y [list l [param $key l] guard 0] $turn
+    set resistors($name) [list $x $y [param $key l] $turn]
+}
+
+# End pad of a resistor on metal1, widened for vias: end 0 is the bottom
+# (or left) one.
+proc pad {name end {width 0.8}} {
+    global resistors
+    lassign $resistors($name) x y l turn
+    set sign [expr {$end ? 1 : -1}]
+    set near [expr {$l / 2.0 - 0.055}]
+    set far  [expr {$l / 2.0 + 2.05}]
+    set a [expr {$sign * $near}]
+    set b [expr {$sign * $far}]
+    set half [expr {$width / 2.0}]
+    if {$turn} {
+        set box [list [expr {$x + min($a, $b)}] [expr {$y - $half}] \
+            [expr {$x + max($a, $b)}] [expr {$y + $half}]]
+    } else {
+        set box [list [expr {$x - $half}] [expr {$y + min($a, $b)}] \
+            [expr {$x + $half}] [expr {$y + max($a, $b)}]]
+    }
+    rect metal1 {*}$box
+    return $box
+}
+
+# nfet stripe k and finger j positions from the device centre.
+proc stripe_x {x nf k} {
+    if {$nf == 1} {return [expr {$x + ($k == 0 ? -0.22 : 0.22)}]}
+    return [expr {$x + ($k - $nf / 2.0) * 0.48}]
+}
+
+proc finger_x {x nf j} {
+    if {$nf == 1} {return $x}
+    return [expr {$x + ($j - ($nf - 1) / 2.0) * 0.48}]
+}
+
+# Via from a source or drain stripe to a metal2 rail between y1 and y2.
+proc stripe_via {x y1 y2} {
+    rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+}
+
+# Gate buses on metal1 over the top and bottom poly contacts of a
+# multi-finger device, from x1 to x2.
+proc gate_buses {y w x1 x2} {
+    set top [expr {$y + $w / 2.0 + 0.16}]
+    set bottom [expr {$y - $w / 2.0 - 0.16}]
+    rect metal1 $x1 $top $x2 [expr {$top + 0.7}]
+    rect metal1 $x1 $bottom $x2 [expr {$bottom - 0.7}]
+}
+
+# p-tap ring on local interconnect, outer corners (x1, y1) and (x2, y2).
+proc tap_ring {x1 y1 x2 y2} {
+    set width 0.6
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
+            $x1 [expr {$y2 - $width}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $width}] $y2 \
+            [expr {$x2 - $width}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect locali $a $b $c $d
+    }
+    set inset 0.215
+    foreach {a b c d} [list [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y1 + $width - $inset}] \
+            [expr {$x1 + $inset}] [expr {$y2 - $width + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}] \
+            [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x1 + $width - $inset}] [expr {$y2 - $inset}] \
+            [expr {$x2 - $width + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]] {
+        rect psc $a $b $c $d
+    }
+}
+
+# Tie from a metal2 vss strap down to the tap ring.
+proc ring_tie {x1 y1 x2 y2} {
+    rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect mcon $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 - 0.045}] $y1 [expr {$x2 + 0.045}] $y2
+}
+
+# ------------------------------------------------------------ floor plan ----
+load gamma_boost_core -force
+snap internal
+
+set unit_pitch 1.6
+set array_x    6.0
+set array_y    32.0
+set casc_y     [expr {$array_y + 6.92}]
+set unit_w     [param m1 w]
+set units      [expr {[param m1 units] + [param m3 units]}]
+set last       [expr {$units + 1}]
+
+# ------------------------------------------------------------ input array ---
+# Units of two fingers share their drain. A and B are M1 and M3 in ABBA
+# order, and the end units are dummies tied to vss.
+set d_rail   [list [expr {$array_y + 0.75}] [expr {$array_y + 1.9}]]
+set s1_rail  [list [expr {$array_y - 0.55}] [expr {$array_y + 0.55}]]
+set vss_rail [list [expr {$array_y - 1.9}] [expr {$array_y - 0.75}]]
+
+for {set i 0} {$i <= $last} {incr i} {
+    set x [expr {$array_x + $i * $unit_pitch}]
+    if {$i == 0 || $i == $last} {
+        set kind dummy
+    } elseif {(($i - 1) % 4) in {0 3}} {
+        set kind m1
+    } else {
+        set kind m3
+    }
+    set name [expr {$kind eq "dummy" ? "xdummy$i" : "x${kind}_$i"}]
+    place $name nfet_01v8 $x $array_y \
+        [list w $unit_w l [param m1 l] nf 2 guard 0]
+    set left  [stripe_x $x 2 0]
+    set right [stripe_x $x 2 2]
+    switch $kind {
+        dummy {
+            foreach k {0 1 2} {stripe_via [stripe_x $x 2 $k] {*}$vss_rail}
+            set top [expr {$array_y + $unit_w / 2.0}]
+            rect metal1 [expr {$x - 0.595}] [expr {$top - 0.1}] \
+                [expr {$x + 0.595}] [expr {$top + 0.39}]
+            rect metal1 [expr {$x - 0.595}] [expr {$array_y - $unit_w / 2.0 + 0.1}] \
+                [expr {$x + 0.595}] [expr {$array_y - $unit_w / 2.0 - 0.39}]
+        }
+        m1 {
+            stripe_via $x {*}$d_rail
+            stripe_via $left {*}$s1_rail
+            stripe_via $right {*}$s1_rail
+        }
+        m3 {
+            stripe_via $x {*}$d_rail
+            stripe_via $left {*}$vss_rail
+            stripe_via $right {*}$vss_rail
+        }
+    }
+}
+
+set first_x [expr {$array_x + $unit_pitch}]
+set last_x  [expr {$array_x + $units * $unit_pitch}]
+set end_x   [expr {$array_x + $last * $unit_pitch}]
+
+# gate buses with end jumpers around the dummies
+gate_buses $array_y $unit_w [expr {$first_x - 0.385}] [expr {$last_x + 0.385}]
+set bus_top    [expr {$array_y + $unit_w / 2.0 + 0.86}]
+set bus_bottom [expr {$array_y - $unit_w / 2.0 - 0.86}]
+rect metal1 [expr {$array_x - 1.4}] [expr {$bus_top - 0.3}] $first_x $bus_top
+rect metal1 [expr {$array_x - 1.4}] [expr {$bus_bottom + 0.3}] $first_x $bus_bottom
+rect metal1 $last_x [expr {$bus_top - 0.3}] [expr {$end_x + 1.4}] $bus_top
+rect metal1 $last_x [expr {$bus_bottom + 0.3}] [expr {$end_x + 1.4}] $bus_bottom
+rect metal1 [expr {$array_x - 1.4}] $bus_bottom [expr {$array_x - 0.9}] $bus_top
+rect metal1 [expr {$end_x + 0.9}] $bus_bottom [expr {$end_x + 1.4}] $bus_top
+
+# ------------------------------------------------------------ mirror --------
+set mb_x [expr {$end_x + 2.3}]
+set mb_w [param mb w]
+place xmb nfet_01v8 $mb_x $array_y [list w $mb_w l [param mb l] nf 1 guard 0]
+stripe_via [stripe_x $mb_x 1 0] {*}$vss_rail
+rect metal1 [expr {$mb_x + 0.04}] [expr {$array_y + $mb_w / 2.0 - 0.1}] \
+    [expr {$mb_x + 0.335}] [expr {$array_y + $mb_w / 2.0 + 0.39}]
+rect metal1 [expr {$mb_x - 0.145}] [expr {$array_y - $mb_w / 2.0 - 0.16}] \
+    [expr {$mb_x + 0.145}] [expr {$array_y - $mb_w / 2.0 - 0.6}]
+
+# ------------------------------------------------------------ cascode -------
+# M2 and M4 share the d rail below them. Even stripes are their sources on
+# d, odd stripes their drains on out and vdd.
+proc reach {nf} {return [expr {$nf * 0.24 + 0.94}]}
+set m2_x [expr {$array_x + 12.0}]
+set m4_x [expr {$m2_x + [reach [param m2 nf]] + 0.64 + [reach [param m4 nf]]}]
+set m4_half [expr {[param m4 nf] * 0.24 + 0.115}]
+set casc_w [param m2 w]
+set dc_rail  [list [expr {$casc_y - 1.9}] [expr {$casc_y - 0.2}]]
+set top_rail [list [expr {$casc_y + 0.2}] [expr {$casc_y + 1.9}]]
+
+foreach {name x} [list xm2 $m2_x xm4 $m4_x] {
+    set nf [param [string range $name 1 end] nf]
+    place $name nfet_01v8 $x $casc_y [list w $casc_w l [param m2 l] nf $nf guard 0]
+    for {set k 0} {$k <= $nf} {incr k} {
+        stripe_via [stripe_x $x $nf $k] {*}[expr {$k % 2 ? $top_rail : $dc_rail}]
+    }
+    set half [expr {$nf * 0.24 + 0.115}]
+    set reach [reach $nf]
+    gate_buses $casc_y $casc_w [expr {$x - $reach}] [expr {$x + $reach}]
+    foreach side {-1 1} {
+        rect metal1 [expr {$x + $side * ($reach - 0.5)}] [expr {$casc_y - $casc_w / 2.0 - 0.86}] \
+            [expr {$x + $side * $reach}] [expr {$casc_y + $casc_w / 2.0 + 0.86}]
+    }
+    rect metal2 [expr {$x - $half - 0.1}] [lindex $top_rail 0] [expr {$x + $half + 0.1}] [lindex $top_rail 1]
+}
+set dc_end [expr {$m4_x + $m4_half + 0.1}]
+rect metal2 [expr {$m2_x - 6.0}] [lindex $dc_rail 0] $dc_end [lindex $dc_rail 1]
+
+# d straps from the array up to the cascode
+for {set x 13.0} {$x < $dc_end - 0.5} {set x [expr {$x + 4.0}]} {
+    rect metal2 [expr {$x - 0.75}] [lindex $d_rail 0] [expr {$x + 0.75}] [lindex $dc_rail 1]
+}
+
+# ------------------------------------------------------------ rails ---------
+rect metal2 [expr {$first_x - 0.8}] [lindex $d_rail 0] [expr {$last_x + 0.8}] [lindex $d_rail 1]
+rect metal2 [expr {$array_x - 2.4}] [lindex $s1_rail 0] [expr {$last_x + 0.8}] [lindex $s1_rail 1]
+rect metal2 [expr {$array_x - 2.9}] [lindex $vss_rail 0] [expr {$mb_x + 1.9}] [lindex $vss_rail 1]
+
+# ------------------------------------------------------------ ring ----------
+set ring_x1 [expr {$array_x - 3.0}]
+set ring_x2 [expr {$mb_x + 0.365 + 1.6}]
+set ring_y1 [expr {$array_y - 4.46}]
+set ring_y2 [expr {$casc_y + 4.46}]
+tap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+foreach x [list [expr {$ring_x1 + 0.3}] [expr {$ring_x2 - 0.3}]] {
+    ring_tie [expr {$x - 0.15}] [expr {[lindex $vss_rail 0] + 0.1}] \
+        [expr {$x + 0.15}] [expr {[lindex $vss_rail 1] - 0.1}]
+}
+
+# ------------------------------------------------------------ g caps --------
+# Row below the array, tops aligned. The metal4 g bar above them is fed by
+# metal1 fingers from the array's lower gate bus.
+set row0_top 22.6
+set gap      2.0
+cap xca  ca  0.0 $row0_top
+set x [expr {[lindex [bottom xca] 2] + $gap}]
+cap xcb0 cb0 $x $row0_top
+set x [expr {max([lindex [bottom xcb0] 2] + $gap, 28.0)}]
+cap xci1 ci $x $row0_top
+cap xci2 ci [expr {[lindex [bottom xci1] 2] + $gap}] $row0_top
+cap xcb1 cb1 [expr {[lindex [bottom xci2] 2] + $gap}] $row0_top
+
+set gbar_y1 23.6
+set gbar_y2 25.6
+rect metal4 [lindex [plate xca] 0] $gbar_y1 [lindex [plate xcb1] 2] $gbar_y2
+foreach name {xca xcb0 xci1 xci2 xcb1} {
+    stub $name [expr {$gbar_y1 + 0.1}]
+}
+set cb0_x [expr {([lindex [bottom xcb0] 0] + [lindex [bottom xcb0] 2]) / 2.0}]
+foreach x {10.0 14.0 18.0 22.0 26.0 30.0 34.0 38.0 42.0} {
+    if {abs($x - $cb0_x) < 2.0} continue
+    rect metal1 [expr {$x - 0.5}] [expr {$gbar_y1 + 0.2}] [expr {$x + 0.5}] [expr {$bus_bottom + 0.3}]
+    stack 1 4 [expr {$x - 0.44}] [expr {$gbar_y1 + 0.26}] [expr {$x + 0.44}] [expr {$gbar_y2 - 0.26}]
+}
+
+# s1 down the left side to the Ca bottom plate
+rect metal2 0.8 [lindex $s1_rail 0] $array_x [lindex $s1_rail 1]
+stack 2 3 0.9 [expr {[lindex $s1_rail 0] + 0.1}] 2.3 [expr {[lindex $s1_rail 1] - 0.1}]
+rect metal3 0.8 [expr {$row0_top - 0.3}] 2.4 [lindex $s1_rail 1]
+
+# rfin plates joined
+lassign [bottom xci1] x1 y1 x2 y2
+rect metal3 $x2 $y1 [lindex [bottom xci2] 0] $y2
+
+# Cb0 bottom plate up to the ring
+lassign [bottom xcb0] x1 y1 x2 y2
+set x $cb0_x
+rect metal3 [expr {$x - 0.9}] [expr {$y2 - 0.3}] [expr {$x + 0.9}] [expr {$ring_y1 + 0.7}]
+rect metal2 [expr {$x - 0.9}] [expr {$ring_y1 - 0.1}] [expr {$x + 0.9}] [expr {$ring_y1 + 0.7}]
+rect via2 [expr {$x - 0.8}] $ring_y1 [expr {$x + 0.8}] [expr {$ring_y1 + 0.6}]
+ring_tie [expr {$x - 0.75}] [expr {$ring_y1 + 0.15}] [expr {$x + 0.75}] [expr {$ring_y1 + 0.45}]
+
+# ------------------------------------------------------------ upper rows ----
+# Two rows on a column grid. Every bottom plate in them is on vss except
+# Co's, so the vss plates are joined in the gaps into one metal3 sheet.
+set row2 {xcl cl xco1 co xco2 co xcn1 cn xccas1 ccas xccas2 ccas}
+set row3 {xcd1 cd xcd2 cd xcd3 cd xcn2 cn xcd4 cd xcd5 cd}
+set widest 0.0
+set tallest 0.0
+foreach key {cl co cn ccas cd} {
+    set widest [expr {max($widest, [param $key w])}]
+    set tallest [expr {max($tallest, [param $key l])}]
+}
+set pitch  [expr {$widest + 1.86 + 2.0}]
+set row2_y 49.0
+set row3_y [expr {$row2_y + $tallest + 0.4 + 4.0}]
+set column 0
+foreach {name key} $row2 {
+    cap $name $key [expr {$column * $pitch}] $row2_y bottom
+    incr column
+}
+set column 0
+foreach {name key} $row3 {
+    cap $name $key [expr {$column * $pitch}] $row3_y bottom
+    incr column
+}
+
+proc join_plates {layer a b} {
+    lassign [bottom $a] ax1 ay1 ax2 ay2
+    lassign [bottom $b] bx1 by1 bx2 by2
+    if {abs($ay1 - $by1) < 0.01} {
+        rect $layer $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+    } else {
+        rect $layer [expr {max($ax1, $bx1)}] $ay2 [expr {min($ax2, $bx2)}] $by1
+    }
+}
+
+foreach {a b} {xcd1 xcd2 xcd2 xcd3 xcd3 xcn2 xcn2 xcd4 xcd4 xcd5
+        xcn1 xccas1 xccas1 xccas2 xcl xcd1 xcn1 xcn2 xccas1 xcd4 xccas2 xcd5
+        xco1 xco2} {
+    join_plates metal3 $a $b
+}
+
+# vss sheet down to the ring
+set x1 [expr {$ring_x1 + 0.3}]
+set x2 [expr {$ring_x1 + 2.0}]
+rect metal3 $x1 [expr {$ring_y2 - 0.7}] $x2 [expr {$row2_y + 0.3}]
+rect metal2 $x1 [expr {$ring_y2 - 0.7}] $x2 [expr {$ring_y2 + 0.1}]
+rect via2 [expr {$x1 + 0.1}] [expr {$ring_y2 - 0.6}] [expr {$x2 - 0.1}] $ring_y2
+ring_tie [expr {$x1 + 0.15}] [expr {$ring_y2 - 0.45}] [expr {$x2 - 0.15}] [expr {$ring_y2 - 0.15}]
+
+# ------------------------------------------------------------ out -----------
+set obar_y1 46.2
+set obar_y2 48.0
+rect metal4 [lindex [plate xcl] 0] $obar_y1 [lindex [plate xco2] 2] $obar_y2
+foreach name {xcl xco1 xco2} {
+    stub $name [expr {$obar_y2 - 0.1}]
+}
+foreach x [list [expr {$m2_x - 4.5}] $m2_x [expr {$m2_x + 4.5}]] {
+    rect metal2 [expr {$x - 0.75}] [lindex $top_rail 0] [expr {$x + 0.75}] [expr {$obar_y2 - 0.1}]
+    stack 2 4 [expr {$x - 0.69}] [expr {$obar_y1 + 0.26}] [expr {$x + 0.69}] [expr {$obar_y2 - 0.26}]
+}
+
+# ------------------------------------------------------------ vdd -----------
+# Decoupling tops join in a metal4 bar along the top edge. metal5 takes vdd
+# down to a metal2 bar above the ring, which feeds M4 and both resistors.
+set vbar_y1 [expr {$row3_y + $tallest + 0.4 + 0.8}]
+set vbar_y2 [expr {$vbar_y1 + 1.8}]
+rect metal4 [lindex [plate xcd1] 0] $vbar_y1 [lindex [plate xcd5] 2] $vbar_y2
+foreach name {xcd1 xcd2 xcd3 xcd4 xcd5} {
+    stub $name [expr {$vbar_y1 + 0.1}]
+}
+set vdd_y1 44.0
+set vdd_y2 45.6
+set vdd_x  63.0
+rect metal2 [expr {$m4_x - $m4_half}] $vdd_y1 [expr {$vdd_x + 1.0}] $vdd_y2
+foreach x [list [expr {$m4_x - $m4_half + 0.75}] $m4_x [expr {$m4_x + $m4_half - 0.75}]] {
+    rect metal2 [expr {$x - 0.75}] [lindex $top_rail 0] [expr {$x + 0.75}] $vdd_y2
+}
+stack 2 5 [expr {$vdd_x - 0.8}] [expr {$vdd_y1 + 0.2}] [expr {$vdd_x + 0.8}] [expr {$vdd_y2 - 0.2}]
+stack 4 5 [expr {$vdd_x - 0.8}] [expr {$vbar_y1 + 0.2}] [expr {$vdd_x + 0.8}] [expr {$vbar_y2 - 0.2}]
+rect metal5 [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] $vbar_y2
+
+# ------------------------------------------------------------ bias ----------
+# Rb1 takes iref from Mb to the filtered node, Rb2 feeds it to the g bar.
+set rb1_x 53.0
+set rb2_x 56.0
+set rb2_l [param rb2 l]
+resistor xrb1 rb1 $rb1_x 35.0
+resistor xrb2 rb2 $rb2_x [expr {$gbar_y2 + 0.35 + $rb2_l / 2.0 + 2.05}]
+rect metal1 [expr {$mb_x + 0.105}] 32.5 [expr {$rb1_x + 0.4}] 33.3
+pad xrb1 0
+lassign [pad xrb2 1] x1 y1 x2 y2
+set bridge_y [expr {$y1 - 0.05}]
+lassign [pad xrb1 1] x1 y1 x2 y2
+rect metal1 $x1 $y1 $x2 [expr {$bridge_y + 1.8}]
+lassign [pad xrb2 1] x1 y1 x2 y2
+rect metal1 [expr {$rb1_x - 0.4}] $bridge_y $x2 [expr {$bridge_y + 1.8}]
+lassign [pad xrb2 0] x1 y1 x2 y2
+rect metal1 $x1 [expr {$gbar_y1 + 0.2}] $x2 $y2
+stack 1 4 [expr {$x1 + 0.06}] [expr {$gbar_y1 + 0.26}] [expr {$x2 - 0.06}] [expr {$gbar_y2 - 0.26}]
+
+set gap2_y [expr {$row3_y - 2.0}]
+set bias_x [expr {3 * $pitch + 11.0}]
+lassign [pad xrb1 1 1.6] x1 y1 x2 y2
+set bias_y [expr {$y1 + 0.15}]
+stack 1 5 [expr {$x1 + 0.15}] $bias_y [expr {$x2 - 0.15}] [expr {$bias_y + 1.4}]
+rect metal5 $x1 [expr {$bias_y - 0.1}] [expr {$bias_x + 1.0}] [expr {$bias_y + 1.5}]
+rect metal5 [expr {$bias_x - 1.0}] [expr {$bias_y - 0.1}] [expr {$bias_x + 1.0}] [expr {$gap2_y + 1.2}]
+lassign [plate xcn1] x1 y1 x2 y2
+rect metal4 $x1 [expr {$y2 - 0.2}] $x2 [lindex [plate xcn2] 1]
+stack 4 5 [expr {$bias_x - 0.8}] [expr {$gap2_y - 1.2}] [expr {$bias_x + 0.8}] [expr {$gap2_y + 1.0}]
+
+# ------------------------------------------------------------ cascode gate --
+# vcas runs on metal3 from M2's gate past rcas, then on metal5 up to the
+# Ccas plates, which join in the gap under the decoupling row.
+set rcas_x 59.0
+resistor xrcas rcas $rcas_x 41.5
+set vcas_y1 42.4
+set vcas_y2 43.2
+set vcas_x  [expr {4 * $pitch - 1.0}]
+pad xrcas 0
+stack 1 3 [expr {$rcas_x - 0.3}] 39.0 [expr {$rcas_x + 0.3}] 39.9
+rect metal3 [expr {$rcas_x - 0.4}] 38.9 [expr {$rcas_x + 0.4}] $vcas_y2
+lassign [pad xrcas 1] x1 y1 x2 y2
+rect metal1 $x1 $y1 $x2 $vdd_y2
+rect via1 [expr {$x1 + 0.06}] [expr {$vdd_y1 + 0.1}] [expr {$x2 - 0.06}] [expr {$vdd_y2 - 0.1}]
+
+set casc_bus [expr {$casc_y + $casc_w / 2.0 + 0.16}]
+set vx1 [expr {$m2_x - 3.0}]
+set vx2 [expr {$m2_x - 1.5}]
+stack 1 3 $vx1 [expr {$casc_bus + 0.1}] $vx2 [expr {$casc_bus + 0.6}]
+rect metal3 [expr {$vx1 - 0.06}] [expr {$casc_bus + 0.04}] [expr {$vx2 + 0.06}] $vcas_y2
+rect metal3 [expr {$vx1 - 0.06}] $vcas_y1 [expr {$vcas_x + 0.85}] $vcas_y2
+stack 3 5 [expr {$vcas_x - 0.85}] 41.9 [expr {$vcas_x + 0.85}] 43.4
+rect metal5 [expr {$vcas_x - 1.0}] 41.75 [expr {$vcas_x + 1.0}] [expr {$gap2_y + 1.2}]
+rect metal4 [expr {$vcas_x - 0.75}] [expr {$gap2_y - 1.2}] [lindex [plate xccas2] 2] [expr {$gap2_y + 1.2}]
+stub xccas1 [expr {$gap2_y - 1.1}]
+stub xccas2 [expr {$gap2_y - 1.1}]
+stack 4 5 [expr {$vcas_x - 0.7}] [expr {$gap2_y - 1.0}] [expr {$vcas_x + 0.7}] [expr {$gap2_y + 1.0}]
+
+# ------------------------------------------------------------ steer ---------
+# A metal4 run from M4's gate crosses the Cst plate. The feed resistor lies
+# along x under it, and the switch block below takes steer on metal4.
+set steer_y1 40.0
+set steer_y2 41.0
+set jumper_x [expr {$m4_x + [reach [param m4 nf]] - 0.25}]
+stack 1 4 [expr {$jumper_x - 0.19}] [expr {$steer_y1 + 0.1}] [expr {$jumper_x + 0.19}] [expr {$steer_y2 - 0.1}]
+resistor xrst rst 84.5 31.0 1
+set rst_end [lindex [pad xrst 1] 2]
+set cst_x [expr {max($rst_end + 1.5, $vcas_x + 2.5)}]
+cap xcst cst $cst_x 27.0 bottom
+rect metal4 [expr {$jumper_x - 0.27}] $steer_y1 [expr {[lindex [plate xcst] 2] - 1.0}] $steer_y2
+
+lassign [pad xrst 0] x1 y1 x2 y2
+rect metal2 61.5 $y1 62.5 $vdd_y2
+rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
+lassign [pad xrst 1] x1 y1 x2 y2
+stack 1 4 [expr {$x2 - 1.5}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+rect metal4 [expr {$x2 - 1.56}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] $steer_y2
+
+# ------------------------------------------------------------ switch block --
+# Cb1's damping resistor, its switch and the steer pull-down sit right of
+# Cb1, the switch and pull-down in a tap ring of their own.
+set rdamp_x [expr {max([lindex [bottom xcb1] 2] + 3.2, $cst_x - 5.5)}]
+set msw_x   [expr {$rdamp_x + 9.2}]
+set mpd_x   [expr {$msw_x - 3.8}]
+set msw_y   9.0
+set mpd_y   8.0
+set msw_nf  [param msw nf]
+set msw_w   [param msw w]
+set mpd_w   [param mpd w]
+
+resistor xrdamp rdamp $rdamp_x [expr {$msw_y + 3.0}]
+lassign [pad xrdamp 1 5.69] x1 y1 x2 y2
+stack 1 3 [expr {$x1 + 0.2}] [expr {$y1 + 0.15}] [expr {$x2 - 0.2}] [expr {$y2 - 0.15}]
+rect metal3 [expr {[lindex [bottom xcb1] 2] - 0.3}] [expr {$y1 + 0.09}] [expr {$x2 - 0.14}] [expr {$y2 - 0.09}]
+lassign [pad xrdamp 0 5.69] x1 y1 x2 y2
+set bbank [list [expr {$msw_y + 0.2}] [expr {$msw_y + 1.9}]]
+set bvss  [list [expr {$msw_y - 1.9}] [expr {$msw_y - 0.2}]]
+rect via1 [expr {$x1 + 0.15}] [expr {[lindex $bbank 0] + 0.1}] [expr {$x2 - 0.15}] [expr {[lindex $bbank 1] - 0.1}]
+
+place xmsw nfet_01v8 $msw_x $msw_y [list w $msw_w l [param msw l] nf $msw_nf guard 0]
+for {set k 0} {$k <= $msw_nf} {incr k} {
+    stripe_via [stripe_x $msw_x $msw_nf $k] {*}[expr {$k % 2 ? $bbank : $bvss}]
+}
+set msw_reach [reach $msw_nf]
+set msw_half [expr {$msw_nf * 0.24 + 0.115}]
+gate_buses $msw_y $msw_w [expr {$msw_x - $msw_reach}] [expr {$msw_x + $msw_half}]
+set jtop [expr {$msw_y + $msw_w / 2.0 + 2.0}]
+set jx [expr {$msw_x - $msw_reach + 0.25}]
+rect metal1 [expr {$jx - 0.25}] [expr {$msw_y - $msw_w / 2.0 - 0.86}] [expr {$jx + 0.25}] $jtop
+stack 1 4 [expr {$jx - 0.19}] [expr {$jtop - 0.7}] [expr {$jx + 0.19}] [expr {$jtop - 0.06}]
+rect metal2 [expr {$x1 + 0.1}] {*}[lindex $bbank 0] [expr {$msw_x + $msw_half}] [lindex $bbank 1]
+
+place xmpd nfet_01v8 $mpd_x $mpd_y [list w $mpd_w l [param mpd l] nf 1 guard 0]
+set mpd_top [expr {$mpd_y + $mpd_w / 2.0}]
+set mpd_bottom [expr {$mpd_y - $mpd_w / 2.0}]
+rect metal1 [stripe_x $mpd_x 1 1] [expr {$mpd_y - 0.3}] $jx [expr {$mpd_y + 0.3}]
+rect metal1 [expr {$mpd_x - 0.145}] [expr {$mpd_top + 0.16}] [expr {$mpd_x + 0.145}] [expr {$mpd_top + 2.5}]
+rect metal1 [expr {$mpd_x - 0.145}] [expr {$mpd_bottom - 0.16}] [expr {$mpd_x + 0.145}] [expr {$mpd_bottom - 0.7}]
+set left [stripe_x $mpd_x 1 0]
+rect metal1 [expr {$left - 0.15}] [expr {$mpd_bottom + 0.05}] [expr {$left + 0.15}] [expr {$mpd_top - 0.05}]
+rect via1 [expr {$left - 0.13}] [expr {$mpd_bottom + 0.1}] [expr {$left + 0.13}] [expr {$mpd_top - 0.1}]
+
+set ring_b [list [expr {$mpd_x - 1.6}] [expr {$msw_y - 4.4}] \
+    [expr {$msw_x + $msw_half + 1.4}] [expr {$msw_y + 5.6}]]
+tap_ring {*}$ring_b
+set rx2 [lindex $ring_b 2]
+rect metal2 [expr {$left - 0.2}] [lindex $bvss 0] [expr {$rx2 - 0.1}] [lindex $bvss 1]
+ring_tie [expr {$rx2 - 0.45}] [expr {[lindex $bvss 0] + 0.1}] [expr {$rx2 - 0.15}] [expr {[lindex $bvss 1] - 0.1}]
+
+# steer down from the Cst plate to the switch gate
+rect metal4 [expr {$jx - 0.25}] [expr {$jtop - 0.76}] [expr {$jx + 0.25}] [expr {[lindex [plate xcst] 1] + 0.2}]
+
+# hold resistor under the block, bank end on the left
+resistor xrhold rhold [expr {$rdamp_x + 11.5}] 1.0 1
+lassign [pad xrhold 0] x1 y1 x2 y2
+rect metal2 [expr {$x1 + 0.1}] [expr {$y1 - 0.05}] [expr {$x1 + 1.9}] [lindex $bbank 1]
+rect via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.1}] [expr {$x1 + 1.8}] [expr {$y2 - 0.1}]
+lassign [pad xrhold 1] x1 y1 x2 y2
+set ry1 [lindex $ring_b 1]
+rect metal1 [expr {$x2 - 1.5}] $y1 $x2 [expr {$ry1 + 0.6}]
+rect metal1 [expr {$rx2 - 0.6}] [expr {$ry1 + 0.0}] $x2 [expr {$ry1 + 0.6}]
+rect mcon [expr {$rx2 - 0.45}] [expr {$ry1 + 0.2}] [expr {$rx2 - 0.15}] [expr {$ry1 + 0.4}]
+
+# block vss up to the Cst plate, which joins the vss sheet
+set ry2 [lindex $ring_b 3]
+set vx [expr {$msw_x + 0.5}]
+rect metal1 [expr {$vx - 0.6}] [expr {$ry2 - 0.6}] [expr {$vx + 0.6}] $ry2
+rect mcon [expr {$vx - 0.5}] [expr {$ry2 - 0.45}] [expr {$vx + 0.5}] [expr {$ry2 - 0.15}]
+stack 1 3 [expr {$vx - 0.5}] [expr {$ry2 + 0.1}] [expr {$vx + 0.5}] [expr {$ry2 + 0.8}]
+rect metal1 [expr {$vx - 0.56}] [expr {$ry2 - 0.1}] [expr {$vx + 0.56}] [expr {$ry2 + 0.86}]
+rect metal3 [expr {$vx - 0.56}] [expr {$ry2 + 0.04}] [expr {$vx + 1.5}] [expr {[lindex [bottom xcst] 1] + 0.3}]
+join_plates metal3 xcst xccas1
+
+# ------------------------------------------------------------ labels --------
+pin g     metal1 10 [expr {$bus_bottom}] 11 [expr {$bus_bottom + 0.7}]
+pin rfin  metal3 {*}[lrange [bottom xci1] 0 1] [expr {[lindex [bottom xci1] 0] + 1}] [expr {[lindex [bottom xci1] 1] + 1}]
+pin d     metal2 20 [lindex $d_rail 0] 21 [lindex $d_rail 1]
+pin s1    metal2 10 [lindex $s1_rail 0] 11 [lindex $s1_rail 1]
+pin vss   metal2 10 [lindex $vss_rail 0] 11 [lindex $vss_rail 1]
+pin out   metal2 [expr {$m2_x - 1}] [lindex $top_rail 0] [expr {$m2_x + 1}] [lindex $top_rail 1]
+pin rfout metal3 {*}[lrange [bottom xco1] 0 1] [expr {[lindex [bottom xco1] 0] + 1}] [expr {[lindex [bottom xco1] 1] + 1}]
+pin vdd   metal2 [expr {$m4_x - 1}] [lindex $top_rail 0] [expr {$m4_x + 1}] [lindex $top_rail 1]
+pin iref  metal1 51.0 32.6 51.5 33.2
+pin hg    metal1 [expr {$mpd_x - 0.1}] [expr {$mpd_top + 0.8}] [expr {$mpd_x + 0.1}] [expr {$mpd_top + 1.3}]
+
+# ------------------------------------------------------------ output --------
+select top cell
+gds write $out_dir/gamma_boost_core.gds
+
+# Magic's full rules, printed for the log. The DRC style loads a CIF style
+# of its own, so the GDS is written before it.
+drc style drc(full)
+drc check
+drc catchup
+puts "DRC errors: [drc list count total]"
+foreach {why boxes} [drc listall why] {
+    puts "  $why: [llength $boxes] [lrange $boxes 0 1]"
+}
+quit -noprompt
