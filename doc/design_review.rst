@@ -247,3 +247,42 @@ and 4.80 dB at ff_cold.
      - costs margin
      - The extracted core replaces every estimate, bottom plates included.
      - every bench on the extracted core
+
+6. Findings met on the drawn core
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - The first extraction put about 40 fF on g and 90 fF on d. HG S11
+       fell to -8.38 dB at ss_hot and the noise figure rose to 4.52 dB
+       there.
+     - costs margin on s11_hg and nf_hg
+     - Cb0 cut to about 20 fF, Ca to 0.34 pF, LG retuned to 6.45 nH, M4 to
+       13 fingers (note on match and noise margins after extraction).
+     - every bench on the extracted core at every corner, and
+       ``make crossings``
+   * - 20
+     - With the extracted core in every bench, the planted M4 gate slip in
+       the schematic alone no longer reached any simulation, and the fault
+       check read no change in the gain step.
+     - a planted fault that could not be caught
+     - The patch carries the same slip into the drawn strap, so LVS still
+       matches and the extracted core shows it.
+     - ``signoff run`` fault m4_gate_on_vcas (gain step 3.64 dB at tt)
+   * - 21
+     - The extraction writes each finger as its own device, and at the
+       fast corner the kit's models give 24 single fingers about 2.7 %
+       more current than one 24-finger device, so the drawn core draws
+       3 % more than the schematic at ff_cold.
+     - figures differ from the schematic
+     - None. The extracted core is the one signed off, and the core's own
+       row holds its current over the corners.
+     - ``core`` bench of the core's own configuration (core_current)

@@ -14,22 +14,24 @@ and res_high_po, and runs from 1.8 V (1.62 to 1.98 V) over -40 to 85 C.
 
 The inductors, the pad, the source, the mixer and the reference current are
 testbench parts in `bench/lib/gb_network.spice`. The core is
-`ip/gamma_boost_core.spice`.
+`ip/gamma_boost_core.spice`, drawn by `layout/gamma_boost_core.tcl`. In high
+linearity the pin releases steer, so M4 takes about a third of the signal
+current to vdd and the damped Cb1 branch takes part of the input power,
+which lowers the input pair's gate swing and raises that mode's IIP3.
 
 ```
- 50 ohm --LG 6n--Lp 1n--+-- rfin --Ci 2p--+-- g ----------+-------------+
- source (Q 30)          |                 |               |             |
-                     Cpad 100f         gb_bias         gb_cb         M1 | M3 (gb_gm)
-                                     iref, Mb 1:48    Cb0 + Cb1     Ca 0.37p g-s1
-                                     Rb1, Cn, Rb2     switch on steer
- gnd --Ls 3n (Q 8)-- s1 ---------------------------------------- M1 source
-                                                                 M3 source on vss
+ 50 ohm --LG 6.45n--Lp 1n--+-- rfin --Ci 2p--+-- g ----------+-------------+
+ source (Q 30)             |                 |               |             |
+                        Cpad 100f         gb_bias         gb_cb         M1 | M3 (gb_gm)
+                                        iref, Mb 1:48    Cb0 20f        Ca 0.34p g-s1
+                                        Rb1, Cn, Rb2     Cb1 1.6p + 186 ohm, switch on steer
+ gnd --Ls 3n (Q 8)-- s1 ------------------------------------------ M1 source
+                                                                   M3 source on vss
                               d (M1, M3 drains)
-                               +-- M2 (gate vcas) --> out        gb_casc
-                               +-- M4 (gate steer) --> vdd       steer pulled down by hg
+                               +-- M2 24 fingers (gate vcas) --> out    gb_casc
+                               +-- M4 13 fingers (gate steer) --> vdd   steer pulled down by hg
  vdd --LD 4n (Q 8)-- out --CL--+--Co 2p--> rfout --> mixer quad, 200 ohm baseband   gb_load
 ```
-
 The table lists the core's ports.
 
 | Port | Direction | Function |
@@ -44,35 +46,73 @@ The table lists the core's ports.
 
 ## 2. Results
 
-The figures below are from the schematic with estimated wire loads, made by
-`signoff sim signoff/gamma_boost.toml BENCH --corner CORNER --samples 0` on
-the first cut, and the mismatch range by the same `ac` run with its 20
-fixed-seed samples at tt. The `signoff run` in CI makes the same figures and
-keeps them in `build/signoff/gamma_boost/spec/table.md`. The specification
-asks for the extracted core on most rows; the core is not drawn yet, so
-those rows stand on the schematic until then.
+The figures below are from the extracted core (the layout that
+`make layout` draws, extracted by signoff with capacitance only) in the
+lumped testbench network. They were made by `signoff run
+signoff/gamma_boost.toml` on commit 45599cb (2026-12-24), which keeps them
+in `build/signoff/gamma_boost/spec/table.md`. The mismatch ranges are the
+same run's 20 fixed-seed samples at tt. The `tran` figures come from the
+whole circuit in transient from a supply ramp.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| HG gain at 2.45 GHz (dB) | at least 11 | 21.89 | 21.01 | 23.44 | schematic, `ac` |
-| HG gain, 20 mismatch samples (dB) | at least 11 | 21.46 to 22.18 | | | schematic, `ac` |
-| HG less HL gain (dB) | 6 to 10 | 7.34 | 7.25 | 7.41 | schematic, `ac` |
-| Same, 20 mismatch samples (dB) | 6 to 10 | 7.22 to 7.42 | | | schematic, `ac` |
-| Same, pin high at 1.2 V (dB) | 6 to 10 | 7.35 | 7.27 | 7.42 | schematic, `ac` |
-| HG S11, worst 2.4 to 2.5 GHz (dB) | at most -7 | -12.91 | -12.64 | -9.19 | schematic, `ac` |
-| HL S11, worst 2.4 to 2.5 GHz (dB) | at most -6 | -10.45 | -9.36 | -8.82 | schematic, `ac` |
-| HG noise figure (dB) | at most 5 | 2.82 | 3.99 | 1.78 | schematic, `noise` |
-| Least K, HG, 0.1 to 10 GHz | above 1 | 3.35 | 5.30 | 1.88 | schematic, `stab` |
-| Least K, HL, 0.1 to 10 GHz | above 1 | 25.8 | 38.0 | 15.5 | schematic, `stab` |
-| HG gain of a -30 dBm tone (dB) | at least 11 | 21.89 | 21.01 | 23.43 | transistors, `tran` |
-| HG power from the supply (mW) | at most 12 at tt | 9.27 | 8.11 | 11.40 | transistors, `tran` |
-| HL settling after the mode edge (ns) | at most 300 | 140 | 160 | 120 | transistors, `tran` |
+| HG gain at 2.45 GHz (dB) | at least 11 | 22.14 | 20.74 | 24.23 | extracted, `ac` |
+| HG gain, 20 mismatch samples (dB) | at least 11 | 21.88 to 22.41 | | | extracted, `ac` |
+| HG less HL gain (dB) | 6 to 10 | 7.84 | 6.78 | 9.34 | extracted, `ac` |
+| Same, 20 mismatch samples (dB) | 6 to 10 | 7.79 to 7.92 | | | extracted, `ac` |
+| Same, pin high at 1.2 V (dB) | 6 to 10 | 7.84 | 6.77 | 9.34 | extracted, `ac` |
+| HG S11, worst 2.4 to 2.5 GHz (dB) | at most -7 | -11.38 | -10.55 | -9.81 | extracted, `ac` |
+| HL S11, worst 2.4 to 2.5 GHz (dB) | at most -6 | -9.78 | -9.14 | -10.59 | extracted, `ac` |
+| HG noise figure (dB) | at most 5 | 2.85 | 4.07 | 1.77 | extracted, `noise` |
+| Least K, HG, 0.1 to 10 GHz | above 1 | 1.48 | 1.28 | 1.20 | extracted, `stab` |
+| Least K, HL, 0.1 to 10 GHz | above 1 | 6.26 | 5.15 | 6.62 | extracted, `stab` |
+| Largest abs(D), HG and HL | below 1 | 0.991 | 0.994 | 0.993 | extracted, `stab` |
+| HG gain of a -30 dBm tone (dB) | at least 11 | 22.13 | 20.73 | 24.22 | extracted, `tran` |
+| HG power from the supply (mW) | at most 12 at tt | 9.60 | 8.11 | 12.37 | extracted, `tran` |
+| Supply current, HG and HL (mA) | | 5.33, 5.41 | 5.01, 5.07 | 6.25, 6.36 | extracted, `tran` |
+| HL settling after the mode edge (ns) | at most 300 | 120 | 140 | 100 | extracted, `tran` |
+| Core alone, HG supply current (mA) | 4.9 to 7.3 | 5.72 | 5.33 | 6.85 | extracted, `core` |
 | HG IIP3, model (dBm) | at least -12 | not built | | | |
 | Model against transistors (dB) | at most 1 | not built | | | |
 
+Two margins are thinner than the 1 dB that the plan asks for. The noise
+figure at ss_hot leaves 0.93 dB, and the gain step at ff_cold leaves
+0.66 dB below its upper limit. The power row binds at tt only, and the fast
+corner reads 12.37 mW.
+
+The transistor two-tone at tt (`make iip3-transistor`, recorded with its
+run in the transistor two-tone record of `runs/`) and the crossing runs
+(`make crossings`, recorded in the crossing record of `runs/`) lie outside
+CI. The crossing runs on the extracted core met every row at the four
+crossings (slow and cold, fast and hot at low supply, and the passives
+turned against the transistors at both extremes). The least margins there
+are HL S11 of -9.29 dB at ss_cold and the gain step of 7.23 dB at ss_cold.
+The power row, which binds at tt only, reads 12.33 mW at the fast, cold
+crossing with high passives.
+
 Every figure that is not met or not built yet stands in `signoff/pending`.
 
-## 3. Use
+## 3. Layout
+
+The core is drawn by one Magic script from the kit's device generators and
+measures 154.4 x 106.6 um. M1 and M3 form one common-centroid array of
+two-finger units that share the drain d, in ABBA order with a dummy at each
+end, inside a substrate tap ring. M2 and M4 sit side by side above it, and
+Mb sits beside the array at the same finger width. Each MIM's metal3 plate
+is on its quieter node (rfin for Ci, rfout for Co, vss for the shunt
+capacitors). The ports and the nets g and d are labelled on metal in the top
+cell.
+
+![Core layout](doc/gamma_boost_core_layout.png)
+
+`signoff run signoff/gamma_boost_core.toml` checks the drawn core alone. On
+the commit above it found zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, matched LVS against the five blocks (the dummies dropped
+as shorted), extracted 1103 fF of wiring, met the core's own current row at
+the three corners, and caught its planted layout slip (a via of every M1
+unit's source on the vss rail). Its last line read SIGNOFF PASS.
+
+## 4. Use
 
 Two commands cover the daily work. The first runs the `ac` and `tran`
 benches at typical and prints their figures, the second runs the tests of the
@@ -83,23 +123,32 @@ make sim
 make test
 ```
 
-`make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner, and
-`.ci/run` runs everything that CI runs.
+The benches simulate the extracted core, so `make layout` must have drawn
+it into `build/layout/` first. `make bench BENCH=noise CORNER=ss_hot` runs
+one bench at one corner. `make layout-png` redraws the layout picture.
+`make crossings` runs every bench at the four crossings (about 10 minutes)
+and `make iip3-transistor` runs the transistor two-tone in both modes at tt
+(about 40 minutes on the extracted core). Both write their records in
+`runs/`, and neither is part of CI. `.ci/run` runs everything that CI runs.
 
-The project needs `signoff` on the PATH, with ngspice 45, the SKY130 PDK
-under `PDK_ROOT`, and tclsh 8.6 with tcltest. `signoff run
-signoff/gamma_boost.toml` runs every bench at the three corners and with
-mismatch, and its last line is the verdict. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+The project needs `signoff` on the PATH, with ngspice 45, Magic, Netgen,
+KLayout, the SKY130 PDK under `PDK_ROOT`, and tclsh 8.6 with tcltest and
+tcllib. `signoff run signoff/gamma_boost.toml` runs every bench at the three
+corners and with mismatch on the extracted core, and `signoff run
+signoff/gamma_boost_core.toml` checks the drawn core alone. The last line of
+each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending`.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | the five blocks and the core, hand-written SPICE |
-| `bench/` | ngspice decks `ac`, `noise`, `stab`, `tran` and the testbench network |
-| `meas/` | Tcl post-processing: raw reader, S11, K, tone amplitude, noise shares, worst corner |
-| `tests/` | tcltest suite, its cases and the planted fault |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table and notes on design failures |
+| `layout/` | the Magic script that draws the core, and the script that renders its picture |
+| `bench/` | ngspice decks `ac`, `noise`, `stab`, `tran`, `core`, `twotone` and the testbench network |
+| `meas/` | Tcl post-processing: raw reader, S11, K and mu, tone amplitude, IIP3, noise shares, worst corner, crossing record |
+| `tests/` | tcltest suites, their cases and the planted faults |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `sweeps/` | configurations of the runs outside CI (crossings, transistor two-tone) |
+| `runs/` | records of the runs outside CI |
+| `doc/` | design review table, notes on design failures, layout picture |
