@@ -48,10 +48,12 @@ set settleBand  0.5
     set checkWindow [lmap t $hgWindow {expr {$t - $checkOffset}}]
 
     # bias settled before the high-gain window
+    foreach mode {hg hl} {
+        set drawn($mode) [::meas::average $time $supplyCurrent {*}[set ${mode}Window]]
+    }
     set early [::meas::average $time $supplyCurrent {*}$checkWindow]
-    set late  [::meas::average $time $supplyCurrent {*}$hgWindow]
-    if {!(abs($late - $early) <= $settledBias * abs($late))} {
-        error "supply current moves from $early A to $late A in the\
+    if {!(abs($drawn(hg) - $early) <= $settledBias * abs($drawn(hg)))} {
+        error "supply current moves from $early A to $drawn(hg) A in the\
             $checkOffset s before the high-gain window, the bias has not settled"
     }
 
@@ -63,12 +65,9 @@ set settleBand  0.5
         set gain($mode) [::meas::db20 [expr {$output($mode) / $input}]]
     }
 
-    # power and mirror ratio in high gain, supply current in both modes
+    # power and mirror ratio in high gain
     lassign $hgWindow t1 t2
     set power [::meas::average_product $time $supply $supplyCurrent $t1 $t2]
-    foreach mode {hg hl} {
-        set drawn($mode) [::meas::average $time $supplyCurrent {*}[set ${mode}Window]]
-    }
     set core [::meas::average $time $coreCurrent $t1 $t2]
     set reference [::meas::average $time $refCurrent $t1 $t2]
     if {!($power > 0 && $core > 0 && $reference > 0)} {
