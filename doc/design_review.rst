@@ -159,7 +159,9 @@ finding with its fix.
      - stretch row iip3_step missed by about 3 dB
      - Two recorded attempts (notes on high-linearity attempts 1 and 2).
        The second damps a 1.6 pF Cb1 with a 186 ohm poly resistor and cuts
-       M4 to 14 fingers. HL IIP3 is now 4.00 dB above HG at tt.
+       M4 to 14 fingers. HL IIP3 read 4.00 dB above HG at tt on the
+       schematic, and 4.24 dB on the extracted core after the retune of
+       finding 19.
      - ``make iip3-transistor`` in both modes at tt, recorded in the
        transistor two-tone record
    * - R2

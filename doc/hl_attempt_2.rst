@@ -71,3 +71,11 @@ The cost is a wider spread of the gain step over the corners (6.95 to
 input pair's real part and the poly corner. The wide switch keeps its
 on-resistance small beside the poly, so the loss no longer rides on the
 switch's process and temperature.
+
+4. After the core was drawn
+===========================
+
+The retune after extraction (note on match and noise margins after
+extraction) changed Ca, Cb0, LG and M4 but kept this branch. ``make
+iip3-transistor`` on the extracted core at tt then read HG IIP3 -1.02 dBm and
+HL IIP3 3.22 dBm, so HL stands 4.24 dB above HG.

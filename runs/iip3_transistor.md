@@ -1,14 +1,13 @@
 # gamma-boost transistor two-tone at tt
 
-The core was run on its schematic (estimated wire loads) in the lumped
+The drawn core, extracted with capacitance only, was run in the lumped
 testbench network of `bench/twotone.sp`, with two tones at 2.449 and
 2.451 GHz of equal available power from the 50 ohm source, in both modes and
 at two levels per mode. The run was made by `make iip3-transistor`, which
-started on Wed Dec 23 22:56:17 UTC 2026 on commit e28b18c, with no change in
-`ip/` beside it (the files of this bench were new and not yet committed). It
-took 374 s of wall time, of which each of the four ngspice cases took 75 to
-94 s and `meas/post_twotone.tcl` 40 s, while other simulations shared the
-machine.
+started on Thu Dec 24 00:29:16 UTC 2026 on commit 47de989, with no change in
+`ip/`, `bench/`, `meas/` or `sweeps/` beside it. It took 2397 s of wall time
+for the four cases and the post script. The figures below are copied from
+the run's log (`build/iip3_transistor/run.log`).
 
 ## 1. Method
 
@@ -25,38 +24,41 @@ raised level (-25 dBm per tone).
 
 ## 2. Results
 
-The table gives the figures of this run (schematic, tt).
+The table gives the figures of this run (extracted, tt).
 
 | Figure | HG | HL | Limit |
 |---|---|---|---|
-| IIP3 at -30 dBm per tone (dBm) | -0.62 | 3.38 | HG at least -12 |
-| HL less HG IIP3 (dB) | | 4.00 | at least 3 (stretch) |
-| Tone gain at -30 dBm (dB) | 21.99 | 14.03 | |
-| Slope, 2f1 - f2 (dB/dB) | 3.17 | 3.18 | |
-| Slope, 2f2 - f1 (dB/dB) | 3.16 | 3.18 | |
-| IIP3 at -25 dBm per tone (dBm) | -1.05 | 2.93 | |
+| IIP3 at -30 dBm per tone (dBm) | -1.02 | 3.22 | HG at least -12 |
+| HL less HG IIP3 (dB) | | 4.24 | at least 3 (stretch) |
+| Tone gain at -30 dBm (dB) | 22.12 | 14.29 | |
+| Slope, 2f1 - f2 (dB/dB) | 3.15 | 3.17 | |
+| Slope, 2f2 - f1 (dB/dB) | 3.15 | 3.17 | |
+| IIP3 at -25 dBm per tone (dBm) | -1.42 | 2.79 | |
+| Largest empty bin against the larger product, worse level (dB) | -69.1 | -79.8 | |
 
 The IIP3 rows of the specification are judged on the model, so these
 figures stand beside them and judge nothing. Both rows would be met by the
-transistors at tt.
+extracted transistors at tt.
 
-The table gives the output amplitudes at the two levels (schematic, tt).
+The table gives the output amplitudes at the two levels (extracted, tt).
 
 | Mode | Pin per tone (dBm) | 2.449 GHz (mV) | 2.451 GHz (mV) | 2.447 GHz (mV) | 2.453 GHz (mV) |
 |---|---|---|---|---|---|
-| HG | -30.0004 | 125.72 | 125.75 | 0.1426 | 0.1449 |
-| HG | -25.0003 | 222.51 | 222.57 | 0.8826 | 0.8959 |
-| HL | -30.0004 | 50.26 | 50.27 | 0.02305 | 0.02307 |
-| HL | -25.0003 | 89.16 | 89.18 | 0.1436 | 0.1437 |
+| HG | -30.0004 | 127.70 | 127.61 | 0.1589 | 0.1613 |
+| HG | -25.0003 | 225.87 | 225.72 | 0.9760 | 0.9893 |
+| HL | -30.0004 | 51.81 | 51.78 | 0.02463 | 0.02466 |
+| HL | -25.0004 | 91.91 | 91.86 | 0.1527 | 0.1528 |
 
-The slopes lie 0.16 to 0.18 above 3, and IIP3 falls by 0.43 dB (HG) and
-0.46 dB (HL) from the base to the raised level. The fifth-order products at
-2.445 and 2.455 GHz read 94 dB below the tones at the base level and 85 dB
-at the raised level in HG, so the higher-order terms account for the excess
-slope.
+The slopes lie 0.15 to 0.17 above 3, and IIP3 falls by 0.40 dB (HG) and
+0.43 dB (HL) from the base to the raised level, which points to fifth-order
+terms.
+
+An earlier run of the same target on the schematic of commit f0ef762, before
+the core was drawn, read HG -0.62 dBm and HL 3.38 dBm (4.00 dB apart).
 
 ## 3. Numerical floor
 
+The floor was studied on the schematic, before the core was drawn.
 The bins at 2.448, 2.450 and 2.452 GHz hold no intermodulation product of
 any order, so they show the floor of the integration and of the settling.
 The largest of them lies 90 dB (HG) and 71 dB (HL) below the larger product
