@@ -83,7 +83,10 @@ corner reads 12.37 mW.
 The transistor two-tone at tt (`make iip3-transistor`, recorded with its
 run in the transistor two-tone record of `runs/`) and the crossing runs
 (`make crossings`, recorded in the crossing record of `runs/`) lie outside
-CI. The crossing runs on the extracted core met every row at the four
+CI. The two-tone read an IIP3 of -1.02 dBm in high gain and 3.22 dBm in high
+linearity on the extracted core, 4.24 dB apart (the specification judges both
+IIP3 rows on the model, which is not built yet). The crossing runs on the
+extracted core met every row at the four
 crossings (slow and cold, fast and hot at low supply, and the passives
 turned against the transistors at both extremes). The least margins there
 are HL S11 of -9.29 dB at ss_cold and the gain step of 7.23 dB at ss_cold.
