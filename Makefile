@@ -33,6 +33,13 @@ signoff:
 pending:
 	@cat signoff/pending
 
+# ------------------------------------------------------------ run records ---
+# Date, commit and the changed sources, at the head of each run outside CI
+RUN_STAMP = echo "date: $$(date)"; \
+	echo "commit: $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
+	echo "changed: $$(git status --porcelain -- ip bench meas sweeps 2>/dev/null \
+	    | sed 's/^...//' | tr '\n' ' ')"
+
 # ------------------------------------------------------------ crossings -----
 # Every bench once at each range crossing, outside CI. Runs of one bench share
 # a build folder in signoff, so a bench takes its crossings in turn while two
@@ -47,10 +54,7 @@ CROSSINGS        = ss_cold ff_hot_low ss_passives_low ff_passives_high
 crossings: layout
 	rm -rf $(CROSSING_LOGS)
 	mkdir -p $(CROSSING_LOGS) runs
-	echo "date: $$(date)" > $(CROSSING_LOGS)/run.txt
-	echo "commit: $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)" >> $(CROSSING_LOGS)/run.txt
-	echo "changed: $$(git status --porcelain -- ip bench meas sweeps 2>/dev/null \
-	    | sed 's/^...//' | tr '\n' ' ')" >> $(CROSSING_LOGS)/run.txt
+	{ $(RUN_STAMP); } > $(CROSSING_LOGS)/run.txt
 	echo "started: $$(date +%s.%N)" >> $(CROSSING_LOGS)/run.txt
 	$(MAKE) -j2 --no-print-directory $(CROSSING_BENCHES:%=crossing-%)
 	echo "ended: $$(date +%s.%N)" >> $(CROSSING_LOGS)/run.txt
@@ -82,10 +86,7 @@ IIP3_LOG    = build/iip3_transistor
 iip3-transistor: layout
 	mkdir -p $(IIP3_LOG)
 	@started=$$(date +%s); \
-	{ echo "date: $$(date)"; \
-	  echo "commit: $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
-	  echo "changed: $$(git status --porcelain -- ip bench meas sweeps 2>/dev/null \
-	      | sed 's/^...//' | tr '\n' ' ')"; } > $(IIP3_LOG)/run.log; \
+	{ $(RUN_STAMP); } > $(IIP3_LOG)/run.log; \
 	signoff sim $(IIP3_CONFIG) twotone --corner tt --samples 0 \
 	    > $(IIP3_LOG)/sim.log 2>&1 || { cat $(IIP3_LOG)/sim.log; exit 1; }; \
 	grep -q '^iip3_hg_dbm = ' $(IIP3_RUN)/post.log || { echo "no figures in $(IIP3_RUN)/post.log"; exit 1; }; \

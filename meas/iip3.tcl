@@ -32,9 +32,9 @@ proc ::meas::intercept {pin_dbm tone product} {
 # Two-tone record
 # ----------------------------------------------------------------------------
 
-# Output amplitudes of both tones and of both third-order products, and the
-# intercept. The intercept takes the larger product against the two tones'
-# mean level in dB. product1 is 2 f1 - f2 and product2 is 2 f2 - f1, in
+# Output amplitudes of both tones and of both third-order products, the
+# tones' mean level in dB (tone), the larger product (product), and the
+# intercept between those two. product1 is 2 f1 - f2 and product2 is 2 f2 - f1, in
 # whichever order the tones are given.
 proc ::meas::two_tone {time values f1 f2 t1 t2 pin_dbm} {
     variable absentProduct
@@ -90,6 +90,8 @@ proc ::meas::two_tone {time values f1 f2 t1 t2 pin_dbm} {
         tone2    $tone2 \
         product1 $product1 \
         product2 $product2 \
+        tone     $tone \
+        product  $worst \
         iip3_dbm [intercept $pin_dbm $tone $worst]
 }
 

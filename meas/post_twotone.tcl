@@ -58,9 +58,8 @@ proc availableDbm {amplitude resistance} {
                 set floor [expr {max($floor,
                     [::meas::tone_amplitude $time $output $freq $t1 $t2])}]
             }
-            set worst [expr {max([dict get $result product1], [dict get $result product2])}]
             set floorDb($mode,$level) [expr {$floor > 0
-                ? [::meas::db20 [expr {$floor / $worst}]] : -400.0}]
+                ? [::meas::db20 [expr {$floor / [dict get $result product]}]] : -400.0}]
 
             lappend figures \
                 ${mode}_${level}_pin_dbm       $pin \
@@ -72,9 +71,8 @@ proc availableDbm {amplitude resistance} {
 
             # tone gain against half the open-circuit amplitude
             if {$level eq "base"} {
-                set tone [expr {sqrt([dict get $result tone1] * [dict get $result tone2])}]
                 set drive [expr {sqrt($drive1 * $drive2) / 2.0}]
-                set gain($mode) [::meas::db20 [expr {$tone / $drive}]]
+                set gain($mode) [::meas::db20 [expr {[dict get $result tone] / $drive}]]
             }
         }
         lassign [::meas::product_slopes $record($mode,base) $record($mode,raised)] \
