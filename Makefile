@@ -21,6 +21,16 @@ test:
 	tclsh tests/meas.test
 	tclsh tests/twotone.test
 	tclsh tests/crossings.test
+	tclsh tests/model.test
+
+# ------------------------------------------------------------ model ---------
+# The model bench compiles the Verilog-A into each run folder itself. This
+# target compiles it once, to check it alone.
+.PHONY: model
+
+model:
+	mkdir -p build/model
+	openvaf model/gb_gm.va -o build/model/gb_gm.osdi
 
 # ------------------------------------------------------------ one bench -----
 bench:
@@ -74,26 +84,59 @@ $(CROSSING_BENCHES:%=crossing-%): crossing-%:
 	done
 
 # ------------------------------------------------------------ two-tone ------
-# Transistor two-tone of both modes at tt, outside CI. signoff sim runs the
-# deck and meas/post_twotone.tcl. The log holds the date, commit, wall time
-# and figures that runs/iip3_transistor.md records.
-IIP3_CONFIG = sweeps/iip3_transistor.toml
-IIP3_RUN    = build/signoff/iip3_transistor.sim.twotone/spec/twotone/tt
-IIP3_LOG    = build/iip3_transistor
+# Transistor two-tone of both modes at tt, then the model bench at tt, outside
+# CI. signoff sim runs the deck and meas/post_twotone.tcl, then the model's
+# command. The log holds the date, commit, wall times and figures that
+# runs/iip3_transistor.md records. The speed ratio compares one transistor
+# case (a quarter of the four-case bench) with the mean model case, each
+# with its record's analysis.
+IIP3_CONFIG    = sweeps/iip3_transistor.toml
+IIP3_RUN       = build/signoff/iip3_transistor.sim.twotone/spec/twotone/tt
+IIP3_MODEL_RUN = build/signoff/iip3_transistor.sim.model/spec/model/tt
+IIP3_LOG       = build/iip3_transistor
 
 .PHONY: iip3-transistor
 
 iip3-transistor: layout
 	mkdir -p $(IIP3_LOG)
-	@started=$$(date +%s); \
-	{ $(RUN_STAMP); } > $(IIP3_LOG)/run.log; \
+	@{ $(RUN_STAMP); } > $(IIP3_LOG)/run.log; \
+	started=$$(date +%s); \
 	signoff sim $(IIP3_CONFIG) twotone --corner tt --samples 0 \
 	    > $(IIP3_LOG)/sim.log 2>&1 || { cat $(IIP3_LOG)/sim.log; exit 1; }; \
 	grep -q '^iip3_hg_dbm = ' $(IIP3_RUN)/post.log || { echo "no figures in $(IIP3_RUN)/post.log"; exit 1; }; \
-	cp $(IIP3_RUN)/post.log $(IIP3_LOG)/figures.log; \
-	echo "wall_s: $$(( $$(date +%s) - started ))" >> $(IIP3_LOG)/run.log; \
-	cat $(IIP3_LOG)/figures.log >> $(IIP3_LOG)/run.log; \
+	echo "transistor_wall_s: $$(( $$(date +%s) - started ))" >> $(IIP3_LOG)/run.log; \
+	sed 's/^/transistor: /' $(IIP3_RUN)/post.log >> $(IIP3_LOG)/run.log; \
+	started=$$(date +%s); \
+	signoff sim $(IIP3_CONFIG) model --corner tt --samples 0 \
+	    > $(IIP3_LOG)/model.log 2>&1 || { cat $(IIP3_LOG)/model.log; exit 1; }; \
+	grep -q '^iip3_hg_dbm = ' $(IIP3_MODEL_RUN)/command.log || { echo "no figures in $(IIP3_MODEL_RUN)/command.log"; exit 1; }; \
+	echo "model_wall_s: $$(( $$(date +%s) - started ))" >> $(IIP3_LOG)/run.log; \
+	sed 's/^/model: /' $(IIP3_MODEL_RUN)/command.log >> $(IIP3_LOG)/run.log; \
+	sed 's/^/model: /' $(IIP3_MODEL_RUN)/timing.txt >> $(IIP3_LOG)/run.log; \
+	awk '/^transistor_wall_s:/ {t = $$2 / 4} /^model: twotone_h[gl]_s/ {m += $$3; n++} \
+	    END {if (n != 2 || t <= 0) exit 1; printf "speed_ratio: %.2f\n", t / (m / n)}' \
+	    $(IIP3_LOG)/run.log >> $(IIP3_LOG)/run.log || { echo "no run times in $(IIP3_LOG)/run.log"; exit 1; }; \
 	cat $(IIP3_LOG)/run.log
+
+# ------------------------------------------------------------ model terms ---
+# The model bench at ss_hot with and without M1's body terms and the output
+# conductances, outside CI, for runs/model_terms.md.
+TERMS_CONFIG = sweeps/model_terms.toml
+TERMS_LOG    = build/model_terms
+
+.PHONY: model-terms
+
+model-terms: layout
+	mkdir -p $(TERMS_LOG)
+	@{ $(RUN_STAMP); } > $(TERMS_LOG)/run.log; \
+	for bench in model_full model_plain; do \
+	    run=build/signoff/model_terms.sim.$$bench/spec/$$bench/ss_hot; \
+	    signoff sim $(TERMS_CONFIG) $$bench --corner ss_hot --samples 0 \
+	        > $(TERMS_LOG)/$$bench.log 2>&1 || { cat $(TERMS_LOG)/$$bench.log; exit 1; }; \
+	    grep -q '^gain_err_hg_db = ' $$run/command.log || { echo "no figures in $$run/command.log"; exit 1; }; \
+	    sed "s/^/$$bench: /" $$run/command.log >> $(TERMS_LOG)/run.log; \
+	done; \
+	cat $(TERMS_LOG)/run.log
 
 # ------------------------------------------------------------ layout --------
 # The drawn core, written under build/layout with Magic's DRC count in the
@@ -115,3 +158,36 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render_png.py $(LAYOUT_GDS) doc/gamma_boost_core_layout.png
+
+# ------------------------------------------------------------ datasheet -----
+# Swept curves of the extracted core and the model's two-tone curve at tt,
+# outside CI. signoff sim runs bench/plots.sp with meas/post_plots.tcl, and
+# the model bench with four levels beside its base level. Their data files
+# are copied to build/plots and drawn by the gnuplot scripts in doc/plot.
+PLOTS_CONFIG  = sweeps/plots.toml
+PLOTS_RUN     = build/signoff/plots.sim.plots/spec/plots/tt
+PLOTS_MODEL   = build/signoff/plots.sim.model/spec/model/tt
+PLOTS_DATA    = build/plots
+PLOT_CURVES   = gain_hg gain_hl s11_hg s11_hl nf_hg k_hg k_hl
+PLOT_SCRIPTS  = gain s11 nf k twotone
+
+.PHONY: datasheet
+
+datasheet: layout layout-png
+	mkdir -p $(PLOTS_DATA)
+	rm -f $(PLOT_CURVES:%=$(PLOTS_RUN)/%.dat) $(PLOTS_DATA)/*.dat
+	@started=$$(date +%s.%N); \
+	signoff sim $(PLOTS_CONFIG) plots --corner tt --samples 0 \
+	    > $(PLOTS_DATA)/sim.log 2>&1 || { cat $(PLOTS_DATA)/sim.log; exit 1; }; \
+	echo "plots bench: $$(awk "BEGIN { printf \"%.1f\", $$(date +%s.%N) - $$started }") s wall time"; \
+	cat $(PLOTS_RUN)/post.log
+	@for curve in $(PLOT_CURVES); do \
+	    test -s $(PLOTS_RUN)/$$curve.dat || { echo "no $(PLOTS_RUN)/$$curve.dat"; exit 1; }; \
+	    cp $(PLOTS_RUN)/$$curve.dat $(PLOTS_DATA)/; \
+	done
+	signoff sim $(PLOTS_CONFIG) model --corner tt --samples 0 \
+	    > $(PLOTS_DATA)/model.log 2>&1 || { cat $(PLOTS_DATA)/model.log; exit 1; }
+	test -s $(PLOTS_MODEL)/twotone_hg.dat || { echo "no $(PLOTS_MODEL)/twotone_hg.dat"; exit 1; }
+	cp $(PLOTS_MODEL)/twotone_hg.dat $(PLOTS_DATA)/
+	tclsh meas/wiring.tcl $(PLOTS_RUN)/cells.spice > $(PLOTS_DATA)/wiring.txt
+	for script in $(PLOT_SCRIPTS); do gnuplot doc/plot/$$script.gp || exit 1; done

@@ -31,3 +31,12 @@ proc ::meas::report {script body} {
         puts [format "%s = %.6g" $name $value]
     }
 }
+
+# Corner temperature in kelvin, which signoff passes in SIGNOFF_TEMP
+proc ::meas::corner_kelvin {} {
+    if {![info exists ::env(SIGNOFF_TEMP)]
+            || ![string is double -strict $::env(SIGNOFF_TEMP)]} {
+        error "SIGNOFF_TEMP does not give the corner temperature"
+    }
+    expr {$::env(SIGNOFF_TEMP) + 273.15}
+}

@@ -6,12 +6,12 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
 source [file join $here post.tcl]
+source [file join $here rf.tcl]
 
 set folder [::meas::run_folder post_noise $argv]
 
 # source resistor of the deck, at the corner temperature
 set sourceVector onoise_rs
-set reference 290.0
 
 # Device totals only. ngspice also writes each device's parts (channel,
 # flicker, gate and body resistances), which are already in the total.
@@ -22,18 +22,9 @@ set partPattern {(\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|1overf)|_1
         "Noise Spectral Density Curves"]
     set total [lindex [::meas::real_vector $plot onoise_spectrum] 0]
     set source [lindex [::meas::real_vector $plot $sourceVector] 0]
-    if {!($source > 0 && $total > $source)} {
-        error "source noise $source V/rtHz against total $total V/rtHz"
-    }
-
-    # the source term rescaled from the corner temperature to 290 K
-    if {![info exists ::env(SIGNOFF_TEMP)]
-            || ![string is double -strict $::env(SIGNOFF_TEMP)]} {
-        error "SIGNOFF_TEMP does not give the corner temperature"
-    }
-    set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
-    set sourcePower [expr {$source ** 2 * $reference / $kelvin}]
-    set totalPower [expr {$total ** 2 - $source ** 2 + $sourcePower}]
+    set kelvin [::meas::corner_kelvin]
+    set figure [::meas::noise_figure_db $total $source $kelvin]
+    set sourcePower [::meas::source_noise_power $source $kelvin]
 
     # share of each generator in F - 1
     set shares {}
@@ -59,5 +50,5 @@ set partPattern {(\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|1overf)|_1
         puts [format "  %-64s %8.4f" {*}$item]
     }
 
-    list nf_hg_db [expr {10.0 * log10($totalPower / $sourcePower)}]
+    list nf_hg_db $figure
 }

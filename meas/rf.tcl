@@ -185,6 +185,21 @@ proc ::meas::s11_worst_db {freqs s11 f1 f2} {
 
 # Rollett K and |D|, and the mu factor, whose least value above 1 alone
 # proves unconditional stability, where K needs |D| below 1 beside it.
+proc ::meas::rollett_point {f s11 s12 s21 s22} {
+    set transfer [cabs [cmul $s12 $s21]]
+    if {$transfer == 0.0} {
+        error "|S12 S21| is zero at $f Hz, K is undefined"
+    }
+    set determinant [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set delta [cabs $determinant]
+    set k [expr {(1.0 - [cabs $s11] ** 2 - [cabs $s22] ** 2 + $delta ** 2)
+        / (2.0 * $transfer)}]
+    lassign [complex $s11] re im
+    set mismatch [cabs [csub $s22 [cmul $determinant [list $re [expr {-$im}]]]]]
+    set mu [expr {(1.0 - [cabs $s11] ** 2) / ($mismatch + $transfer)}]
+    dict create k $k delta $delta mu $mu
+}
+
 proc ::meas::rollett {freqs s11 s12 s21 s22 f1 f2} {
     CheckTrace $freqs $s11 $s12 $s21 $s22
 
@@ -193,32 +208,40 @@ proc ::meas::rollett {freqs s11 s12 s21 s22 f1 f2} {
     set deltamax 0.0
     set mumin ""
     foreach index [BandIndices $freqs $f1 $f2] {
-        set a [lindex $s11 $index]
-        set b [lindex $s12 $index]
-        set c [lindex $s21 $index]
-        set d [lindex $s22 $index]
         set f [lindex $freqs $index]
-
-        set transfer [cabs [cmul $b $c]]
-        if {$transfer == 0.0} {
-            error "|S12 S21| is zero at $f Hz, K is undefined"
-        }
-        set determinant [csub [cmul $a $d] [cmul $b $c]]
-        set delta [cabs $determinant]
-        set k [expr {(1.0 - [cabs $a] ** 2 - [cabs $d] ** 2 + $delta ** 2)
-            / (2.0 * $transfer)}]
-        lassign [complex $a] re im
-        set mismatch [cabs [csub $d [cmul $determinant [list $re [expr {-$im}]]]]]
-        set mu [expr {(1.0 - [cabs $a] ** 2) / ($mismatch + $transfer)}]
+        set point [rollett_point $f [lindex $s11 $index] [lindex $s12 $index] \
+            [lindex $s21 $index] [lindex $s22 $index]]
+        set k [dict get $point k]
+        set mu [dict get $point mu]
 
         if {$kmin eq "" || $k < $kmin} {
             set kmin $k
             set fmin $f
         }
-        set deltamax [expr {max($deltamax, $delta)}]
+        set deltamax [expr {max($deltamax, [dict get $point delta])}]
         if {$mumin eq "" || $mu < $mumin} {
             set mumin $mu
         }
     }
     dict create kmin $kmin fmin $fmin deltamax $deltamax mumin $mumin
+}
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+# The source resistor's output noise is simulated at the corner temperature
+# and rescaled to 290 K here (ngspice adds TNOM to an instance temp= in the
+# noise analysis, so the resistor cannot be held at 290 K in the deck).
+proc ::meas::source_noise_power {source kelvin} {
+    expr {$source ** 2 * 290.0 / $kelvin}
+}
+
+proc ::meas::noise_figure_db {total source kelvin} {
+    if {!($source > 0 && $total > $source)} {
+        error "source noise $source V/rtHz against total $total V/rtHz"
+    }
+    set sourcePower [source_noise_power $source $kelvin]
+    set totalPower [expr {$total ** 2 - $source ** 2 + $sourcePower}]
+    expr {10.0 * log10($totalPower / $sourcePower)}
 }

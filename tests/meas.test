@@ -1007,6 +1007,74 @@ test post-3.6 {post_noise scales the source term by the temperature given} -body
     unset -nocomplain ::env(SIGNOFF_TEMP)
 } -result 1
 
+# The plot bench's files, made of the case files: the series RLC case for
+# both modes, the T network for both S-parameter files and the divider for
+# the noise, which is a single point at 2.45 GHz.
+proc plotCase {name {leave {}}} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    foreach {source target} {
+        ac/ac_hg.raw      ac_hg.raw
+        ac/ac_hl.raw      ac_hl.raw
+        stab/stab_hg.raw  stab_hg.raw
+        stab/stab_hg.raw  stab_hl.raw
+        noise/noise.raw   noise_hg.raw
+    } {
+        if {$target ne $leave} {
+            file copy -force [file join $::cases $source] [file join $folder $target]
+        }
+    }
+    return $folder
+}
+
+test post-4.1 {post_plots figures and curves of the case files} -setup {
+    set ::env(SIGNOFF_TEMP) 125
+} -body {
+    set folder [plotCase plots]
+    lassign [runPost post_plots.tcl $folder] status out err
+    set hot [expr {398.15 / 290.0}]
+    set expected [list \
+        gain_hg_db [expr {20 * log10(16.0 / 3)}] \
+        gain_hl_db [expr {20 * log10(2.0 / 3)}] \
+        s11_hg_db  [worstS11 100.0] \
+        s11_hl_db  [worstS11 25.0] \
+        nf_hg_db   [expr {10 * log10(1 + $hot * 250 / 800)}] \
+        k_hg_min   7.0 \
+        k_hl_min   7.0]
+    set rows {}
+    foreach curve {gain_hg gain_hl s11_hg s11_hl nf_hg k_hg k_hl} {
+        set lines [split [string trim [readBytes [file join $folder $curve.dat]]] \n]
+        lappend rows [llength [lsearch -all -inline -not -glob $lines #*]]
+    }
+    list $status $err [closeMatch [concat tolerance 1e-4 $expected] [figures $out]] $rows
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+} -result {0 {} 1 {61 61 61 61 1 11 11}}
+
+test post-4.2 {post_plots without the noise file fails and writes no curve} -setup {
+    set ::env(SIGNOFF_TEMP) 27
+} -body {
+    set folder [plotCase plots_nonoise noise_hg.raw]
+    lassign [runPost post_plots.tcl $folder] status out err
+    list [expr {$status != 0}] $out [string match {post_plots: *noise_hg.raw*} $err] \
+        [glob -nocomplain -directory $folder *.dat]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+} -result {1 {} 1 {}}
+
+test post-4.3 {post_plots on a noise file without onoise_rs fails} -setup {
+    set ::env(SIGNOFF_TEMP) 27
+} -body {
+    set folder [plotCase plots_nors]
+    deriveFrom $folder noise_hg.raw plots_nors/noise_hg.raw {
+        string map [list \tonoise_rs\t \tonoise_rx\t] $content
+    }
+    lassign [runPost post_plots.tcl $folder] status out err
+    list [expr {$status != 0}] $out [string match {post_plots: vector "onoise_rs" not found*} $err]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+} -result {1 {} 1}
+
 # ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------

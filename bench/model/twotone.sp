@@ -1,0 +1,49 @@
+gamma-boost model two-tone bench
+* ----------------------------------------------------------------------------
+* twotone.sp  third-order intercept of one mode on the model
+* ----------------------------------------------------------------------------
+
+* setup.spice holds the models, the core with the pair model, the testbench
+* network and the parameters mode_hg and tone_dbm (available power of each
+* tone from the 50 ohm source).
+.include setup.spice
+
+.param iref_a  = 120e-6
+.param f_low   = 2.449e9
+.param f_high  = 2.451e9
+.param v_tone  = {sqrt(8 * 50 * 1e-3 * pow(10, tone_dbm / 10))}
+
+* supply, reference and mode pin
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.1
+iref vdd iref {iref_a}
+vhg  hgsrc 0 {mode_hg * vdd}
+rhg  hgsrc hg 1k
+rlop vdd lop 1k
+
+* two tones in series behind 50 ohm, both from zero phase at t = 0
+vs1 src  mid  dc 0 sin(0 {v_tone} {f_low})
+vs2 mid  0    dc 0 sin(0 {v_tone} {f_high})
+rs  src port 50
+
+xin   port rfin 0             gb_input
+xls   s1 0                    gb_degen
+xld   vdd out                 gb_drain
+xdut  rfin s1 out rfout hg iref vdd 0 gamma_boost_core
+xmix  rfout lop 0 bbp bbm 0   gb_mixer
+
+* Step and tolerances are those of the transistor two-tone, whose products
+* moved by 0.8 dB with the default vntol.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* The record starts from the operating point, and the measurement reads the
+* 1 us from 250 ns on.
+.control
+set num_threads=1
+set filetype=binary
+save v(src) v(rfout)
+tran 2.5p 1.25u 0 1.25p
+linearize v(src) v(rfout)
+write twotone.raw v(src) v(rfout)
+.endc
+.end

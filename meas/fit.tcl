@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# fit.tcl  polynomial fits and sweep tables for the model
+# ----------------------------------------------------------------------------
+
+namespace eval ::meas {}
+
+# ----------------------------------------------------------------------------
+# Linear least squares
+# ----------------------------------------------------------------------------
+
+# Solves the normal equations of rows (each a list of basis values) against
+# targets by Gaussian elimination with partial pivoting.
+proc ::meas::least_squares {rows targets} {
+    set count [llength [lindex $rows 0]]
+    if {[llength $rows] != [llength $targets]} {
+        error "[llength $rows] rows against [llength $targets] targets"
+    }
+    if {[llength $rows] < $count} {
+        error "[llength $rows] points cannot fit $count coefficients"
+    }
+
+    # normal equations
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j <= $count} {incr j} {
+            set matrix($i,$j) 0.0
+        }
+    }
+    foreach row $rows target $targets {
+        if {[llength $row] != $count} {
+            error "a row holds [llength $row] values, not $count"
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            set ri [lindex $row $i]
+            for {set j $i} {$j < $count} {incr j} {
+                set matrix($i,$j) [expr {$matrix($i,$j) + $ri * [lindex $row $j]}]
+            }
+            set matrix($i,$count) [expr {$matrix($i,$count) + $ri * $target}]
+        }
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $i} {incr j} {
+            set matrix($i,$j) $matrix($j,$i)
+        }
+    }
+
+    # A pivot this far below the largest diagonal term is rounding left
+    # from a dependent column, not a coefficient.
+    set scale 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set scale [expr {max($scale, abs($matrix($i,$i)))}]
+    }
+    set tiny [expr {1e-13 * $scale}]
+
+    # elimination
+    for {set k 0} {$k < $count} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
+            if {abs($matrix($i,$k)) > abs($matrix($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {abs($matrix($pivot,$k)) <= $tiny} {
+            error "the fit is singular at coefficient $k"
+        }
+        if {$pivot != $k} {
+            for {set j 0} {$j <= $count} {incr j} {
+                set swap $matrix($k,$j)
+                set matrix($k,$j) $matrix($pivot,$j)
+                set matrix($pivot,$j) $swap
+            }
+        }
+        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
+            set factor [expr {$matrix($i,$k) / $matrix($k,$k)}]
+            for {set j $k} {$j <= $count} {incr j} {
+                set matrix($i,$j) [expr {$matrix($i,$j) - $factor * $matrix($k,$j)}]
+            }
+        }
+    }
+
+    # back substitution
+    set solution [lrepeat $count 0.0]
+    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+        set sum $matrix($i,$count)
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set sum [expr {$sum - $matrix($i,$j) * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / $matrix($i,$i)}]
+    }
+    return $solution
+}
+
+# ----------------------------------------------------------------------------
+# Polynomial fits
+# ----------------------------------------------------------------------------
+
+proc ::meas::Factorial {n} {
+    set product 1.0
+    for {set k 2} {$k <= $n} {incr k} {
+        set product [expr {$product * $k}]
+    }
+    return $product
+}
+
+proc ::meas::Span {values} {
+    set span 0.0
+    foreach value $values {
+        set span [expr {max($span, abs($value))}]
+    }
+    if {$span == 0.0} {
+        error "every point sits at the operating point"
+    }
+    return $span
+}
+
+# Derivatives at x = 0 of a polynomial of the given degree fitted to y(x):
+# the list f(0), f'(0), f''(0) and so on up to the degree. The abscissa is
+# scaled to +-1 to keep the normal equations well conditioned.
+proc ::meas::derivatives {xs ys degree} {
+    set span [Span $xs]
+    if {[llength $xs] > $degree && [llength [lsort -unique -real $xs]] <= $degree} {
+        error "[llength [lsort -unique -real $xs]] distinct points cannot fit degree $degree"
+    }
+    set rows {}
+    foreach x $xs {
+        set t [expr {$x / $span}]
+        set row {}
+        for {set k 0} {$k <= $degree} {incr k} {
+            lappend row [expr {$t ** $k}]
+        }
+        lappend rows $row
+    }
+    set result {}
+    set k 0
+    foreach c [least_squares $rows $ys] {
+        lappend result [expr {$c * [Factorial $k] / $span ** $k}]
+        incr k
+    }
+    return $result
+}
+
+# Partial derivatives at (0, 0) of a polynomial in two variables of the given
+# total degree fitted to z(x, y), as a dict keyed by the orders {i j} of the
+# derivative in x and in y.
+proc ::meas::derivatives2 {xs ys zs degree} {
+    set spanX [Span $xs]
+    set spanY [Span $ys]
+    set orders {}
+    for {set total 0} {$total <= $degree} {incr total} {
+        for {set j 0} {$j <= $total} {incr j} {
+            lappend orders [list [expr {$total - $j}] $j]
+        }
+    }
+    set rows {}
+    foreach x $xs y $ys {
+        set t [expr {$x / $spanX}]
+        set s [expr {$y / $spanY}]
+        set row {}
+        foreach order $orders {
+            lassign $order i j
+            lappend row [expr {$t ** $i * $s ** $j}]
+        }
+        lappend rows $row
+    }
+    set result [dict create]
+    foreach order $orders c [least_squares $rows $zs] {
+        lassign $order i j
+        dict set result $order [expr {$c * [Factorial $i] * [Factorial $j]
+            / ($spanX ** $i * $spanY ** $j)}]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Sweep tables
+# ----------------------------------------------------------------------------
+
+# Rows of a table that ngspice's wrdata wrote with one scale column: each row
+# must hold exactly columns finite numbers, and there must be exactly count
+# rows, so a lost, cut or garbled point fails.
+proc ::meas::read_table {path columns count} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set line 0
+    foreach text [split $text \n] {
+        incr line
+        set text [string trim $text]
+        if {$text eq ""} {
+            continue
+        }
+        if {[llength $text] != $columns} {
+            error "$path:$line: [llength $text] values where $columns are expected"
+        }
+        foreach value $text {
+            if {![string is double -strict $value] || $value != $value
+                    || abs($value) > 1e30} {
+                error "$path:$line: \"$value\" is not a finite number"
+            }
+        }
+        lappend rows $text
+    }
+    if {[llength $rows] != $count} {
+        error "$path: [llength $rows] points where $count are expected"
+    }
+    return $rows
+}
+
+# ----------------------------------------------------------------------------
+# Agreement
+# ----------------------------------------------------------------------------
+
+# Model gain less transistor gain, as a magnitude, so that a model that reads
+# low fails the limit exactly as one that reads high.
+proc ::meas::gain_error {model transistor} {
+    foreach value [list $model $transistor] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "gain \"$value\" is not a number"
+        }
+    }
+    expr {abs($model - $transistor)}
+}

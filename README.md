@@ -132,15 +132,19 @@ one bench at one corner. `make layout-png` redraws the layout picture.
 `make crossings` runs every bench at the four crossings (about 10 minutes)
 and `make iip3-transistor` runs the transistor two-tone in both modes at tt
 (about 40 minutes on the extracted core). Both write their records in
-`runs/`, and neither is part of CI. `.ci/run` runs everything that CI runs.
+`runs/`, and neither is part of CI. `make datasheet` runs the plot bench
+at tt and redraws the pictures of `doc/datasheet.rst` in `doc/plot/`, also
+outside CI. `.ci/run` runs everything that CI runs.
 
 The project needs `signoff` on the PATH, with ngspice 45, Magic, Netgen,
 KLayout, the SKY130 PDK under `PDK_ROOT`, and tclsh 8.6 with tcltest and
-tcllib. `signoff run signoff/gamma_boost.toml` runs every bench at the three
-corners and with mismatch on the extracted core, and `signoff run
-signoff/gamma_boost_core.toml` checks the drawn core alone. The last line of
-each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`.
+tcllib. `make datasheet` also needs gnuplot with the pngcairo terminal
+(Debian package gnuplot-nox). `signoff run signoff/gamma_boost.toml` runs
+every bench at the three corners and with mismatch on the extracted core,
+and `signoff run signoff/gamma_boost_core.toml` checks the drawn core
+alone. The last line of each is the verdict. Only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
 
 ## 5. Layout of the repository
 
@@ -148,10 +152,10 @@ that everything that failed is listed in `signoff/pending`.
 |---|---|
 | `ip/` | the five blocks and the core, hand-written SPICE |
 | `layout/` | the Magic script that draws the core, and the script that renders its picture |
-| `bench/` | ngspice decks `ac`, `noise`, `stab`, `tran`, `core`, `twotone` and the testbench network |
-| `meas/` | Tcl post-processing: raw reader, S11, K and mu, tone amplitude, IIP3, noise shares, worst corner, crossing record |
+| `bench/` | ngspice decks `ac`, `noise`, `stab`, `tran`, `core`, `twotone`, `plots` and the testbench network |
+| `meas/` | Tcl post-processing: raw reader, S11, K and mu, tone amplitude, IIP3, noise shares, worst corner, crossing record, datasheet curves, wiring capacitance |
 | `tests/` | tcltest suites, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI (crossings, transistor two-tone) |
+| `sweeps/` | configurations of the runs outside CI (crossings, transistor two-tone, datasheet plots) |
 | `runs/` | records of the runs outside CI |
-| `doc/` | design review table, notes on design failures, layout picture |
+| `doc/` | datasheet and its gnuplot scripts, design review table, notes on design failures, layout picture |
