@@ -21,8 +21,8 @@ foreach {key value} $argv {
         default   { puts stderr "usage: model.tcl ?--terms full|plain? ?--levels LIST? ?--twotone yes|no?"; exit 2 }
     }
 }
-if {[dict get $options terms] ni {full plain}} {
-    puts stderr "model.tcl: --terms is full or plain"
+if {[dict get $options terms] ni {full plain} || [dict get $options twotone] ni {yes no}} {
+    puts stderr "model.tcl: --terms is full or plain, --twotone is yes or no"
     exit 2
 }
 
@@ -149,11 +149,6 @@ proc node_voltages {path coreNets} {
     return $result
 }
 
-# Available power of one tone in dBm from its open-circuit amplitude.
-proc available_dbm {amplitude resistance} {
-    expr {10.0 * log10($amplitude * $amplitude / (8.0 * $resistance) / 1e-3)}
-}
-
 # IIP3 and output levels of one two-tone record.
 proc two_tone_record {path} {
     lassign $::window t1 t2
@@ -161,12 +156,11 @@ proc two_tone_record {path} {
     set time   [::meas::real_vector $plot time]
     set input  [::meas::real_vector $plot v(src)]
     set output [::meas::real_vector $plot v(rfout)]
-    set drive1 [::meas::tone_amplitude $time $input $::toneLow $t1 $t2]
-    set drive2 [::meas::tone_amplitude $time $input $::toneHigh $t1 $t2]
-    if {abs([::meas::db20 [expr {$drive1 / $drive2}]]) > 0.01} {
-        error "$path: source tones differ ($drive1 and $drive2 V)"
+    if {[catch {::meas::source_power $time $input $::toneLow $::toneHigh \
+            $t1 $t2 $::sourceOhms} power]} {
+        error "$path: $power"
     }
-    set pin [available_dbm [expr {sqrt($drive1 * $drive2)}] $::sourceOhms]
+    set pin [lindex $power 0]
     set result [::meas::two_tone $time $output $::toneLow $::toneHigh $t1 $t2 $pin]
     dict set result pin_dbm $pin
     return $result

@@ -57,15 +57,17 @@ CORNER`` on the schematic; figures quoted here come from those runs.
        0.8 dB.
      - costs margin
      - M1 as i(vgs, vbs), gds for both halves, Csb, g and d labelled.
-     - Not built yet. The ``model`` bench at ss_hot with the terms on and
-       off comes with the model.
+       At ss_hot the terms are worth 0.17 dB in high gain (error 0.013 dB
+       with them, 0.186 dB without).
+     - ``make model-terms`` on commit 28efa50, recorded in the model terms
+       record of ``runs/``
    * - 6
      - A signed agreement figure with only a maximum passes a model that
        reads 3 dB low.
      - locked row cannot fail
      - The figure is the magnitude of the difference.
-     - Not built yet. The tcltest case 1.5 dB low in both orders comes with
-       the model.
+     - tcltest cases gain-1.1 to gain-1.4 (1.5 dB low and high, each in
+       both orders, read 1.5 dB and fail the limit)
    * - 7
      - A de-Q resistor from out to vss draws vdd/R through LD.
      - blocks power_hg if fitted
@@ -99,7 +101,8 @@ CORNER`` on the schematic; figures quoted here come from those runs.
        hours of runs.
      - costs time
      - The centred schematic lands first and the layout follows.
-     - Not built yet. Wall times are recorded with the layout runs.
+     - Wall times are recorded with the runs outside CI in ``runs/``
+       (crossings about 10 minutes, transistor two-tone about 40)
 
 2. Findings met during the first cut
 ====================================
@@ -288,3 +291,45 @@ and 4.80 dB at ff_cold.
      - None. The extracted core is the one signed off, and the core's own
        row holds its current over the corners.
      - ``core`` bench of the core's own configuration (core_current)
+
+7. Findings met on the model
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - The model's cubics give the network more than one operating point.
+       At ff_cold the first model run settled with d at 157 V and read
+       1.53 dB of gain against 24.23 dB.
+     - wrong figures
+     - Every model run starts Newton from the transistors' whole operating
+       point (note on the model's operating point). The bench prints the
+       model's d against the transistors' as ``op_d_error_mv``.
+     - ``model`` at every corner (0.13 to 0.34 mV on commit 28efa50)
+   * - 23
+     - A pair device with one diffusion on s1 and the other on vss went to
+       M1 or M3 by the order in which the extraction wrote them. With M1
+       first, the planted slip of M3's drain on s1 moved the model's gain by
+       only 0.65 dB at tt and passed the agreement row.
+     - a planted fault that could not be caught
+     - vss decides first, because s1 sits above ground, so such a device
+       has its source on vss and is M3 whichever way it is written. The
+       model, which keeps both halves on d, then reads 6.1 dB above the
+       transistors under the slip.
+     - tcltest case split-1.10; ``signoff run`` fault m3_drain_on_s1
+   * - 24
+     - The least-squares solver treated a fit as singular only at a pivot of
+       exactly zero, so a sweep of repeated points gave coefficients with
+       no error.
+     - wrong figures from a broken sweep
+     - A pivot below 1e-13 of the largest diagonal term is singular, and a
+       fit needs more distinct points than its degree.
+     - tcltest cases solve-1.6 and poly-1.7
+

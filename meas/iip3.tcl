@@ -95,6 +95,24 @@ proc ::meas::two_tone {time values f1 f2 t1 t2 pin_dbm} {
         iip3_dbm [intercept $pin_dbm $tone $worst]
 }
 
+# Available power of one tone in dBm from the source record: the mean of the
+# two tones' open-circuit amplitudes behind a source resistance, as a list
+# {pin_dbm amplitude1 amplitude2}. Tones more than 0.01 dB apart fail,
+# because the intercept assumes equal tones.
+proc ::meas::source_power {time input f1 f2 t1 t2 ohms} {
+    set drive1 [tone_amplitude $time $input $f1 $t1 $t2]
+    set drive2 [tone_amplitude $time $input $f2 $t1 $t2]
+    if {!($drive1 > 0 && $drive2 > 0)} {
+        error "source tones $drive1 and $drive2 V are not positive"
+    }
+    if {abs(20.0 * log10($drive1 / $drive2)) > 0.01} {
+        error "source tones differ ($drive1 and $drive2 V)"
+    }
+    set amplitude [expr {sqrt($drive1 * $drive2)}]
+    list [expr {10.0 * log10($amplitude * $amplitude / (8.0 * $ohms) / 1e-3)}] \
+        $drive1 $drive2
+}
+
 # Slope in dB/dB of each product against the input tone power between two
 # two_tone results at different levels, as a list {product1 product2}.
 proc ::meas::product_slopes {first second} {

@@ -24,11 +24,6 @@ set source   50.0
 # any order, so what they show is the numerical and settling floor.
 set emptyBins {2.448e9 2.450e9 2.452e9}
 
-# Available power of one tone in dBm from its open-circuit amplitude.
-proc availableDbm {amplitude resistance} {
-    expr {10.0 * log10($amplitude * $amplitude / (8.0 * $resistance) / 1e-3)}
-}
-
 ::meas::report post_twotone {
     lassign $window t1 t2
     set figures {}
@@ -43,12 +38,11 @@ proc availableDbm {amplitude resistance} {
             set output [::meas::real_vector $plot v(rfout)]
 
             # input power of each tone from the source record itself
-            set drive1 [::meas::tone_amplitude $time $input $lowTone $t1 $t2]
-            set drive2 [::meas::tone_amplitude $time $input $highTone $t1 $t2]
-            if {abs([::meas::db20 [expr {$drive1 / $drive2}]]) > 0.01} {
-                error "$path: source tones differ ($drive1 and $drive2 V)"
+            if {[catch {::meas::source_power $time $input $lowTone $highTone \
+                    $t1 $t2 $source} power]} {
+                error "$path: $power"
             }
-            set pin [availableDbm [expr {sqrt($drive1 * $drive2)}] $source]
+            lassign $power pin drive1 drive2
 
             set result [::meas::two_tone $time $output $lowTone $highTone $t1 $t2 $pin]
             set record($mode,$level) $result

@@ -396,6 +396,38 @@ test iip3-4.7 {post_twotone with a record too short for the window fails} -body 
 } -result {1 {} 1}
 
 # ----------------------------------------------------------------------------
+# Source power
+# ----------------------------------------------------------------------------
+
+# -30 dBm from 50 ohm is an open-circuit amplitude of 20 mV per tone.
+test source-1.1 {20 mV tones behind 50 ohm are -30 dBm each} -body {
+    lindex [::meas::source_power $time [sourceRecord $count 0.02] $f1 $f2 0 1e-6 50.0] 0
+} -match close -result {-30.0}
+
+test source-1.2 {twice the amplitude is 6 dB more, and 200 ohm is 6 dB less} -body {
+    set record [sourceRecord $count 0.04]
+    list [lindex [::meas::source_power $time $record $f1 $f2 0 1e-6 50.0] 0] \
+        [lindex [::meas::source_power $time $record $f1 $f2 0 1e-6 200.0] 0]
+} -match close -result [list [expr {-30 + 20 * log10(2)}] [expr {-30 + 20 * log10(2) - 10 * log10(4)}]]
+
+test source-1.3 {tones 0.1 dB apart fail} -body {
+    set record {}
+    foreach t $time value [sourceRecord $count 0.02] {
+        lappend record [expr {$value + 0.02 * (10 ** (0.1 / 20) - 1)
+            * sin(2 * acos(-1) * $f2 * $t)}]
+    }
+    ::meas::source_power $time $record $f1 $f2 0 1e-6 50.0
+} -returnCodes error -match glob -result {source tones differ (*)}
+
+test source-1.4 {a missing tone fails} -body {
+    set record {}
+    foreach t $time {
+        lappend record [expr {0.02 * sin(2 * acos(-1) * $f1 * $t)}]
+    }
+    ::meas::source_power $time $record $f1 $f2 0 1e-6 50.0
+} -returnCodes error -match glob -result {*}
+
+# ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
 

@@ -72,8 +72,15 @@ whole circuit in transient from a supply ramp.
 | Supply current, HG and HL (mA) | | 5.33, 5.41 | 5.01, 5.07 | 6.25, 6.36 | extracted, `tran` |
 | HL settling after the mode edge (ns) | at most 300 | 120 | 140 | 100 | extracted, `tran` |
 | Core alone, HG supply current (mA) | 4.9 to 7.3 | 5.72 | 5.33 | 6.85 | extracted, `core` |
-| HG IIP3, model (dBm) | at least -12 | not built | | | |
-| Model against transistors (dB) | at most 1 | not built | | | |
+| HG IIP3 (dBm) | at least -12 | -0.61 | -0.87 | -3.34 | model, `model` |
+| HL less HG IIP3 (dB, stretch) | at least 3 | 4.27 | 4.51 | 4.25 | model, `model` |
+| HG gain, model less transistors (dB) | at most 1 | 0.013 | 0.013 | 0.017 | model and extracted, `model` |
+| HL gain, model less transistors (dB) | at most 1 | 0.142 | 0.138 | 0.211 | model and extracted, `model` |
+
+The model rows come from `signoff sim signoff/gamma_boost.toml model` at
+each corner on commit 28efa50. The gain rows of the model are magnitudes.
+The datasheet (`doc/datasheet.rst`) gives every figure with its view and
+run, the model's fit, and the swept curves.
 
 Two margins are thinner than the 1 dB that the plan asks for. The noise
 figure at ss_hot leaves 0.93 dB, and the gain step at ff_cold leaves
@@ -84,10 +91,10 @@ The transistor two-tone at tt (`make iip3-transistor`, recorded with its
 run in the transistor two-tone record of `runs/`) and the crossing runs
 (`make crossings`, recorded in the crossing record of `runs/`) lie outside
 CI. The two-tone read an IIP3 of -1.02 dBm in high gain and 3.22 dBm in high
-linearity on the extracted core, 4.24 dB apart (the specification judges both
-IIP3 rows on the model, which is not built yet). The crossing runs on the
-extracted core met every row at the four
-crossings (slow and cold, fast and hot at low supply, and the passives
+linearity on the extracted core, 4.24 dB apart. The specification judges
+both IIP3 rows on the model, which read -0.61 and 3.66 dBm at tt. The
+crossing runs on the extracted core met every row at the four crossings
+(slow and cold, fast and hot at low supply, and the passives
 turned against the transistors at both extremes). The least margins there
 are HL S11 of -9.29 dB at ss_cold and the gain step of 7.23 dB at ss_cold.
 The power row, which binds at tt only, reads 12.33 mW at the fast, cold
@@ -132,12 +139,16 @@ one bench at one corner. `make layout-png` redraws the layout picture.
 `make crossings` runs every bench at the four crossings (about 10 minutes)
 and `make iip3-transistor` runs the transistor two-tone in both modes at tt
 (about 40 minutes on the extracted core). Both write their records in
-`runs/`, and neither is part of CI. `make datasheet` runs the plot bench
-at tt and redraws the pictures of `doc/datasheet.rst` in `doc/plot/`, also
-outside CI. `.ci/run` runs everything that CI runs.
+`runs/`, and neither is part of CI. `make iip3-transistor` also runs the
+model bench at tt and records both run times. `make model-terms` runs the
+model at ss_hot with and without M1's body terms and the output
+conductances (recorded in `runs/`). `make datasheet` runs the plot bench and
+the model's two-tone at five levels at tt, and redraws the pictures of
+`doc/datasheet.rst` in `doc/plot/`, also outside CI. `make model` compiles
+the Verilog-A model alone. `.ci/run` runs everything that CI runs.
 
-The project needs `signoff` on the PATH, with ngspice 45, Magic, Netgen,
-KLayout, the SKY130 PDK under `PDK_ROOT`, and tclsh 8.6 with tcltest and
+The project needs `signoff` on the PATH, with ngspice 45, OpenVAF, Magic,
+Netgen, KLayout, the SKY130 PDK under `PDK_ROOT`, and tclsh 8.6 with tcltest and
 tcllib. `make datasheet` also needs gnuplot with the pngcairo terminal
 (Debian package gnuplot-nox). `signoff run signoff/gamma_boost.toml` runs
 every bench at the three corners and with mismatch on the extracted core,
@@ -152,10 +163,11 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 |---|---|
 | `ip/` | the five blocks and the core, hand-written SPICE |
 | `layout/` | the Magic script that draws the core, and the script that renders its picture |
-| `bench/` | ngspice decks `ac`, `noise`, `stab`, `tran`, `core`, `twotone`, `plots` and the testbench network |
-| `meas/` | Tcl post-processing: raw reader, S11, K and mu, tone amplitude, IIP3, noise shares, worst corner, crossing record, datasheet curves, wiring capacitance |
+| `model/` | the Verilog-A model of M1 and M3 |
+| `bench/` | ngspice decks `ac`, `noise`, `stab`, `tran`, `core`, `twotone`, `plots`, the testbench network, and the `model` bench with its decks |
+| `meas/` | Tcl post-processing: raw reader, S11, K and mu, tone amplitude, IIP3, noise shares, worst corner, crossing record, datasheet curves, wiring capacitance, polynomial fits, netlist split |
 | `tests/` | tcltest suites, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI (crossings, transistor two-tone, datasheet plots) |
+| `sweeps/` | configurations of the runs outside CI (crossings, transistor two-tone, model terms, datasheet plots) |
 | `runs/` | records of the runs outside CI |
 | `doc/` | datasheet and its gnuplot scripts, design review table, notes on design failures, layout picture |
