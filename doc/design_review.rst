@@ -177,10 +177,10 @@ finding with its fix.
      - ``tran`` prints ``supply_hg_ma`` and ``supply_hl_ma`` at every
        corner (5.17 and 5.42 mA at tt)
    * - R3
-     - Only K was gated, and |D| read 0.992 to 0.994, so the stability
+     - Only K was gated, and abs(D) read 0.992 to 0.994, so the stability
        claim lacked its companion condition.
      - a stability claim without its proof
-     - Own rows ``delta_hg`` and ``delta_hl`` hold |D| below 1 at every
+     - Own rows ``delta_hg`` and ``delta_hl`` hold abs(D) below 1 at every
        corner. ``stab`` also prints the least mu factor in each mode.
      - ``stab`` at every corner; tcltest cases rf-3.1 to rf-3.7
 

@@ -1,6 +1,6 @@
-=================================================
+==================================================
 Note: the model settled at a wrong operating point
-=================================================
+==================================================
 
 1. What was seen
 ================

@@ -3,11 +3,14 @@
 The drawn core, extracted with capacitance only, was run in the lumped
 testbench network of `bench/twotone.sp`, with two tones at 2.449 and
 2.451 GHz of equal available power from the 50 ohm source, in both modes and
-at two levels per mode. The run was made by `make iip3-transistor`, which
-started on Thu Dec 24 00:29:16 UTC 2026 on commit 47de989, with no change in
-`ip/`, `bench/`, `meas/` or `sweeps/` beside it. It took 2397 s of wall time
-for the four cases and the post script. The figures below are copied from
-the run's log (`build/iip3_transistor/run.log`).
+at two levels per mode. The model bench then ran at the same corner, so the
+two IIP3 figures and the two run times come from one run. The run was made
+by `make iip3-transistor`, which started on Thu Dec 24 01:55:35 UTC 2026 on
+commit 28efa50, with no change in `ip/`, `bench/`, `meas/` or `sweeps/`
+beside it. The transistor bench took 2294 s of wall time for the four cases
+and the post script, and the model bench 153 s. Three other runs shared the
+machine's eight cores for most of that time. The figures below are copied
+from the run's log (`build/iip3_transistor/run.log`).
 
 ## 1. Method
 
@@ -53,10 +56,48 @@ The slopes lie 0.15 to 0.17 above 3, and IIP3 falls by 0.40 dB (HG) and
 0.43 dB (HL) from the base to the raised level, which points to fifth-order
 terms.
 
-An earlier run of the same target on the schematic of commit f0ef762, before
+The previous run of this target, on commit 47de989, read the same
+transistor figures. An earlier run on the schematic of commit f0ef762, before
 the core was drawn, read HG -0.62 dBm and HL 3.38 dBm (4.00 dB apart).
 
-## 3. Numerical floor
+## 3. Model beside the transistors
+
+The model bench fits the polynomial model of M1 and M3 from the extracted
+pair at tt and runs its two-tone in the same network, with the same tones,
+step, tolerances and window, at the base level in both modes. The table
+gives both (tt).
+
+| Figure | Extracted transistors | Model | Model less transistors |
+|---|---|---|---|
+| HG IIP3 at -30 dBm per tone (dBm) | -1.02 | -0.61 | 0.40 |
+| HL IIP3 at -30 dBm per tone (dBm) | 3.22 | 3.66 | 0.43 |
+| HL less HG IIP3 (dB) | 4.24 | 4.27 | 0.03 |
+| HG gain at 2.45 GHz, ac (dB) | 22.14 | 22.12 | -0.01 |
+| HL gain at 2.45 GHz, ac (dB) | 14.29 | 14.15 | -0.14 |
+
+The model reads both intercepts about 0.4 dB high. Which of its
+simplifications causes that (linear capacitances, a linear output
+conductance, a polynomial cut at the third order) was not studied here. Its
+own intercept falls by 0.5 dB from -30 to -25 dBm per tone (the datasheet's
+two-tone curve, `make datasheet` on commit 28efa50), close to the 0.40 dB of
+the transistors, so the degeneration loop turns its cubics into higher
+orders much as it does for the transistors.
+
+The table gives the run times of one two-tone case, each with the analysis
+of its record.
+
+| Run | Wall time of one case (s) |
+|---|---|
+| Transistors, a quarter of the four-case bench | 573.5 |
+| Model, high gain | 77.2 |
+| Model, high linearity | 71.6 |
+
+One transistor case took 7.71 times as long as the mean model case. The
+model keeps the extracted devices of the rest of the core, with the fingers
+of each group merged into one device, so it evaluates five transistors of
+the core where the transistor run evaluates about one hundred.
+
+## 4. Numerical floor
 
 The floor was studied on the schematic, before the core was drawn.
 The bins at 2.448, 2.450 and 2.452 GHz hold no intermodulation product of
