@@ -199,11 +199,10 @@ proc two_tone_record {path} {
     set log [run_deck [file join $folder pair] pair.sp \
         [setup_lines $header $pairPath [dict create \
             vg0 $opG(hg) vs0 $opS(hg) vd0 $opD(hg)]]]
+    set names {y1_gg y1_sg y1_dg y3_gg y3_dg y1_gs y1_ss y1_ds
+        y1_gd y1_sd y1_dd y3_gd y3_dd g1_dg g3_dg}
     set admittance [dict create]
-    foreach name {y1_gg y1_sg y1_dg y3_gg y3_dg y1_gs y1_ss y1_ds
-            y1_gd y1_sd y1_dd y3_gd y3_dd g1_dg g3_dg} value [printed $log {
-            y1_gg y1_sg y1_dg y3_gg y3_dg y1_gs y1_ss y1_ds
-            y1_gd y1_sd y1_dd y3_gd y3_dd g1_dg g3_dg}] {
+    foreach name $names value [printed $log $names] {
         dict set admittance $name $value
     }
     set dcRows [::meas::read_table [file join $folder pair pair_dc.txt] 5 \
@@ -299,9 +298,10 @@ proc two_tone_record {path} {
             }
         }
     }
+    set rest [::meas::merge_fingers [dict get $split rest]]
     set lines [list "* model_core.spice  extracted core with the pair model, written by bench/model.tcl" \
         [dict get $core head]]
-    lappend lines {*}[::meas::merge_fingers [dict get $split rest]]
+    lappend lines {*}$rest
     lappend lines "npair $drain g s1 vss gb_pair_model" ".ends $coreName"
     set card ".model gb_pair_model gb_gm"
     dict for {name value} $coefficients {
@@ -315,21 +315,16 @@ proc two_tone_record {path} {
     # A cubic has more than one operating point, and source stepping does not
     # scale its I0, so the model's runs start Newton from the transistors'
     # own node voltages.
-    set modelNets [::meas::subckt_nets [dict get $core head] \
-        [::meas::merge_fingers [dict get $split rest]]]
+    set modelNets [::meas::subckt_nets [dict get $core head] $rest]
     foreach mode {hg hl} {
         set guess($mode) [node_voltages \
             [file join $folder transistor_$mode op.raw] $modelNets]
-    }
-    proc operating_point {mode} {
-        upvar #0 guess guess
-        return $guess($mode)
     }
 
     foreach mode {hg hl} level {1 0} {
         set log [run_deck [file join $folder model_$mode] gain.sp \
             [setup_lines $header $modelPath [dict create network 1 mode_hg $level] \
-                 [operating_point $mode]] $osdi]
+                 $guess($mode)] $osdi]
         lassign [printed $log {op_d gain_db}] modelD($mode) modelGain($mode)
         lappend figures gain_${mode}_transistor_db $transistorGain($mode) \
             gain_${mode}_model_db $modelGain($mode) \
@@ -353,7 +348,7 @@ proc two_tone_record {path} {
             set started [clock milliseconds]
             run_deck $run twotone.sp [setup_lines $header $modelPath \
                 [dict create network 1 mode_hg $level tone_dbm $baseLevel] \
-                [operating_point $mode]] $osdi
+                $guess($mode)] $osdi
             set record($mode) [two_tone_record [file join $run twotone.raw]]
             set timing($mode) [expr {([clock milliseconds] - $started) / 1000.0}]
         }
@@ -376,7 +371,7 @@ proc two_tone_record {path} {
             set run [file join $folder twotone_hg_level_$level]
             run_deck $run twotone.sp [setup_lines $header $modelPath \
                 [dict create network 1 mode_hg 1 tone_dbm $level] \
-                [operating_point hg]] $osdi
+                $guess(hg)] $osdi
             lappend curve [two_tone_record [file join $run twotone.raw]]
         }
         set rows {}

@@ -13,6 +13,8 @@ if {[llength $argv] < 1 || [llength $argv] > 2} {
 }
 lassign $argv path cell
 
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 array set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 
 proc farads {text} {
@@ -32,30 +34,9 @@ proc summarize {path cell} {
     set content [read $channel]
     close $channel
 
-    # continuation lines joined
-    regsub -all {\n\+} $content { } content
-
     # cells of the file, and the one to read
-    set cells {}
-    set inside ""
-    foreach line [split $content \n] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -nocase -- [lindex $words 0] {
-            .subckt {
-                set inside [lindex $words 1]
-                lappend cells $inside
-                dict set lines $inside {}
-            }
-            .ends {
-                set inside ""
-            }
-            default {
-                if {$inside ne "" && [llength $words]} {
-                    dict lappend lines $inside $words
-                }
-            }
-        }
-    }
+    set cells [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $content]
+    set cells [lmap {line name} $cells {set name}]
     if {![llength $cells]} {
         error "$path: no subcircuit"
     }
@@ -64,15 +45,16 @@ proc summarize {path cell} {
             error "$path: [llength $cells] subcircuits ([join $cells {, }]), name one"
         }
         set cell [lindex $cells 0]
-    } elseif {$cell ni $cells} {
-        error "$path: no subcircuit $cell"
     }
+    set lines [lmap line [dict get [::meas::read_subckt $path $cell] body] {
+        regexp -all -inline {\S+} $line
+    }]
 
     # parasitic capacitors
     set nets [dict create]
     set total 0.0
     set count 0
-    foreach words [dict get $lines $cell] {
+    foreach words $lines {
         if {![string match -nocase c* [lindex $words 0]]} {
             continue
         }
