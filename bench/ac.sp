@@ -1,6 +1,6 @@
 gamma-boost ac bench
 * ----------------------------------------------------------------------------
-* ac.sp  gain, S11 and Re Zin in both modes
+* ac.sp  gain, S11 and Re Zin in each mode
 * ----------------------------------------------------------------------------
 
 .include ../ip/gb_gm.spice
@@ -8,17 +8,22 @@ gamma-boost ac bench
 .include ../ip/gb_cb.spice
 .include ../ip/gb_bias.spice
 .include ../ip/gb_load.spice
+.include ../ip/gb_ctrl.spice
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
 .param iref_a = 120e-6
 
-* supply, reference and mode pin
+* supply, reference and mode pins
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.1
 iref vdd iref {iref_a}
 vhg  hgsrc 0 {vdd}
 rhg  hgsrc hg 1k
+ven  ensrc 0 {vdd}
+ren  ensrc en 1k
+vlp  lpsrc 0 0
+rlp  lpsrc lp 1k
 rlop vdd lop 1k
 
 * ac 2 behind 50 ohm, so v(rfout) is the gain and v(port) - 1 is S11
@@ -28,7 +33,7 @@ rs  src port 50
 xin   port rfin 0             gb_input
 xls   s1 0                    gb_degen
 xld   vdd out                 gb_drain
-xdut  rfin s1 out rfout hg iref vdd 0 gamma_boost_core
+xdut  rfin s1 out rfout en lp hg iref vdd 0 gamma_boost_core
 xmix  rfout lop 0 bbp bbm 0   gb_mixer
 
 .control
@@ -49,5 +54,12 @@ write ac_pin.raw v(port) v(rfout)
 alter vhg dc=0
 ac lin 61 2.3e9 2.6e9
 write ac_hl.raw v(port) v(rfout)
+
+* low power, hg high and lp driven high
+let vfull = @vsup[dc]
+alter vhg dc = vfull
+alter vlp dc = vfull
+ac lin 61 2.3e9 2.6e9
+write ac_lp.raw v(port) v(rfout)
 .endc
 .end

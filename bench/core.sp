@@ -17,8 +17,8 @@ vld   vdd out 0
 rs    rfin 0 50
 rmix  rfout 0 200
 
-* hg on vdd selects high gain
-xdut  rfin s1 out rfout vdd iref vdd 0 gamma_boost_core
+* en and hg on vdd, lp on vss: high gain
+xdut  rfin s1 out rfout vdd 0 vdd iref vdd 0 gamma_boost_core
 
 .control
 set num_threads=1

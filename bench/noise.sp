@@ -8,17 +8,21 @@ gamma-boost noise bench
 .include ../ip/gb_cb.spice
 .include ../ip/gb_bias.spice
 .include ../ip/gb_load.spice
+.include ../ip/gb_ctrl.spice
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
 .param iref_a = 120e-6
 
-* supply, reference and mode pin
+* supply, reference and mode pins
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.1
 iref vdd iref {iref_a}
 vhg  hgsrc 0 {vdd}
 rhg  hgsrc hg 1k
+ven  ensrc 0 {vdd}
+ren  ensrc en 1k
+rlp  lp 0 1k
 rlop vdd lop 1k
 
 * The source resistor stays at the corner temperature and post_noise.tcl
@@ -30,7 +34,7 @@ rs  src port 50
 xin   port rfin 0             gb_input
 xls   s1 0                    gb_degen
 xld   vdd out                 gb_drain
-xdut  rfin s1 out rfout hg iref vdd 0 gamma_boost_core
+xdut  rfin s1 out rfout en lp hg iref vdd 0 gamma_boost_core
 xmix  rfout lop 0 bbp bbm 0   gb_mixer
 
 .control

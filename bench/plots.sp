@@ -8,13 +8,15 @@ gamma-boost plot bench
 .include ../ip/gb_cb.spice
 .include ../ip/gb_bias.spice
 .include ../ip/gb_load.spice
+.include ../ip/gb_ctrl.spice
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
 .param iref_a = 120e-6
 
-* mode pin of both copies
+* mode pins of both copies
 vhg  hgsrc 0 {vdd}
+ven  ensrc 0 {vdd}
 
 * ------------------------------------------------------------ ac and noise --
 * The network of the ac and noise benches: ac 2 behind 50 ohm, so v(rfout)
@@ -23,6 +25,8 @@ vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.1
 iref vdd iref {iref_a}
 rhg  hgsrc hg 1k
+ren  ensrc en 1k
+rlp  lp 0 1k
 rlop vdd lop 1k
 
 vs  src 0 dc 0 ac 2
@@ -31,7 +35,7 @@ rs  src port 50
 xin   port rfin 0             gb_input
 xls   s1 0                    gb_degen
 xld   vdd out                 gb_drain
-xdut  rfin s1 out rfout hg iref vdd 0 gamma_boost_core
+xdut  rfin s1 out rfout en lp hg iref vdd 0 gamma_boost_core
 xmix  rfout lop 0 bbp bbm 0   gb_mixer
 
 * ------------------------------------------------------------ s-parameters --
@@ -42,6 +46,8 @@ vsup_sp vsrc_sp 0 {vdd}
 rsup_sp vsrc_sp vdd_sp 0.1
 iref_sp vdd_sp iref_sp {iref_a}
 rhg_sp  hgsrc hg_sp 1k
+ren_sp  ensrc en_sp 1k
+rlp_sp  lp_sp 0 1k
 
 vp1 port_sp  0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout_sp 0 dc 0 ac 0 portnum 2 z0 50
@@ -49,7 +55,7 @@ vp2 rfout_sp 0 dc 0 ac 0 portnum 2 z0 50
 xin_sp   port_sp rfin_sp 0    gb_input
 xls_sp   s1_sp 0              gb_degen
 xld_sp   vdd_sp out_sp        gb_drain
-xdut_sp  rfin_sp s1_sp out_sp rfout_sp hg_sp iref_sp vdd_sp 0 gamma_boost_core
+xdut_sp  rfin_sp s1_sp out_sp rfout_sp en_sp lp_sp hg_sp iref_sp vdd_sp 0 gamma_boost_core
 
 .control
 set num_threads=1

@@ -8,17 +8,21 @@ gamma-boost stability bench
 .include ../ip/gb_cb.spice
 .include ../ip/gb_bias.spice
 .include ../ip/gb_load.spice
+.include ../ip/gb_ctrl.spice
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
 .param iref_a = 120e-6
 
-* supply, reference and mode pin
+* supply, reference and mode pins
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.1
 iref vdd iref {iref_a}
 vhg  hgsrc 0 {vdd}
 rhg  hgsrc hg 1k
+ven  ensrc 0 {vdd}
+ren  ensrc en 1k
+rlp  lp 0 1k
 
 * ports at the source side of LG and at rfout, with the mixer removed
 vp1 port 0 dc 0 ac 1 portnum 1 z0 50
@@ -27,7 +31,7 @@ vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 xin   port rfin 0             gb_input
 xls   s1 0                    gb_degen
 xld   vdd out                 gb_drain
-xdut  rfin s1 out rfout hg iref vdd 0 gamma_boost_core
+xdut  rfin s1 out rfout en lp hg iref vdd 0 gamma_boost_core
 
 .control
 set num_threads=1

@@ -8,6 +8,7 @@ gamma-boost transient bench
 .include ../ip/gb_cb.spice
 .include ../ip/gb_bias.spice
 .include ../ip/gb_load.spice
+.include ../ip/gb_ctrl.spice
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
@@ -26,6 +27,9 @@ iref  irefsrc iref pwl(0 0 {t_ramp} {iref_a})
 * mode pin follows the supply, then falls to high linearity
 vhg  hgsrc 0 pwl(0 0 {t_ramp} {vdd} {t_mode} {vdd} {t_mode+t_edge} 0)
 rhg  hgsrc hg 1k
+ven  ensrc 0 pwl(0 0 {t_ramp} {vdd})
+ren  ensrc en 1k
+rlp  lp 0 1k
 rlop vdd lop 1k
 
 * -30 dBm available: 20 mV open circuit behind 50 ohm
@@ -37,7 +41,7 @@ vild  vdd ldtop 0
 xin   port rfin 0             gb_input
 xls   s1 0                    gb_degen
 xld   ldtop out               gb_drain
-xdut  rfin s1 out rfout hg iref vdd 0 gamma_boost_core
+xdut  rfin s1 out rfout en lp hg iref vdd 0 gamma_boost_core
 xmix  rfout lop 0 bbp bbm 0   gb_mixer
 
 .control

@@ -5,7 +5,7 @@
 * from d to vdd. Both gates sit at vdd in high-linearity mode, so the split is
 * the width ratio. The mode pin only drives the steer pull-down.
 
-.subckt gb_casc d out hg steer vdd vss
+.subckt gb_casc d out hg en steer vdd vss
 
 * cascode gate, vdd through 2 kohm with a 2 pF bypass
 xrcas vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=1.2
@@ -28,8 +28,11 @@ xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=52 nf=13
 xrst vdd steer vss sky130_fd_pr__res_high_po_0p35 l=42.5
 xcst steer vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
-* steer pull-down, on in high gain whatever level drives hg
-xmpd steer hg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+* steer pull-down, on in high gain whatever level drives hg. The en device
+* below it keeps the 40 kohm feed from drawing current in power-down.
+xmpd steer hg pdn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpde pdn en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends gb_casc

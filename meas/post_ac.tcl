@@ -16,7 +16,7 @@ set bandTop 2.5e9
 set z0      50.0
 
 ::meas::report post_ac {
-    foreach mode {hg hl pin} {
+    foreach mode {hg hl pin lp} {
         set plots [::meas::read_raw [file join $folder ac_$mode.raw]]
         set plot [::meas::find_plot $plots "AC Analysis"]
         set freqs [::meas::real_vector $plot frequency]
@@ -42,5 +42,8 @@ set z0      50.0
         s11_hg_db    $match(hg) \
         s11_hl_db    $match(hl) \
         rezin_hg_ohm $rezin(hg) \
-        rezin_hl_ohm $rezin(hl)]
+        rezin_hl_ohm $rezin(hl) \
+        gain_lp_db   $gain(lp) \
+        s11_lp_db    $match(lp) \
+        rezin_lp_ohm $rezin(lp)]
 }

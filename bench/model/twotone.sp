@@ -13,12 +13,15 @@ gamma-boost model two-tone bench
 .param f_high  = 2.451e9
 .param v_tone  = {sqrt(8 * 50 * 1e-3 * pow(10, tone_dbm / 10))}
 
-* supply, reference and mode pin
+* supply, reference and mode pins
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.1
 iref vdd iref {iref_a}
 vhg  hgsrc 0 {mode_hg * vdd}
 rhg  hgsrc hg 1k
+ven  ensrc 0 {vdd}
+ren  ensrc en 1k
+rlp  lp 0 1k
 rlop vdd lop 1k
 
 * two tones in series behind 50 ohm, both from zero phase at t = 0
@@ -29,7 +32,7 @@ rs  src port 50
 xin   port rfin 0             gb_input
 xls   s1 0                    gb_degen
 xld   vdd out                 gb_drain
-xdut  rfin s1 out rfout hg iref vdd 0 gamma_boost_core
+xdut  rfin s1 out rfout en lp hg iref vdd 0 gamma_boost_core
 xmix  rfout lop 0 bbp bbm 0   gb_mixer
 
 * Step and tolerances are those of the transistor two-tone, whose products
