@@ -12,7 +12,6 @@ gamma-boost plot bench
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
-.param iref_a = 120e-6
 
 * mode pins of both copies
 vhg  hgsrc 0 {vdd}

@@ -12,7 +12,6 @@ gamma-boost stability bench
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
-.param iref_a = 120e-6
 
 * supply, reference and mode pins
 vsup vsrc 0 {vdd}

@@ -12,7 +12,6 @@ gamma-boost transient bench
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
-.param iref_a  = 120e-6
 .param t_ramp  = 100e-9
 .param t_mode  = 1000e-9
 .param t_edge  = 1e-9

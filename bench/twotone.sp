@@ -16,7 +16,6 @@ gamma-boost two-tone bench
 * mode_hg is 1 for high gain (pin at vdd) and 0 for high linearity. tone_dbm
 * is the available power of each tone from the 50 ohm source, raised by
 * raise_db when raised is 1.
-.param iref_a   = 120e-6
 .param mode_hg  = 1
 .param tone_dbm = -30
 .param raise_db = 5

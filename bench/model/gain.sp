@@ -7,7 +7,6 @@ gamma-boost model agreement gain bench
 * the testbench network and the parameter mode_hg.
 .include setup.spice
 
-.param iref_a = 120e-6
 
 * supply, reference and mode pins
 vsup vsrc 0 {vdd}

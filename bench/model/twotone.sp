@@ -8,7 +8,6 @@ gamma-boost model two-tone bench
 * tone from the 50 ohm source).
 .include setup.spice
 
-.param iref_a  = 120e-6
 .param f_low   = 2.449e9
 .param f_high  = 2.451e9
 .param v_tone  = {sqrt(8 * 50 * 1e-3 * pow(10, tone_dbm / 10))}
