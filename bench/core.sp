@@ -3,7 +3,7 @@ gamma-boost core supply current
 * core.sp  high-gain supply current of the core alone
 * ----------------------------------------------------------------------------
 
-.param iref_a = 120e-6
+.param iref_a = 240e-6
 .param t_ramp = 100e-9
 
 * supply and reference ramp up together from zero

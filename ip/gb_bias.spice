@@ -6,9 +6,10 @@
 
 .subckt gb_bias iref g en enb vss
 
-* Mb one 4 um finger against 48 in M1 and M3, ratio 1:48
-xmb ref ref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Mb two 4 um fingers against 48 in M1 and M3, ratio 1:24, drawn inside
+* the array's tap ring so its fingers see the array's edges and diffusion
+xmb ref ref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * noise filter, 2 kohm and 2 pF, corner near 40 MHz
 xrb1 ref bias vss sky130_fd_pr__res_high_po_0p35 l=1.17

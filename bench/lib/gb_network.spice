@@ -11,7 +11,7 @@
 .param cpad_f  = 100e-15
 .param q_wire  = 30
 .param q_chip  = 8
-.param iref_a  = 120e-6
+.param iref_a  = 240e-6
 
 * ------------------------------------------------------------ inductor ------
 * Series loss fixed at the Q given at 2.45 GHz. The loss then falls against
