@@ -6,11 +6,11 @@
 
 .subckt gamma_boost_core rfin s1 out rfout en lp hg iref vdd vss
 
-xctrl en lp hg enb boost vdd vss  gb_ctrl
-xgm   rfin g s1 d boost vss       gb_gm
-xcasc d out hg en steer vdd vss   gb_casc
-xcb   g steer lp vss              gb_cb
-xbias iref g en enb vss           gb_bias
-xload out rfout vdd vss           gb_load
+xctrl en lp hg enb boost vdd vss          gb_ctrl
+xgm   rfin g s1 d boost vss               gb_gm
+xcasc d out hg en steer vcas vdd vss      gb_casc
+xcb   g steer lp vss                      gb_cb
+xbias iref g en enb vcas vss              gb_bias
+xload out rfout vdd vss                   gb_load
 
 .ends gamma_boost_core

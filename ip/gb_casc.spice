@@ -5,7 +5,7 @@
 * from d to vdd. Both gates sit at vdd in high-linearity mode, so the split is
 * the width ratio. The mode pin only drives the steer pull-down.
 
-.subckt gb_casc d out hg en steer vdd vss
+.subckt gb_casc d out hg en steer vcas vdd vss
 
 * cascode gate, vdd through 2 kohm with a 2 pF bypass
 xrcas vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=1.2
