@@ -1,6 +1,6 @@
 gamma-boost noise bench
 * ----------------------------------------------------------------------------
-* noise.sp  high-gain noise figure at 2.45 GHz
+* noise.sp  noise figure at 2.45 GHz, high gain and low power
 * ----------------------------------------------------------------------------
 
 .include ../ip/gb_gm.spice
@@ -21,7 +21,8 @@ vhg  hgsrc 0 {vdd}
 rhg  hgsrc hg 1k
 ven  ensrc 0 {vdd}
 ren  ensrc en 1k
-rlp  lp 0 1k
+vlp  lpsrc 0 0
+rlp  lpsrc lp 1k
 rlop vdd lop 1k
 
 * The source resistor stays at the corner temperature and post_noise.tcl
@@ -40,9 +41,16 @@ xmix  rfout lop 0 bbp bbm 0   gb_mixer
 set num_threads=1
 set filetype=binary
 
-* one point, with every generator's share
+* one point in high gain, with every generator's share
 noise v(rfout) vs lin 1 2.45e9 2.45e9 1
 setplot noise1
 write noise.raw all
+
+* the same in low power, lp driven high
+let vfull = @vsup[dc]
+alter vlp dc = vfull
+noise v(rfout) vs lin 1 2.45e9 2.45e9 1
+setplot noise2
+write noise_lp.raw all
 .endc
 .end

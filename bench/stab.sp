@@ -1,6 +1,6 @@
 gamma-boost stability bench
 * ----------------------------------------------------------------------------
-* stab.sp  two-port S-parameters, RF pin to rfout, both modes
+* stab.sp  two-port S-parameters, RF pin to rfout, each mode
 * ----------------------------------------------------------------------------
 
 .include ../ip/gb_gm.spice
@@ -21,7 +21,8 @@ vhg  hgsrc 0 {vdd}
 rhg  hgsrc hg 1k
 ven  ensrc 0 {vdd}
 ren  ensrc en 1k
-rlp  lp 0 1k
+vlp  lpsrc 0 0
+rlp  lpsrc lp 1k
 
 * ports at the source side of LG and at rfout, with the mixer removed
 vp1 port 0 dc 0 ac 1 portnum 1 z0 50
@@ -44,5 +45,12 @@ write stab_hg.raw S_1_1 S_1_2 S_2_1 S_2_2
 alter vhg dc=0
 sp dec 50 1e8 1e10
 write stab_hl.raw S_1_1 S_1_2 S_2_1 S_2_2
+
+* low power, hg and lp high
+let vfull = @vsup[dc]
+alter vhg dc = vfull
+alter vlp dc = vfull
+sp dec 50 1e8 1e10
+write stab_lp.raw S_1_1 S_1_2 S_2_1 S_2_2
 .endc
 .end

@@ -9,7 +9,7 @@
 xctrl en lp hg enb boost vdd vss  gb_ctrl
 xgm   rfin g s1 d boost vss       gb_gm
 xcasc d out hg en steer vdd vss   gb_casc
-xcb   g steer lp vss              gb_cb
+xcb   g steer vss                 gb_cb
 xbias iref g en enb vss           gb_bias
 xload out rfout vdd vss           gb_load
 

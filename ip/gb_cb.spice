@@ -5,7 +5,7 @@
 * resistor in series) through an nfet switch gated by steer, so the larger,
 * lossy Cb is in only in high-linearity mode.
 
-.subckt gb_cb g steer lp vss
+.subckt gb_cb g steer vss
 
 * Cb0 fixed, about 20 fF. The drawn wiring at g adds about 40 fF, and a
 * larger Cb0 cut the high-gain real part at g and with it the match.
@@ -26,12 +26,5 @@ xmsw bank steer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8
 
 * holds the switch node at vss when off, 20 kohm
 xrhold bank vss vss sky130_fd_pr__res_high_po_0p35 l=20.6
-
-* low-power trim, 0.13 pF switched in by lp. It stands in for the gate
-* capacitance that M3 takes off g once its source opens.
-xclp   g    lpcap sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xmlp   lpcap lp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrlph  lpcap vss vss sky130_fd_pr__res_high_po_0p35 l=20.6
 
 .ends gb_cb

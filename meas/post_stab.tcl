@@ -24,7 +24,7 @@ proc sparameter {plot name} {
 
 ::meas::report post_stab {
     set figures {}
-    foreach mode {hg hl} {
+    foreach mode {hg hl lp} {
         set plots [::meas::read_raw [file join $folder stab_$mode.raw]]
         set plot [::meas::find_plot $plots "SP Analysis"]
         set freqs [::meas::real_vector $plot frequency]
@@ -35,17 +35,17 @@ proc sparameter {plot name} {
         set stability($mode) [::meas::rollett $freqs {*}$traces $bandLow $bandTop]
     }
 
-    foreach mode {hg hl} {
+    foreach mode {hg hl lp} {
         lappend figures k_${mode}_min [dict get $stability($mode) kmin]
     }
-    foreach mode {hg hl} {
+    foreach mode {hg hl lp} {
         lappend figures k_${mode}_fmin_ghz \
             [expr {[dict get $stability($mode) fmin] / 1e9}]
     }
-    foreach mode {hg hl} {
+    foreach mode {hg hl lp} {
         lappend figures delta_${mode}_max [dict get $stability($mode) deltamax]
     }
-    foreach mode {hg hl} {
+    foreach mode {hg hl lp} {
         lappend figures mu_${mode}_min [dict get $stability($mode) mumin]
     }
     set figures
