@@ -21,11 +21,11 @@ xm2 out vcas d vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24
 xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=52 nf=13
 + ad=8.12 as=8.12 pd=60.06 ps=60.06
 
-* steer feed, 40 kohm and 0.5 pF, about 25 ns to settle. It is taken from
-* vdd beside xrcas, not from vcas, so the pull-down current in high gain
-* never flows in xrcas. No dc current flows in either resistor in high
-* linearity, so steer and vcas both sit at vdd there.
-xrst vdd steer vss sky130_fd_pr__res_high_po_0p35 l=42.5
+* steer feed, 80 kohm and 0.5 pF, about 40 ns to settle, and 22 uA while
+* the pull-down is on. It is taken from vdd beside xrcas, not from vcas, so
+* the pull-down current never flows in xrcas. No dc current flows in either
+* resistor in high linearity, so steer and vcas both sit at vdd there.
+xrst vdd steer vss sky130_fd_pr__res_high_po_0p35 l=85
 xcst steer vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * steer pull-down, on in high gain whatever level drives hg. The en device

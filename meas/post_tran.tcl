@@ -76,18 +76,9 @@ set settleBand  0.5
     }
 
     # settling after the mode edge, in whole 49-period windows
-    set settled {}
-    for {set t1 $edge} {$t1 + $stepWindow <= [lindex $hlWindow 1]} \
-            {set t1 [expr {$t1 + $stepWindow}]} {
-        set t2 [expr {$t1 + $stepWindow}]
-        set amplitude [::meas::tone_amplitude $time $rfout $tone $t1 $t2]
-        if {abs([::meas::db20 [expr {$amplitude / $output(hl)}]]) > $settleBand} {
-            set settled {}
-        } elseif {$settled eq ""} {
-            set settled $t2
-        }
-    }
-    if {$settled eq ""} {
+    set settle [::meas::settle_time $time $rfout $tone $edge [lindex $hlWindow 1] \
+        $output(hl) $settleBand $stepWindow]
+    if {$settle eq ""} {
         error "high-linearity gain did not settle within $settleBand dB"
     }
 
@@ -100,5 +91,5 @@ set settleBand  0.5
         supply_hl_ma    [expr {$drawn(hl) * 1e3}] \
         core_over_iref  [expr {$core / $reference}] \
         core_ma         [expr {$core * 1e3}] \
-        settle_hl_ns    [expr {($settled - $edge) * 1e9}]]
+        settle_hl_ns    [expr {$settle * 1e9}]]
 }

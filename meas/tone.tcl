@@ -88,6 +88,26 @@ proc ::meas::average_product {time first_values second_values t1 t2} {
     return [expr {$sum / ($last - $first + 1)}]
 }
 
+# Time from edge until the tone amplitude of successive windows stays within
+# band dB of final up to stop, counted to the end of the first window of
+# that run; empty if the last window is still outside the band.
+proc ::meas::settle_time {time values tone edge stop final band window} {
+    set settled {}
+    for {set t1 $edge} {$t1 + $window <= $stop} {set t1 [expr {$t1 + $window}]} {
+        set t2 [expr {$t1 + $window}]
+        set amplitude [tone_amplitude $time $values $tone $t1 $t2]
+        if {abs(20.0 * log10($amplitude / $final)) > $band} {
+            set settled {}
+        } elseif {$settled eq ""} {
+            set settled $t2
+        }
+    }
+    if {$settled eq ""} {
+        return {}
+    }
+    expr {$settled - $edge}
+}
+
 # First time after t0 at which values crosses level in the given direction
 # (rise or fall), by linear interpolation.
 proc ::meas::crossing {time values level direction t0} {

@@ -196,20 +196,31 @@ proc ringRecord {content} {
     string replace $content $start end [binary format q* $numbers]
 }
 
-# share lines and the figure line of post_noise
+# share blocks of each mode and the figure lines of post_noise
 proc noiseReport {text} {
-    set lines [split [string trimright $text \n] \n]
-    if {[lindex $lines 0] ne "share of F - 1, largest first"} {
-        error "bad share heading \"[lindex $lines 0]\""
-    }
     set shares {}
-    foreach line [lrange $lines 1 end-1] {
-        if {![regexp {^  (\S+) +(\S+)$} $line -> name value]} {
-            error "bad share line \"$line\""
+    set mode {}
+    set figureLines {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp {^(\w+) share of F - 1, largest first$} $line -> mode]} {
+            dict set shares $mode {}
+        } elseif {[regexp {^  (\S+) +(\S+)$} $line -> name value] && $mode ne ""} {
+            dict lappend shares $mode $name $value
+        } elseif {[regexp { = } $line]} {
+            lappend figureLines $line
+        } else {
+            error "bad line \"$line\""
         }
-        lappend shares $name $value
     }
-    list $shares [figures [lindex $lines end]]
+    list $shares [figures [join $figureLines \n]]
+}
+
+# F - 1 of the divider case at the deck temperature: 50 ohm source, rin to
+# ground, a gain of 10 and a 100/100 ohm output divider
+proc dividerExcess {rin hot} {
+    set source [expr {(5.0 * $rin / (50 + $rin)) ** 2 * 50}]
+    set input  [expr {(5.0 * 50 / (50 + $rin)) ** 2 * $rin}]
+    expr {$hot * ($input + 50) / $source}
 }
 
 # ----------------------------------------------------------------------------
@@ -793,7 +804,10 @@ test post-1.1 {post_ac figures of the series RLC case} -body {
         s11_hg_db    [worstS11 100.0] \
         s11_hl_db    [worstS11 25.0] \
         rezin_hg_ohm 100.0 \
-        rezin_hl_ohm 25.0]
+        rezin_hl_ohm 25.0 \
+        gain_lp_db   [expr {20 * log10(20.0 / 9)}] \
+        s11_lp_db    [worstS11 40.0] \
+        rezin_lp_ohm 40.0]
     list $status $err [closeMatch [concat tolerance 1e-4 $expected] $values]
 } -result {0 {} 1}
 
@@ -816,12 +830,16 @@ test post-1.3 {post_stab figures of the T network and pad} -body {
     set expected {
         k_hg_min      7.0
         k_hl_min      2.125
+        k_lp_min      7.0
         k_hg_fmin_ghz 0.1
         k_hl_fmin_ghz 10.0
+        k_lp_fmin_ghz 0.1
         delta_hg_max  0.0
         delta_hl_max  0.25
+        delta_lp_max  0.0
         mu_hg_min     3.0
         mu_hl_min     3.981
+        mu_lp_min     3.0
     }
     list $status $err [closeMatch [concat tolerance 1e-3 $expected] $values]
 } -result {0 {} 1}
@@ -955,11 +973,16 @@ test post-3.1 {post_noise figure and shares of the divider case} -body {
     lassign [runPost post_noise.tcl [file join $cases noise]] status out err
     lassign [noiseReport $out] shares values
     set hot [expr {398.15 / 290.0}]
-    list $status $err [llength $shares] [lindex $shares 0] \
-        [closeMatch [list tolerance 1e-4 [expr {$hot * 200 / 800}]] [lindex $shares 1]] \
-        [closeMatch [list tolerance 1e-4 nf_hg_db \
-            [expr {10 * log10(1 + $hot * 250 / 800)}]] $values]
-} -result {0 {} 6 onoise_rin 1 1}
+    set hg [dict get $shares hg]
+    set lp [dict get $shares lp]
+    list $status $err [llength $hg] [lindex $hg 0] \
+        [closeMatch [list tolerance 1e-4 [expr {$hot * 200 / 800}]] [lindex $hg 1]] \
+        [llength $lp] [lindex $lp 0] \
+        [closeMatch [list tolerance 1e-4 [expr {$hot * 0.5}]] [lindex $lp 1]] \
+        [closeMatch [list tolerance 1e-4 \
+            nf_hg_db [expr {10 * log10(1 + [dividerExcess 200.0 $hot])}] \
+            nf_lp_db [expr {10 * log10(1 + [dividerExcess 100.0 $hot])}]] $values]
+} -result {0 {} 6 onoise_rin 1 6 onoise_rin 1 1}
 
 test post-3.2 {post_noise reads SIGNOFF_DIR without an argument} -body {
     set here [pwd]
@@ -971,8 +994,8 @@ test post-3.2 {post_noise reads SIGNOFF_DIR without an argument} -body {
     } finally {
         cd $here
     }
-    list $status [lindex [noiseReport $out] 1 0]
-} -result {0 nf_hg_db}
+    list $status [lindex [noiseReport $out] 1 0] [lindex [noiseReport $out] 1 2]
+} -result {0 nf_hg_db nf_lp_db}
 
 test post-3.3 {post_noise on a file without onoise_rs fails} -body {
     file mkdir [file join $scratch noise_nors]
@@ -1002,7 +1025,9 @@ test post-3.6 {post_noise scales the source term by the temperature given} -body
     set ::env(SIGNOFF_TEMP) 16.85
     lassign [runPost post_noise.tcl [file join $cases noise]] status out err
     lassign [noiseReport $out] shares values
-    closeMatch [list tolerance 1e-4 nf_hg_db [expr {10 * log10(1 + 250.0 / 800)}]] $values
+    closeMatch [list tolerance 1e-4 \
+        nf_hg_db [expr {10 * log10(1 + [dividerExcess 200.0 1.0])}] \
+        nf_lp_db [expr {10 * log10(1 + [dividerExcess 100.0 1.0])}]] $values
 } -cleanup {
     unset -nocomplain ::env(SIGNOFF_TEMP)
 } -result 1

@@ -1,4 +1,4 @@
-ac_hg.raw, ac_pin.raw and ac_hl.raw for meas.test, made by tests/cases/ac_case.cir
+ac_hg.raw, ac_pin.raw, ac_hl.raw and ac_lp.raw for meas.test, made by tests/cases/ac_case.cir
 * ----------------------------------------------------------------------------
 * ac_case.cir  series RLC port loads for post_ac.tcl
 * ----------------------------------------------------------------------------
@@ -37,6 +37,14 @@ reset
 ac lin 61 2.3e9 2.6e9
 set filetype=ascii
 write ac_hl.raw v(port) v(rfout)
+
+* low power, binary
+alterparam rload = 40
+alterparam again = 2.5
+reset
+ac lin 61 2.3e9 2.6e9
+set filetype=binary
+write ac_lp.raw v(port) v(rfout)
 .endc
 
 .end

@@ -12,7 +12,7 @@ cp "$cases"/*.cir "$scratch"
 cd "$scratch"
 
 # decks that write their own raw files; tran_case.cir is run by meas.test
-for deck in rc_lowpass ac_case stab_hg noise_case; do
+for deck in rc_lowpass ac_case stab_hg stab_lp noise_case; do
     ngspice -b "$deck.cir" > "$deck.log" 2>&1
 done
 
@@ -21,6 +21,6 @@ ngspice -b -r stab_hl.raw stab_hl.cir > stab_hl.log 2>&1
 
 mkdir -p "$cases/ac" "$cases/stab" "$cases/noise"
 cp rc_ac_bin.raw rc_ac_asc.raw rc_two_bin.raw rc_two_asc.raw "$cases"
-cp ac_hg.raw ac_pin.raw ac_hl.raw "$cases/ac"
-cp stab_hg.raw stab_hl.raw "$cases/stab"
-cp noise.raw "$cases/noise"
+cp ac_hg.raw ac_pin.raw ac_hl.raw ac_lp.raw "$cases/ac"
+cp stab_hg.raw stab_hl.raw stab_lp.raw "$cases/stab"
+cp noise.raw noise_lp.raw "$cases/noise"
