@@ -12,7 +12,7 @@ all: test
 
 # ------------------------------------------------------------ main job ------
 # ac and tran at the typical corner, nominal devices
-sim:
+sim: layout
 	signoff sim $(CONFIG) ac --corner tt --samples 0
 	signoff sim $(CONFIG) tran --corner tt --samples 0
 
@@ -20,7 +20,6 @@ sim:
 test:
 	tclsh tests/meas.test
 	tclsh tests/twotone.test
-	tclsh tests/crossings.test
 	tclsh tests/model.test
 
 # ------------------------------------------------------------ model ---------
@@ -33,7 +32,7 @@ model:
 	openvaf model/gb_gm.va -o build/model/gb_gm.osdi
 
 # ------------------------------------------------------------ one bench -----
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------ sign-off ------
@@ -51,37 +50,36 @@ RUN_STAMP = echo "date: $$(date)"; \
 	    | sed 's/^...//' | tr '\n' ' ')"
 
 # ------------------------------------------------------------ crossings -----
-# Every bench once at each range crossing, outside CI. Runs of one bench share
-# a build folder in signoff, so a bench takes its crossings in turn while two
-# benches run at once. tran is the longest, so it starts first.
-CROSSING_CONFIG  = sweeps/crossings.toml
-CROSSING_LOGS    = build/crossings
-CROSSING_BENCHES = tran ac noise stab
-CROSSINGS        = ss_cold ff_hot_low ss_passives_low ff_passives_high
+# Every bench at the range crossings and the three corners, outside CI,
+# judged by signoff run on the crossing configuration. A missed row is a
+# result, so the verdict goes into the record instead of stopping make. The
+# record is signoff's own table and per-run values under a short header.
+CROSSING_CONFIG = sweeps/crossings.toml
+CROSSING_SPEC   = build/signoff/crossings/spec
+CROSSING_LOG    = build/crossings.log
 
-.PHONY: crossings $(CROSSING_BENCHES:%=crossing-%)
+.PHONY: crossings
 
 crossings: layout
-	rm -rf $(CROSSING_LOGS)
-	mkdir -p $(CROSSING_LOGS) runs
-	{ $(RUN_STAMP); } > $(CROSSING_LOGS)/run.txt
-	echo "started: $$(date +%s.%N)" >> $(CROSSING_LOGS)/run.txt
-	$(MAKE) -j2 --no-print-directory $(CROSSING_BENCHES:%=crossing-%)
-	echo "ended: $$(date +%s.%N)" >> $(CROSSING_LOGS)/run.txt
-	tclsh meas/crossings.tcl $(CROSSING_LOGS) $(CROSSING_CONFIG) \
-	    "$(CROSSING_BENCHES)" "$(CROSSINGS)" runs/crossings.md
-
-# signoff sim exits 1 on a missed row. The loop writes the status into the log
-# and goes on, because a miss is a result that meas/crossings.tcl records.
-$(CROSSING_BENCHES:%=crossing-%): crossing-%:
-	@for corner in $(CROSSINGS); do \
-	    command="signoff sim $(CROSSING_CONFIG) $* --corner $$corner --samples 0"; \
-	    log=$(CROSSING_LOGS)/$*.$$corner.log; \
-	    started=$$(date +%s.%N); \
-	    { echo "command: $$command"; $$command 2>&1; \
-	      echo "status: $$? started: $$started ended: $$(date +%s.%N)"; } > $$log; \
-	    echo "$* $$corner: $$(tail -n 1 $$log)"; \
-	done
+	mkdir -p runs
+	rm -rf $(CROSSING_SPEC)
+	@started=$$(date +%s); \
+	signoff run $(CROSSING_CONFIG) --only spec > $(CROSSING_LOG) 2>&1; \
+	wall=$$(( $$(date +%s) - started )); \
+	for file in table.md values.csv; do \
+	    test -s $(CROSSING_SPEC)/$$file || { cat $(CROSSING_LOG); echo "no $(CROSSING_SPEC)/$$file"; exit 1; }; \
+	done; \
+	{ echo "<!-- Written by make crossings from the files of signoff run. Do not edit. -->"; \
+	  echo; echo "# gamma-boost at the range crossings"; echo; \
+	  echo "Command: signoff run $(CROSSING_CONFIG) --only spec, on the extracted core."; echo; \
+	  { $(RUN_STAMP); } | sed 's/$$/  /'; \
+	  echo "wall time: $$wall s  "; \
+	  echo "verdict: $$(tail -n 1 $(CROSSING_LOG))"; echo; \
+	  echo "## Rows, worst over every corner and crossing"; echo; \
+	  cat $(CROSSING_SPEC)/table.md; echo; \
+	  echo "## Every run"; echo; echo '```'; \
+	  cat $(CROSSING_SPEC)/values.csv; echo '```'; } > runs/crossings.md; \
+	tail -n 1 $(CROSSING_LOG)
 
 # ------------------------------------------------------------ two-tone ------
 # Transistor two-tone of both modes at tt, then the model bench at tt, outside
