@@ -2,13 +2,16 @@
 * gb_casc.spice  cascode and gain-steering pair
 * ----------------------------------------------------------------------------
 * Topology: common-gate cascode M2 to the load, with the steering device M4
-* from d to vdd. Both gates sit at vdd in high-linearity mode, so the split is
-* the width ratio. The mode pin only drives the steer pull-down.
+* from d to vdd. Both gates sit at the en level in high-linearity mode, so
+* the split is the width ratio. The mode pin only drives the steer
+* pull-down. With en low both gates fall to vss and the pair's drain is cut
+* off from vdd.
 
 .subckt gb_casc d out hg en steer vdd vss
 
-* cascode gate, vdd through 2 kohm with a 2 pF bypass
-xrcas vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=1.2
+* cascode gate, en through 2 kohm with a 2 pF bypass. No dc current flows,
+* so vcas is the en level.
+xrcas en vcas vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xccas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xccas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
@@ -21,18 +24,14 @@ xm2 out vcas d vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24
 xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=52 nf=13
 + ad=8.12 as=8.12 pd=60.06 ps=60.06
 
-* steer feed, 80 kohm and 0.5 pF, about 40 ns to settle, and 22 uA while
-* the pull-down is on. It is taken from vdd beside xrcas, not from vcas, so
-* the pull-down current never flows in xrcas. No dc current flows in either
-* resistor in high linearity, so steer and vcas both sit at vdd there.
-xrst vdd steer vss sky130_fd_pr__res_high_po_0p35 l=85
+* steer feed, 80 kohm and 0.5 pF, about 40 ns to settle, and 22 uA from the
+* en driver while the pull-down is on. It is taken from en beside xrcas,
+* not from vcas, so the pull-down current never flows in xrcas.
+xrst en steer vss sky130_fd_pr__res_high_po_0p35 l=85
 xcst steer vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
-* steer pull-down, on in high gain whatever level drives hg. The en device
-* below it keeps the 40 kohm feed from drawing current in power-down.
-xmpd steer hg pdn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+* steer pull-down, on in high gain whatever level drives hg
+xmpd steer hg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpde pdn en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends gb_casc
