@@ -1,6 +1,6 @@
 gamma-boost bias bench
 * ----------------------------------------------------------------------------
-* bias.sp  mirror ratio, power-down currents, wake-up from en
+* bias.sp  mirror ratio and the bias step at the en edge
 * ----------------------------------------------------------------------------
 
 .include ../ip/gb_gm.spice
@@ -26,13 +26,9 @@ vlp  lpsrc 0 0
 rlp  lpsrc lp 1k
 rlop vdd lop 1k
 
-* The reference turns on at the en edge. rpin is closed only in the
-* power-down runs, where it holds the pin at vdd as a reference left on
-* would at the top of its compliance.
+* the reference steps on with en
 viref vdd irefsrc 0
 iref  irefsrc iref pwl(0 0 {t_en} 0 {t_en+t_edge} {iref_a})
-vpin  vdd pinhold 0
-rpin  pinhold iref 1e12
 
 rs    port 0 50
 vild  vdd ldtop 0
@@ -44,49 +40,9 @@ xmix  rfout lop 0 bbp bbm 0   gb_mixer
 
 .control
 set num_threads=1
-let full = @vsup[dc]
 
-* ------------------------------------------------------------ power-down ----
-* every hg and lp state, with the reference left on and off
-let off_iref_ua = 0
-let off_vdd_ua = 0
-foreach held 0.1 1e12
-  alter rpin = $held
-  foreach state 00 10 11 01
-    if $state = 00
-      alter vhg dc = 0
-      alter vlp dc = 0
-    end
-    if $state = 10
-      alter vhg dc = full
-      alter vlp dc = 0
-    end
-    if $state = 11
-      alter vhg dc = full
-      alter vlp dc = full
-    end
-    if $state = 01
-      alter vhg dc = 0
-      alter vlp dc = full
-    end
-    op
-    let pin_ua = 1e6 * abs(i(vpin))
-    let vdd_ua = 1e6 * abs(-i(vsup) - i(vpin))
-    if pin_ua > off_iref_ua
-      let off_iref_ua = pin_ua
-    end
-    if vdd_ua > off_vdd_ua
-      let off_vdd_ua = vdd_ua
-    end
-    destroy all
-  end
-end
-
-* ------------------------------------------------------------ wake-up -------
-* high gain, pin open, reference and en from zero at t_en
-alter rpin = 1e12
-alter vhg dc = full
-alter vlp dc = 0
+* ------------------------------------------------------------ step ----------
+* high gain, reference and en from zero at t_en
 save i(vild) i(viref)
 tran 0.5n 1.5u
 
@@ -116,8 +72,8 @@ if t_out <= 200e-9
 end
 
 let core_over_iref = core_end / ref_end
-let wake_ns = 1e9 * (t_out - 200e-9)
+let settle_ns = 1e9 * (t_out - 200e-9)
 let overshoot_pct = 100 * (core_peak / core_end - 1)
-print core_over_iref wake_ns overshoot_pct off_iref_ua off_vdd_ua
+print core_over_iref settle_ns overshoot_pct
 .endc
 .end

@@ -12,7 +12,7 @@
 .param q_wire  = 30
 .param q_chip  = 8
 .param iref_a  = 240e-6
-.param rref_r  = 3.9e3
+.param rref_r  = 2.4e3
 
 * ------------------------------------------------------------ inductor ------
 * Series loss fixed at the Q given at 2.45 GHz. The loss then falls against
