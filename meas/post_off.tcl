@@ -15,6 +15,7 @@ set window {1.8e-6 2.0e-6}
 
 ::meas::report post_off {
     set worst [dict create vdd {} ref {}]
+    set lines {}
     foreach ref {1 0} {
         foreach lp {0 1} {
             foreach hg {0 1} {
@@ -28,7 +29,7 @@ set window {1.8e-6 2.0e-6}
                     [::meas::real_vector $plot i(vsup)] {*}$window]}]
                 set reference [expr {-[::meas::average $time \
                     [::meas::real_vector $plot i(vref)] {*}$window]}]
-                puts [format "reference %s, lp %s, hg %s: vdd %.4g uA, iref %.4g uA" \
+                lappend lines [format "reference %s, lp %s, hg %s: vdd %.4g uA, iref %.4g uA" \
                     [expr {$ref ? "on" : "off"}] $lp $hg [expr {$supply * 1e6}] \
                     [expr {$reference * 1e6}]]
 
@@ -39,6 +40,7 @@ set window {1.8e-6 2.0e-6}
             }
         }
     }
+    puts [join $lines \n]
     list \
         off_vdd_ua [expr {1e6 * [tcl::mathfunc::max {*}[dict get $worst vdd]]}] \
         off_ref_ua [expr {1e6 * [tcl::mathfunc::max {*}[dict get $worst ref]]}]

@@ -11,7 +11,8 @@ trap 'rm -rf "$scratch"' EXIT
 cp "$cases"/*.cir "$scratch"
 cd "$scratch"
 
-# decks that write their own raw files; tran_case.cir is run by meas.test
+# decks that write their own raw files; tran_case.cir, off_case.cir and
+# modes_case.cir are run by meas.test
 for deck in rc_lowpass ac_case stab_hg stab_lp noise_case; do
     ngspice -b "$deck.cir" > "$deck.log" 2>&1
 done
