@@ -10,15 +10,25 @@
 set size {
     m1     {w 4    l 0.15 units 12}
     m3     {w 4    l 0.15 units 12}
+    msw3   {w 4    l 0.15 units 25}
     m2     {w 4    l 0.15 nf 24}
     m4     {w 4    l 0.15 nf 13}
-    mb     {w 4    l 0.15 nf 1}
+    mb     {w 4    l 0.15 nf 2}
+    mref   {w 4    l 0.15 nf 2}
+    moff   {w 1    l 0.15 nf 1}
     msw    {w 4    l 0.15 nf 8}
+    mlp    {w 4    l 0.15 nf 2}
     mpd    {w 1    l 0.15 nf 1}
+    mpde   {w 2    l 0.15 nf 1}
+    men    {w 1    l 0.15 nf 1}
+    mbl    {w 1    l 0.15 nf 1}
+    mbe    {w 1    l 0.15 nf 1}
+    pin_pd {w 0.42 l 8    nf 1}
     ci     {w 22.2 l 22.2}
     ca     {w 12.75 l 12.75}
     cb0    {w 3    l 3}
     cb1    {w 28   l 28}
+    clp    {w 8    l 8}
     cl     {w 20   l 20}
     co     {w 22.2 l 22.2}
     cd     {w 22.2 l 22.2}
@@ -29,7 +39,10 @@ set size {
     rb2    {l 10   type 0p35}
     rcas   {l 1.2  type 0p35}
     rst    {l 42.5 type 0p35}
+    ren    {l 42.5 type 0p35}
+    rbo    {l 42.5 type 0p35}
     rhold  {l 20.6 type 0p35}
+    rlph   {l 20.6 type 0p35}
     rdamp  {l 2    type 5p73}
 }
 
@@ -53,6 +66,12 @@ proc rect {layer x1 y1 x2 y2} {
     set yb [expr {max($y1, $y2)}]
     box values [grid $xa] [grid $ya] [grid $xb] [grid $yb]
     paint $layer
+}
+
+proc unpaint {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    erase $layer
 }
 
 # Metal from layer low to high over the box, with cuts inside it.
@@ -215,21 +234,31 @@ set unit_pitch 1.6
 set array_x    6.0
 set array_y    32.0
 set casc_y     [expr {$array_y + 6.92}]
+set switch_y   [expr {$array_y - 6.12}]
 set unit_w     [param m1 w]
 set units      [expr {[param m1 units] + [param m3 units]}]
-set last       [expr {$units + 1}]
+set mb_i       [expr {$units + 2}]
+set last       [expr {$units + 3}]
+
+proc unit_x {i} {
+    global array_x unit_pitch
+    return [expr {$array_x + $i * $unit_pitch}]
+}
 
 # ------------------------------------------------------------ input array ---
 # Units of two fingers share their drain. A and B are M1 and M3 in ABBA
-# order, and the end units are dummies tied to vss.
-set d_rail   [list [expr {$array_y + 0.75}] [expr {$array_y + 1.9}]]
-set s1_rail  [list [expr {$array_y - 0.55}] [expr {$array_y + 0.55}]]
-set vss_rail [list [expr {$array_y - 1.9}] [expr {$array_y - 0.75}]]
+# order. Mb is the unit past the end dummy, with one more dummy beyond it,
+# so its fingers see the array's surroundings. Dummies are tied to vss.
+set d_rail  [list [expr {$array_y + 0.75}] [expr {$array_y + 1.9}]]
+set s1_rail [list [expr {$array_y - 0.55}] [expr {$array_y + 0.55}]]
+set s3_rail [list [expr {$array_y - 1.9}] [expr {$array_y - 0.75}]]
 
 for {set i 0} {$i <= $last} {incr i} {
-    set x [expr {$array_x + $i * $unit_pitch}]
-    if {$i == 0 || $i == $last} {
+    set x [unit_x $i]
+    if {$i == 0 || $i == $units + 1 || $i == $last} {
         set kind dummy
+    } elseif {$i == $mb_i} {
+        set kind mb
     } elseif {(($i - 1) % 4) in {0 3}} {
         set kind m1
     } else {
@@ -238,16 +267,26 @@ for {set i 0} {$i <= $last} {incr i} {
     set name [expr {$kind eq "dummy" ? "xdummy$i" : "x${kind}_$i"}]
     place $name nfet_01v8 $x $array_y \
         [list w $unit_w l [param m1 l] nf 2 guard 0]
-    set left  [stripe_x $x 2 0]
-    set right [stripe_x $x 2 2]
+    set left   [stripe_x $x 2 0]
+    set right  [stripe_x $x 2 2]
+    set top    [expr {$array_y + $unit_w / 2.0}]
+    set bottom [expr {$array_y - $unit_w / 2.0}]
     switch $kind {
         dummy {
-            foreach k {0 1 2} {stripe_via [stripe_x $x 2 $k] {*}$vss_rail}
-            set top [expr {$array_y + $unit_w / 2.0}]
+            foreach k {0 1 2} {stripe_via [stripe_x $x 2 $k] {*}$s3_rail}
             rect metal1 [expr {$x - 0.595}] [expr {$top - 0.1}] \
                 [expr {$x + 0.595}] [expr {$top + 0.39}]
-            rect metal1 [expr {$x - 0.595}] [expr {$array_y - $unit_w / 2.0 + 0.1}] \
-                [expr {$x + 0.595}] [expr {$array_y - $unit_w / 2.0 - 0.39}]
+            rect metal1 [expr {$x - 0.595}] [expr {$bottom + 0.1}] \
+                [expr {$x + 0.595}] [expr {$bottom - 0.39}]
+        }
+        mb {
+            stripe_via $x {*}$d_rail
+            stripe_via $left [expr {[lindex $s3_rail 0] + 0.15}] [lindex $s3_rail 1]
+            stripe_via $right [expr {[lindex $s3_rail 0] + 0.15}] [lindex $s3_rail 1]
+            rect metal1 [expr {$x - 0.115}] [expr {$top - 0.1}] \
+                [expr {$x + 0.2}] [expr {$top + 0.39}]
+            rect metal1 [expr {$x - 0.2}] [expr {$bottom + 0.1}] \
+                [expr {$x + 0.115}] [expr {$bottom - 0.39}]
         }
         m1 {
             stripe_via $x {*}$d_rail
@@ -256,17 +295,18 @@ for {set i 0} {$i <= $last} {incr i} {
         }
         m3 {
             stripe_via $x {*}$d_rail
-            stripe_via $left {*}$vss_rail
-            stripe_via $right {*}$vss_rail
+            stripe_via $left {*}$s3_rail
+            stripe_via $right {*}$s3_rail
         }
     }
 }
 
-set first_x [expr {$array_x + $unit_pitch}]
-set last_x  [expr {$array_x + $units * $unit_pitch}]
-set end_x   [expr {$array_x + $last * $unit_pitch}]
+set first_x [unit_x 1]
+set last_x  [unit_x $units]
+set mb_x    [unit_x $mb_i]
+set end_x   [unit_x $last]
 
-# gate buses with end jumpers around the dummies
+# gate buses with end jumpers around the dummies and Mb
 gate_buses $array_y $unit_w [expr {$first_x - 0.385}] [expr {$last_x + 0.385}]
 set bus_top    [expr {$array_y + $unit_w / 2.0 + 0.86}]
 set bus_bottom [expr {$array_y - $unit_w / 2.0 - 0.86}]
@@ -277,15 +317,28 @@ rect metal1 $last_x [expr {$bus_bottom + 0.3}] [expr {$end_x + 1.4}] $bus_bottom
 rect metal1 [expr {$array_x - 1.4}] $bus_bottom [expr {$array_x - 0.9}] $bus_top
 rect metal1 [expr {$end_x + 0.9}] $bus_bottom [expr {$end_x + 1.4}] $bus_top
 
-# ------------------------------------------------------------ mirror --------
-set mb_x [expr {$end_x + 2.3}]
-set mb_w [param mb w]
-place xmb nfet_01v8 $mb_x $array_y [list w $mb_w l [param mb l] nf 1 guard 0]
-stripe_via [stripe_x $mb_x 1 0] {*}$vss_rail
-rect metal1 [expr {$mb_x + 0.04}] [expr {$array_y + $mb_w / 2.0 - 0.1}] \
-    [expr {$mb_x + 0.335}] [expr {$array_y + $mb_w / 2.0 + 0.39}]
-rect metal1 [expr {$mb_x - 0.145}] [expr {$array_y - $mb_w / 2.0 - 0.16}] \
-    [expr {$mb_x + 0.145}] [expr {$array_y - $mb_w / 2.0 - 0.6}]
+# ------------------------------------------------------------ M3 switch -----
+# xmsw3 in units of two fingers at the array's pitch, right under it. Every
+# M3 unit drops its source onto the s3 sheet between the two rows.
+set sw_units [param msw3 units]
+set sw_w     [param msw3 w]
+set sw_last  [unit_x $sw_units]
+set sw_s3    [list [expr {$switch_y + 0.2}] [expr {$switch_y + 1.9}]]
+set sw_vss   [list [expr {$switch_y - 1.9}] [expr {$switch_y - 0.2}]]
+for {set j 1} {$j <= $sw_units} {incr j} {
+    set x [unit_x $j]
+    place xmsw3_$j nfet_01v8 $x $switch_y [list w $sw_w l [param msw3 l] nf 2 guard 0]
+    stripe_via $x {*}$sw_s3
+    stripe_via [stripe_x $x 2 0] {*}$sw_vss
+    stripe_via [stripe_x $x 2 2] {*}$sw_vss
+}
+gate_buses $switch_y $sw_w [expr {$first_x - 1.4}] [expr {$sw_last + 1.4}]
+set sw_bus_top    [expr {$switch_y + $sw_w / 2.0 + 0.86}]
+set sw_bus_bottom [expr {$switch_y - $sw_w / 2.0 - 0.86}]
+foreach x [list [expr {$first_x - 1.15}] [expr {$sw_last + 1.15}]] {
+    rect metal1 [expr {$x - 0.25}] $sw_bus_bottom [expr {$x + 0.25}] $sw_bus_top
+}
+set boost_x [expr {$sw_last + 1.15}]
 
 # ------------------------------------------------------------ cascode -------
 # M2 and M4 share the d rail below them. Even stripes are their sources on
@@ -322,25 +375,37 @@ for {set x 13.0} {$x < $dc_end - 0.5} {set x [expr {$x + 4.0}]} {
 }
 
 # ------------------------------------------------------------ rails ---------
+set ring_x1 [expr {$array_x - 3.0}]
+set ring_x2 [expr {$end_x + 3.0}]
+set ring_y1 [expr {$switch_y - 4.46}]
+set ring_y2 [expr {$casc_y + 4.46}]
+
 rect metal2 [expr {$first_x - 0.8}] [lindex $d_rail 0] [expr {$last_x + 0.8}] [lindex $d_rail 1]
 rect metal2 [expr {$array_x - 2.4}] [lindex $s1_rail 0] [expr {$last_x + 0.8}] [lindex $s1_rail 1]
-rect metal2 [expr {$array_x - 2.9}] [lindex $vss_rail 0] [expr {$mb_x + 1.9}] [lindex $vss_rail 1]
+
+# s3 sheet from the array's source rail down over the switch's
+rect metal2 [expr {$first_x - 0.67}] [lindex $sw_s3 0] [expr {$last_x + 0.67}] [lindex $s3_rail 1]
+rect metal2 [expr {$first_x - 0.67}] [lindex $sw_s3 0] [expr {$sw_last + 0.67}] [lindex $sw_s3 1]
+
+# vss under the end units and along the switch
+set end_dummy [unit_x [expr {$units + 1}]]
+rect metal2 [expr {$ring_x1 + 0.1}] [lindex $s3_rail 0] [expr {$array_x + 0.67}] [lindex $s3_rail 1]
+rect metal2 [expr {$end_dummy - 0.67}] [lindex $s3_rail 0] [expr {$ring_x2 - 0.1}] [lindex $s3_rail 1]
+rect metal2 [expr {$ring_x1 + 0.1}] [lindex $sw_vss 0] [expr {$ring_x2 - 0.1}] [lindex $sw_vss 1]
 
 # ------------------------------------------------------------ ring ----------
-set ring_x1 [expr {$array_x - 3.0}]
-set ring_x2 [expr {$mb_x + 0.365 + 1.6}]
-set ring_y1 [expr {$array_y - 4.46}]
-set ring_y2 [expr {$casc_y + 4.46}]
 tap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
 foreach x [list [expr {$ring_x1 + 0.3}] [expr {$ring_x2 - 0.3}]] {
-    ring_tie [expr {$x - 0.15}] [expr {[lindex $vss_rail 0] + 0.1}] \
-        [expr {$x + 0.15}] [expr {[lindex $vss_rail 1] - 0.1}]
+    foreach rail [list $s3_rail $sw_vss] {
+        ring_tie [expr {$x - 0.15}] [expr {[lindex $rail 0] + 0.1}] \
+            [expr {$x + 0.15}] [expr {[lindex $rail 1] - 0.1}]
+    }
 }
 
 # ------------------------------------------------------------ g caps --------
-# Row below the array, tops aligned. The metal4 g bar above them is fed by
-# metal1 fingers from the array's lower gate bus.
-set row0_top 22.6
+# Row below the ring, tops aligned. The metal4 g bar above them feeds the
+# array's lower gate bus through metal3 fingers that cross the switch.
+set row0_top [expr {$ring_y1 - 4.94}]
 set gap      2.0
 cap xca  ca  0.0 $row0_top
 set x [expr {[lindex [bottom xca] 2] + $gap}]
@@ -350,17 +415,19 @@ cap xci1 ci $x $row0_top
 cap xci2 ci [expr {[lindex [bottom xci1] 2] + $gap}] $row0_top
 cap xcb1 cb1 [expr {[lindex [bottom xci2] 2] + $gap}] $row0_top
 
-set gbar_y1 23.6
-set gbar_y2 25.6
+set gbar_y1 [expr {$row0_top + 1.0}]
+set gbar_y2 [expr {$gbar_y1 + 2.0}]
 rect metal4 [lindex [plate xca] 0] $gbar_y1 [lindex [plate xcb1] 2] $gbar_y2
 foreach name {xca xcb0 xci1 xci2 xcb1} {
     stub $name [expr {$gbar_y1 + 0.1}]
 }
 set cb0_x [expr {([lindex [bottom xcb0] 0] + [lindex [bottom xcb0] 2]) / 2.0}]
 foreach x {10.0 14.0 18.0 22.0 26.0 30.0 34.0 38.0 42.0} {
+    unpaint metal2 [expr {$x - 0.56}] [expr {$bus_bottom - 0.2}] [expr {$x + 0.56}] [expr {$bus_bottom + 0.9}]
     if {abs($x - $cb0_x) < 2.0} continue
-    rect metal1 [expr {$x - 0.5}] [expr {$gbar_y1 + 0.2}] [expr {$x + 0.5}] [expr {$bus_bottom + 0.3}]
-    stack 1 4 [expr {$x - 0.44}] [expr {$gbar_y1 + 0.26}] [expr {$x + 0.44}] [expr {$gbar_y2 - 0.26}]
+    rect metal3 [expr {$x - 0.5}] [expr {$gbar_y1 + 0.2}] [expr {$x + 0.5}] [expr {$bus_bottom + 0.7}]
+    stack 3 4 [expr {$x - 0.44}] [expr {$gbar_y1 + 0.26}] [expr {$x + 0.44}] [expr {$gbar_y2 - 0.26}]
+    stack 1 3 [expr {$x - 0.3}] [expr {$bus_bottom + 0.06}] [expr {$x + 0.3}] [expr {$bus_bottom + 0.64}]
 }
 
 # s1 down the left side to the Ca bottom plate
@@ -462,20 +529,18 @@ stack 4 5 [expr {$vdd_x - 0.8}] [expr {$vbar_y1 + 0.2}] [expr {$vdd_x + 0.8}] [e
 rect metal5 [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] $vbar_y2
 
 # ------------------------------------------------------------ bias ----------
-# Rb1 takes iref from Mb to the filtered node, Rb2 feeds it to the g bar.
-set rb1_x 53.0
-set rb2_x 56.0
+# Rb1 takes ref from Mb to the filtered node, Rb2 feeds it to the g bar.
+set rb1_x [expr {$ring_x2 + 1.4}]
+set rb2_x [expr {$rb1_x + 2.4}]
 set rb2_l [param rb2 l]
 resistor xrb1 rb1 $rb1_x 35.0
 resistor xrb2 rb2 $rb2_x [expr {$gbar_y2 + 0.35 + $rb2_l / 2.0 + 2.05}]
-rect metal1 [expr {$mb_x + 0.105}] 32.5 [expr {$rb1_x + 0.4}] 33.3
-pad xrb1 0
-lassign [pad xrb2 1] x1 y1 x2 y2
-set bridge_y [expr {$y1 - 0.05}]
+lassign [pad xrb1 0] x1 y1 x2 y2
+rect via1 [expr {$x1 + 0.1}] [expr {[lindex $d_rail 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $d_rail 1] - 0.1}]
 lassign [pad xrb1 1] x1 y1 x2 y2
-rect metal1 $x1 $y1 $x2 [expr {$bridge_y + 1.8}]
-lassign [pad xrb2 1] x1 y1 x2 y2
-rect metal1 [expr {$rb1_x - 0.4}] $bridge_y $x2 [expr {$bridge_y + 1.8}]
+lassign [pad xrb2 1] bx1 by1 bx2 by2
+rect metal1 $x1 [expr {$y2 - 0.8}] $bx2 $y2
+rect metal1 $bx1 $by1 $bx2 $y2
 lassign [pad xrb2 0] x1 y1 x2 y2
 rect metal1 $x1 [expr {$gbar_y1 + 0.2}] $x2 $y2
 stack 1 4 [expr {$x1 + 0.06}] [expr {$gbar_y1 + 0.26}] [expr {$x2 - 0.06}] [expr {$gbar_y2 - 0.26}]
@@ -490,6 +555,47 @@ rect metal5 [expr {$bias_x - 1.0}] [expr {$bias_y - 0.1}] [expr {$bias_x + 1.0}]
 lassign [plate xcn1] x1 y1 x2 y2
 rect metal4 $x1 [expr {$y2 - 0.2}] $x2 [lindex [plate xcn2] 1]
 stack 4 5 [expr {$bias_x - 0.8}] [expr {$gap2_y - 1.2}] [expr {$bias_x + 0.8}] [expr {$gap2_y + 1.0}]
+
+# ------------------------------------------------------------ reference -----
+# xmref stands over Mb in the cascode row and passes iref to ref. xmoff
+# beside it pulls the filtered bias to vss in power-down.
+set mref_y  $casc_y
+set mref_w  [param mref w]
+set iref_rail [list [expr {$mref_y + 0.2}] [expr {$mref_y + 1.9}]]
+set ref_rail  [list [expr {$mref_y - 1.9}] [expr {$mref_y - 0.2}]]
+place xmref nfet_01v8 $mb_x $mref_y [list w $mref_w l [param mref l] nf 2 guard 0]
+stripe_via $mb_x {*}$iref_rail
+foreach k {0 2} {stripe_via [stripe_x $mb_x 2 $k] {*}$ref_rail}
+foreach rail [list $iref_rail $ref_rail] {
+    rect metal2 [expr {$mb_x - 0.7}] [lindex $rail 0] [expr {$mb_x + 0.7}] [lindex $rail 1]
+}
+rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$mb_x + 0.3}] [lindex $ref_rail 0]
+rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$rb1_x + 0.4}] [lindex $d_rail 1]
+
+set en_x [expr {$mb_x + 1.05}]
+gate_buses $mref_y $mref_w [expr {$mb_x - 0.385}] [expr {$en_x + 0.25}]
+set mref_bus [expr {$mref_y - $mref_w / 2.0 - 0.86}]
+rect metal1 [expr {$en_x - 0.25}] $mref_bus [expr {$en_x + 0.25}] [expr {$mref_y + $mref_w / 2.0 + 0.86}]
+stack 1 3 [expr {$en_x - 0.19}] [expr {$mref_bus + 0.06}] [expr {$en_x + 0.19}] [expr {$mref_bus + 0.56}]
+
+set moff_x [expr {$mb_x + 2.95}]
+set moff_w [param moff w]
+place xmoff nfet_01v8 $moff_x [expr {$mref_y - 0.155}] [list w $moff_w l [param moff l] nf 1 guard 0 topc 0]
+set left  [stripe_x $moff_x 1 0]
+set right [stripe_x $moff_x 1 1]
+set y1 [expr {$mref_y - 0.3}]
+set y2 [expr {$mref_y + 0.3}]
+rect metal1 [expr {$right - 0.115}] $y1 [expr {$ring_x2 - 0.1}] $y2
+rect mcon [expr {$ring_x2 - 0.45}] [expr {$y1 + 0.06}] [expr {$ring_x2 - 0.15}] [expr {$y2 - 0.06}]
+rect metal1 [expr {$left - 0.2}] $y1 [expr {$left + 0.115}] $y2
+rect via1 [expr {$left - 0.17}] $y1 [expr {$left + 0.09}] $y2
+rect metal2 [expr {$left - 0.2}] $y1 [expr {$rb1_x + 0.3}] $y2
+rect metal2 [expr {$rb1_x - 0.3}] [expr {$bias_y + 1.3}] [expr {$rb1_x + 0.3}] $y2
+set enb_x $moff_x
+set gate_y [expr {$mref_y - $moff_w / 2.0 - 0.16}]
+rect metal1 [expr {$enb_x - 0.25}] [expr {$gate_y - 1.5}] [expr {$enb_x + 0.25}] [expr {$gate_y - 0.1}]
+rect metal1 [expr {$enb_x - 0.145}] [expr {$gate_y - 0.2}] [expr {$enb_x + 0.145}] $gate_y
+stack 1 3 [expr {$enb_x - 0.19}] [expr {$gate_y - 1.44}] [expr {$enb_x + 0.19}] [expr {$gate_y - 0.84}]
 
 # ------------------------------------------------------------ cascode gate --
 # vcas runs on metal3 from M2's gate past rcas, then on metal5 up to the
@@ -539,17 +645,204 @@ lassign [pad xrst 1] x1 y1 x2 y2
 stack 1 4 [expr {$x2 - 1.5}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 rect metal4 [expr {$x2 - 1.56}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] $steer_y2
 
+# ------------------------------------------------------------ mode control --
+# Pin pull-downs, the two inverters, the steer pull-down pair and the lp
+# switch share a tap ring between the resistor band and the steer run. Its
+# vss rail is metal1 over the ring's lower side, tied to the Cst plate. en,
+# enb and boost leave it westward on three metal3 tracks.
+set ctrl_y    35.4
+set ctrl_ring {63.0 32.2 104.0 41.0}
+set en_track  {37.9 38.3}
+set hg_track  {38.5 38.9}
+set lp_track  {39.1 39.5}
+set vdd_track {39.7 40.1}
+set boost_y   {31.9 32.5}
+set en_y      {32.9 33.5}
+set enb_y     {33.9 34.5}
+
+lassign $ctrl_ring cx1 cy1 cx2 cy2
+tap_ring {*}$ctrl_ring
+rect metal1 $cx1 $cy1 $cx2 [expr {$cy1 + 0.6}]
+rect metal1 [expr {$cx2 - 0.6}] $cy1 $cx2 $cy2
+for {set x [expr {$cx1 + 1.0}]} {$x < $cx2} {set x [expr {$x + 4.0}]} {
+    rect mcon [expr {$x - 0.3}] [expr {$cy1 + 0.215}] [expr {$x + 0.3}] [expr {$cy1 + 0.385}]
+}
+stack 1 3 [expr {$cx2 - 0.5}] 36.7 [expr {$cx2 - 0.1}] 37.3
+rect metal3 [expr {$cx2 - 0.56}] 36.64 [expr {$cst_x + 0.5}] 37.36
+set rail_top [expr {$cy1 + 0.6}]
+
+# Gate contact on top only, so sources drop straight onto the rail.
+proc logic_fet {name key x} {
+    global ctrl_y
+    place $name nfet_01v8 $x [expr {$ctrl_y + 0.155}] [list w [param $key w] l [param $key l] nf 1 guard 0 botc 0]
+}
+
+proc to_rail {x y} {
+    global rail_top
+    rect metal1 [expr {$x - 0.115}] [expr {$rail_top - 0.05}] [expr {$x + 0.115}] $y
+}
+
+# Gate strap from the top contact up to a metal2 track.
+proc gate_up {x key track} {
+    global ctrl_y
+    set y [expr {$ctrl_y + [param $key w] / 2.0 + 0.16}]
+    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [lindex $track 1]
+    track_via $x $track
+}
+
+proc track_via {x track} {
+    rect via1 [expr {$x - 0.13}] [expr {[lindex $track 0] + 0.07}] [expr {$x + 0.13}] [expr {[lindex $track 1] - 0.07}]
+}
+
+# pin pull-downs: source to the rail, drain out right and up to its pin track
+set pd_w [param pin_pd w]
+set pd_half [expr {[param pin_pd l] / 2.0 + 0.145}]
+foreach {name x track} [list xpden 71.0 $en_track xpdlp 80.8 $lp_track xpdhg 90.6 $hg_track] {
+    logic_fet $name pin_pd $x
+    set y1 [expr {$ctrl_y - $pd_w / 2.0}]
+    set y2 [expr {$ctrl_y + $pd_w / 2.0}]
+    to_rail [expr {$x - $pd_half}] $y2
+    set dx [expr {$x + $pd_half}]
+    rect metal1 [expr {$dx - 0.115}] $y1 [expr {$dx + 0.6}] $y2
+    rect metal1 [expr {$dx + 0.3}] $y1 [expr {$dx + 0.6}] [lindex $track 1]
+    track_via [expr {$dx + 0.45}] $track
+    rect metal1 [expr {$x - 0.3}] [expr {$y2 + 0.16}] [expr {$x + 0.3}] [lindex $vdd_track 1]
+    track_via $x $vdd_track
+}
+
+# steer pull-down over its en switch, then the boost inverter and the
+# enable inverter
+foreach {name key x} {xmpde mpde 96.0 xmpd mpd 97.2 xmbe mbe 99.0 xmbl mbl 100.2 xmen men 101.8} {
+    logic_fet $name $key $x
+    set fet($name) $x
+}
+proc bridge {a b} {
+    global fet ctrl_y
+    rect metal1 [expr {$fet($a) + 0.105}] [expr {$ctrl_y - 0.4}] [expr {$fet($b) - 0.105}] [expr {$ctrl_y + 0.4}]
+}
+bridge xmpde xmpd
+bridge xmbe xmbl
+foreach name {xmpde xmbe xmen} {
+    to_rail [expr {$fet($name) - 0.22}] $ctrl_y
+}
+gate_up $fet(xmpde) mpde $en_track
+gate_up $fet(xmpd)  mpd  $hg_track
+gate_up $fet(xmbe)  mbe  $en_track
+gate_up $fet(xmbl)  mbl  $lp_track
+gate_up $fet(xmen)  men  $en_track
+
+set x [expr {$fet(xmpd) + 0.22}]
+rect metal1 [expr {$x - 0.115}] [expr {$ctrl_y - 0.5}] [expr {$x + 0.68}] [expr {$ctrl_y + 0.5}]
+rect metal1 [expr {$x + 0.18}] [expr {$ctrl_y - 0.5}] [expr {$x + 0.68}] $steer_y2
+stack 1 4 [expr {$x + 0.24}] [expr {$steer_y1 + 0.1}] [expr {$x + 0.62}] [expr {$steer_y2 - 0.1}]
+
+# en down from its track onto the middle metal3 track
+set en_down [expr {$fet(xmpd) + 1.2}]
+rect metal2 [expr {$en_down - 0.2}] [lindex $en_y 0] [expr {$en_down + 0.2}] [lindex $en_track 1]
+rect via2 [expr {$en_down - 0.14}] [expr {[lindex $en_y 0] + 0.06}] [expr {$en_down + 0.14}] [expr {[lindex $en_y 1] - 0.06}]
+
+# boost and enb from the inverter drains
+set x [expr {$fet(xmbl) + 0.22}]
+rect metal1 [expr {$x - 0.115}] 33.05 [expr {$x + 0.18}] $ctrl_y
+rect via1 [expr {$x - 0.1}] 33.1 [expr {$x + 0.16}] 33.6
+rect metal2 [expr {$x - 0.15}] [lindex $boost_y 0] [expr {$x + 0.21}] 33.66
+rect via2 [expr {$x - 0.11}] [expr {[lindex $boost_y 0] + 0.06}] [expr {$x + 0.17}] [expr {[lindex $boost_y 1] - 0.06}]
+set boost_east $x
+set x [expr {$fet(xmen) + 0.22}]
+rect metal1 [expr {$x - 0.115}] [lindex $enb_y 0] [expr {$x + 0.25}] $ctrl_y
+rect via1 [expr {$x - 0.0625}] [expr {[lindex $enb_y 0] + 0.05}] [expr {$x + 0.1975}] [expr {[lindex $enb_y 1] - 0.05}]
+rect metal2 [expr {$x - 0.2}] [lindex $enb_y 0] [expr {$x + 0.25}] [lindex $enb_y 1]
+rect via2 [expr {$x - 0.125}] [expr {[lindex $enb_y 0] + 0.05}] [expr {$x + 0.155}] [expr {[lindex $enb_y 1] - 0.05}]
+set enb_east $x
+
+# metal2 tracks and pin labels
+rect metal2 75.3 {*}[lindex $en_track 0] [expr {$fet(xmen) + 0.2}] [lindex $en_track 1]
+rect metal2 [expr {90.6 + $pd_half + 0.2}] [lindex $hg_track 0] [expr {$fet(xmpd) + 0.2}] [lindex $hg_track 1]
+rect metal2 65.75 [lindex $lp_track 0] [expr {$fet(xmbl) + 0.2}] [lindex $lp_track 1]
+rect metal2 61.5 [lindex $vdd_track 0] 90.9 [lindex $vdd_track 1]
+
+# ------------------------------------------------------------ lp switch -----
+# xmlp in the control ring's west end. The low-power trim stands on the g
+# bar with its metal4 plate on g. Its metal3 plate takes lpcap, which xmlp holds
+# at vss whenever the trim is in, so the plate's substrate capacitance stays
+# off g in every mode.
+set mlp_x 65.0
+set mlp_y 36.2
+set mlp_w [param mlp w]
+set lpcap_rail [list [expr {$mlp_y - 1.9}] [expr {$mlp_y - 0.2}]]
+set lpvss_rail [list [expr {$mlp_y + 0.2}] [expr {$mlp_y + 1.9}]]
+place xmlp nfet_01v8 $mlp_x $mlp_y [list w $mlp_w l [param mlp l] nf 2 guard 0]
+stripe_via $mlp_x {*}$lpvss_rail
+foreach k {0 2} {stripe_via [stripe_x $mlp_x 2 $k] {*}$lpcap_rail}
+rect metal2 [expr {$mlp_x - 0.7}] [lindex $lpcap_rail 0] [expr {$mlp_x + 0.7}] [lindex $lpcap_rail 1]
+rect metal2 [expr {$cx1 + 0.1}] [lindex $lpvss_rail 0] [expr {$mlp_x + 0.7}] [lindex $lpvss_rail 1]
+ring_tie [expr {$cx1 + 0.15}] [expr {[lindex $lpvss_rail 0] + 0.1}] [expr {$cx1 + 0.45}] [expr {[lindex $lpvss_rail 1] - 0.1}]
+set lp_x [expr {$mlp_x + 1.05}]
+gate_buses $mlp_y $mlp_w [expr {$mlp_x - 0.385}] [expr {$lp_x + 0.25}]
+rect metal1 [expr {$lp_x - 0.25}] [expr {$mlp_y - $mlp_w / 2.0 - 0.86}] [expr {$lp_x + 0.25}] [lindex $lp_track 1]
+track_via $lp_x $lp_track
+
+cap xclp clp 58.0 [expr {$gbar_y2 + 0.4}] bottom
+stub xclp [expr {$gbar_y2 - 0.1}]
+lassign [bottom xclp] x1 y1 x2 y2
+rect metal3 [expr {$mlp_x - 0.34}] [expr {$y2 - 0.3}] [expr {$mlp_x + 0.34}] 31.36
+rect metal2 [expr {$mlp_x - 0.3}] 30.64 [expr {$mlp_x + 0.3}] [lindex $lpcap_rail 0]
+rect via2 [expr {$mlp_x - 0.28}] 30.7 [expr {$mlp_x + 0.28}] 31.3
+
+set rlph_y 22.7
+resistor xrlph rlph [expr {$x2 + 0.9 + [param rlph l] / 2.0 + 2.05}] $rlph_y 1
+lassign [pad xrlph 0] rx1 ry1 rx2 ry2
+stack 1 3 [expr {$rx1 + 0.1}] [expr {$ry1 + 0.1}] [expr {$rx2 - 0.1}] [expr {$ry2 - 0.1}]
+rect metal3 [expr {$x2 - 0.3}] [expr {$ry1 + 0.04}] [expr {$rx1 + 0.5}] [expr {$ry2 - 0.04}]
+lassign [pad xrlph 1] rx1 ry1 rx2 ry2
+set x [expr {$rx2 - 0.8}]
+rect via1 [expr {$x - 0.3}] [expr {$ry1 + 0.1}] [expr {$x + 0.3}] [expr {$ry2 - 0.1}]
+rect metal2 [expr {$x - 0.35}] $ry1 [expr {$x + 0.35}] [expr {$cy1 + 0.6}]
+rect via1 [expr {$x - 0.3}] [expr {$cy1 + 0.15}] [expr {$x + 0.3}] [expr {$cy1 + 0.45}]
+
+# ------------------------------------------------------------ inverter loads -
+# 40 kohm loads under xrst, vdd ends on the shared strap at the left, enb
+# and boost straps up from the right ends.
+resistor xrbo rbo 84.5 28.9 1
+resistor xren ren 84.5 26.8 1
+foreach name {xrbo xren} {
+    lassign [pad $name 0] x1 y1 x2 y2
+    rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
+}
+rect metal2 61.5 $y1 62.5 [lindex [pad xrst 0] 1]
+
+lassign [pad xrbo 1] x1 y1 x2 y2
+set bx 104.5
+rect metal1 [expr {$bx - 0.4}] $y1 $x1 $y2
+rect via1 [expr {$bx - 0.23}] [expr {$y1 + 0.1}] [expr {$bx + 0.23}] [expr {$y2 - 0.1}]
+rect metal2 [expr {$bx - 0.3}] $y1 [expr {$bx + 0.3}] [lindex $boost_y 1]
+rect metal2 [expr {$boost_east - 0.15}] [lindex $boost_y 0] [expr {$bx + 0.3}] [lindex $boost_y 1]
+lassign [pad xren 1] x1 y1 x2 y2
+set ex 105.6
+rect metal1 [expr {$ex - 0.4}] $y1 $x1 $y2
+rect via1 [expr {$ex - 0.23}] [expr {$y1 + 0.1}] [expr {$ex + 0.23}] [expr {$y2 - 0.1}]
+rect metal2 [expr {$ex - 0.3}] $y1 [expr {$ex + 0.3}] [lindex $enb_y 1]
+rect metal2 [expr {$enb_east - 0.115}] [lindex $enb_y 0] [expr {$ex + 0.3}] [lindex $enb_y 1]
+
+# ------------------------------------------------------------ westward tracks
+# boost down to the switch's gate side bar, en up to xmref's gate, enb up
+# to xmoff's gate.
+rect metal3 [expr {$boost_x - 0.3}] [lindex $boost_y 0] [expr {$boost_east + 0.21}] [lindex $boost_y 1]
+rect metal3 [expr {$boost_x - 0.3}] [expr {$switch_y - 0.1}] [expr {$boost_x + 0.3}] [lindex $boost_y 1]
+stack 1 3 [expr {$boost_x - 0.19}] [expr {$switch_y}] [expr {$boost_x + 0.19}] [expr {$switch_y + 0.6}]
+rect metal3 [expr {$en_x - 0.25}] [lindex $en_y 0] [expr {$en_down + 0.2}] [lindex $en_y 1]
+rect metal3 [expr {$en_x - 0.25}] [lindex $en_y 0] [expr {$en_x + 0.25}] [expr {$mref_bus + 0.62}]
+rect metal3 [expr {$enb_x - 0.25}] [lindex $enb_y 0] [expr {$enb_east + 0.25}] [lindex $enb_y 1]
+rect metal3 [expr {$enb_x - 0.25}] [lindex $enb_y 0] [expr {$enb_x + 0.25}] [expr {$gate_y - 0.78}]
+
 # ------------------------------------------------------------ switch block --
-# Cb1's damping resistor, its switch and the steer pull-down sit right of
-# Cb1, the switch and pull-down in a tap ring of their own.
+# Cb1's damping resistor and its switch sit right of Cb1, the switch in a
+# tap ring of its own.
 set rdamp_x [expr {max([lindex [bottom xcb1] 2] + 3.2, $cst_x - 5.5)}]
 set msw_x   [expr {$rdamp_x + 9.2}]
-set mpd_x   [expr {$msw_x - 3.8}]
 set msw_y   9.0
-set mpd_y   8.0
 set msw_nf  [param msw nf]
 set msw_w   [param msw w]
-set mpd_w   [param mpd w]
 
 resistor xrdamp rdamp $rdamp_x [expr {$msw_y + 3.0}]
 lassign [pad xrdamp 1 5.69] x1 y1 x2 y2
@@ -573,21 +866,11 @@ rect metal1 [expr {$jx - 0.25}] [expr {$msw_y - $msw_w / 2.0 - 0.86}] [expr {$jx
 stack 1 4 [expr {$jx - 0.19}] [expr {$jtop - 0.7}] [expr {$jx + 0.19}] [expr {$jtop - 0.06}]
 rect metal2 [expr {$x1 + 0.1}] {*}[lindex $bbank 0] [expr {$msw_x + $msw_half}] [lindex $bbank 1]
 
-place xmpd nfet_01v8 $mpd_x $mpd_y [list w $mpd_w l [param mpd l] nf 1 guard 0]
-set mpd_top [expr {$mpd_y + $mpd_w / 2.0}]
-set mpd_bottom [expr {$mpd_y - $mpd_w / 2.0}]
-rect metal1 [stripe_x $mpd_x 1 1] [expr {$mpd_y - 0.3}] $jx [expr {$mpd_y + 0.3}]
-rect metal1 [expr {$mpd_x - 0.145}] [expr {$mpd_top + 0.16}] [expr {$mpd_x + 0.145}] [expr {$mpd_top + 2.5}]
-rect metal1 [expr {$mpd_x - 0.145}] [expr {$mpd_bottom - 0.16}] [expr {$mpd_x + 0.145}] [expr {$mpd_bottom - 0.7}]
-set left [stripe_x $mpd_x 1 0]
-rect metal1 [expr {$left - 0.15}] [expr {$mpd_bottom + 0.05}] [expr {$left + 0.15}] [expr {$mpd_top - 0.05}]
-rect via1 [expr {$left - 0.13}] [expr {$mpd_bottom + 0.1}] [expr {$left + 0.13}] [expr {$mpd_top - 0.1}]
-
-set ring_b [list [expr {$mpd_x - 1.6}] [expr {$msw_y - 4.4}] \
+set ring_b [list [expr {$jx - 1.6}] [expr {$msw_y - 4.4}] \
     [expr {$msw_x + $msw_half + 1.4}] [expr {$msw_y + 5.6}]]
 tap_ring {*}$ring_b
 set rx2 [lindex $ring_b 2]
-rect metal2 [expr {$left - 0.2}] [lindex $bvss 0] [expr {$rx2 - 0.1}] [lindex $bvss 1]
+rect metal2 [expr {[stripe_x $msw_x $msw_nf 0] - 0.2}] [lindex $bvss 0] [expr {$rx2 - 0.1}] [lindex $bvss 1]
 ring_tie [expr {$rx2 - 0.45}] [expr {[lindex $bvss 0] + 0.1}] [expr {$rx2 - 0.15}] [expr {[lindex $bvss 1] - 0.1}]
 
 # steer down from the Cst plate to the switch gate
@@ -619,12 +902,14 @@ pin g     metal1 10 [expr {$bus_bottom}] 11 [expr {$bus_bottom + 0.7}]
 pin rfin  metal3 {*}[lrange [bottom xci1] 0 1] [expr {[lindex [bottom xci1] 0] + 1}] [expr {[lindex [bottom xci1] 1] + 1}]
 pin d     metal2 20 [lindex $d_rail 0] 21 [lindex $d_rail 1]
 pin s1    metal2 10 [lindex $s1_rail 0] 11 [lindex $s1_rail 1]
-pin vss   metal2 10 [lindex $vss_rail 0] 11 [lindex $vss_rail 1]
+pin vss   metal2 10 [lindex $sw_vss 0] 11 [lindex $sw_vss 1]
 pin out   metal2 [expr {$m2_x - 1}] [lindex $top_rail 0] [expr {$m2_x + 1}] [lindex $top_rail 1]
 pin rfout metal3 {*}[lrange [bottom xco1] 0 1] [expr {[lindex [bottom xco1] 0] + 1}] [expr {[lindex [bottom xco1] 1] + 1}]
 pin vdd   metal2 [expr {$m4_x - 1}] [lindex $top_rail 0] [expr {$m4_x + 1}] [lindex $top_rail 1]
-pin iref  metal1 51.0 32.6 51.5 33.2
-pin hg    metal1 [expr {$mpd_x - 0.1}] [expr {$mpd_top + 0.8}] [expr {$mpd_x + 0.1}] [expr {$mpd_top + 1.3}]
+pin iref  metal2 [expr {$mb_x - 0.5}] [lindex $iref_rail 0] [expr {$mb_x + 0.5}] [lindex $iref_rail 1]
+pin en    metal2 76 [lindex $en_track 0] 77 [lindex $en_track 1]
+pin lp    metal2 86 [lindex $lp_track 0] 87 [lindex $lp_track 1]
+pin hg    metal2 95.5 [lindex $hg_track 0] 96.5 [lindex $hg_track 1]
 
 # ------------------------------------------------------------ output --------
 select top cell
@@ -637,6 +922,13 @@ drc check
 drc catchup
 puts "DRC errors: [drc list count total]"
 foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] [lrange $boxes 0 1]"
+    set places {}
+    foreach box [lrange $boxes 0 2] {
+        lappend places [lmap value $box {format %.2f [expr {$value / 200.0}]}]
+    }
+    puts "  $why: [llength $boxes] $places"
+    if {[info exists ::env(DRC_DUMP)]} {
+        foreach box $boxes {puts "    [lmap value $box {format %.2f [expr {$value / 200.0}]}]"}
+    }
 }
 quit -noprompt
