@@ -4,20 +4,21 @@
 
 # ------------------------------------------------------------ sizes ---------
 # Transistors give one finger's width and the finger count, capacitors the
-# plate, resistors the length and the kit's width code. Rows and the blocks
+# plate, resistors the length and the kit's width code. A split resistor is
+# drawn as that many equal segments in series, which LVS merges. Rows and the blocks
 # beside Cb1 move with these sizes, but the grid of the upper rows holds
 # plates up to 30 um only.
 set size {
     m1     {w 4    l 0.15 units 12}
     m3     {w 4    l 0.15 units 12}
-    msw3   {w 4    l 0.15 units 25}
+    msw3   {w 4    l 0.15 nf 50}
     m2     {w 4    l 0.15 nf 24}
     m4     {w 4    l 0.15 nf 13}
     mb     {w 4    l 0.15 nf 2}
-    mref   {w 4    l 0.15 nf 2}
+    mref   {w 4    l 0.15 nf 12}
+    miso   {w 4    l 0.15 nf 1}
     moff   {w 1    l 0.15 nf 1}
     msw    {w 4    l 0.15 nf 8}
-    mlp    {w 4    l 0.15 nf 2}
     mpd    {w 1    l 0.15 nf 1}
     mpde   {w 2    l 0.15 nf 1}
     men    {w 1    l 0.15 nf 1}
@@ -28,7 +29,6 @@ set size {
     ca     {w 12.75 l 12.75}
     cb0    {w 3    l 3}
     cb1    {w 28   l 28}
-    clp    {w 8    l 8}
     cl     {w 20   l 20}
     co     {w 22.2 l 22.2}
     cd     {w 22.2 l 22.2}
@@ -38,11 +38,10 @@ set size {
     rb1    {l 1.17 type 0p35}
     rb2    {l 10   type 0p35}
     rcas   {l 1.2  type 0p35}
-    rst    {l 42.5 type 0p35}
-    ren    {l 42.5 type 0p35}
-    rbo    {l 42.5 type 0p35}
+    rst    {l 85   type 0p35 split 2}
+    ren    {l 85   type 0p35 split 2}
+    rbo    {l 85   type 0p35 split 2}
     rhold  {l 20.6 type 0p35}
-    rlph   {l 20.6 type 0p35}
     rdamp  {l 2    type 5p73}
 }
 
@@ -50,8 +49,9 @@ set out_dir build/layout
 file mkdir $out_dir
 
 # ------------------------------------------------------------ helpers -------
-proc param {name key} {
+proc param {name key {default ""}} {
     global size
+    if {$default ne "" && ![dict exists $size $name $key]} {return $default}
     return [dict get $size $name $key]
 }
 
@@ -144,8 +144,9 @@ proc stub {name y} {
 # res_high_po with its centre at (x, y), upright or turned to lie along x.
 proc resistor {name key x y {turn 0}} {
     global resistors
-    place $name res_high_po_[param $key type] $x $y [list l [param $key l] guard 0] $turn
-    set resistors($name) [list $x $y [param $key l] $turn]
+    set l [expr {double([param $key l]) / [param $key split 1]}]
+    place $name res_high_po_[param $key type] $x $y [list l $l guard 0] $turn
+    set resistors($name) [list $x $y $l $turn]
 }
 
 # End pad of a resistor on metal1, widened for vias: end 0 is the bottom
@@ -181,6 +182,9 @@ proc finger_x {x nf j} {
     return [expr {$x + ($j - ($nf - 1) / 2.0) * 0.48}]
 }
 
+proc reach {nf} {return [expr {$nf * 0.24 + 0.94}]}
+proc half {nf} {return [expr {$nf * 0.24 + 0.115}]}
+
 # Via from a source or drain stripe to a metal2 rail between y1 and y2.
 proc stripe_via {x y1 y2} {
     rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
@@ -194,6 +198,23 @@ proc gate_buses {y w x1 x2} {
     set bottom [expr {$y - $w / 2.0 - 0.16}]
     rect metal1 $x1 $top $x2 [expr {$top + 0.7}]
     rect metal1 $x1 $bottom $x2 [expr {$bottom - 0.7}]
+}
+
+# Multi-finger device with even stripes on the lower rail and odd ones on
+# the upper, gate buses over both contact rows and a side bar at each end.
+proc finger_row {name key x y lower upper} {
+    set nf [param $key nf]
+    set w  [param $key w]
+    place $name nfet_01v8 $x $y [list w $w l [param $key l] nf $nf guard 0]
+    for {set k 0} {$k <= $nf} {incr k} {
+        stripe_via [stripe_x $x $nf $k] {*}[expr {$k % 2 ? $upper : $lower}]
+    }
+    set reach [reach $nf]
+    gate_buses $y $w [expr {$x - $reach}] [expr {$x + $reach}]
+    foreach side {-1 1} {
+        rect metal1 [expr {$x + $side * ($reach - 0.5)}] [expr {$y - $w / 2.0 - 0.86}] \
+            [expr {$x + $side * $reach}] [expr {$y + $w / 2.0 + 0.86}]
+    }
 }
 
 # p-tap ring on local interconnect, outer corners (x1, y1) and (x2, y2).
@@ -248,7 +269,8 @@ proc unit_x {i} {
 # ------------------------------------------------------------ input array ---
 # Units of two fingers share their drain. A and B are M1 and M3 in ABBA
 # order. Mb is the unit past the end dummy, with one more dummy beyond it,
-# so its fingers see the array's surroundings. Dummies are tied to vss.
+# so its fingers see the array's surroundings. The outer dummies are tied
+# to vss, the inner one to s3.
 set d_rail  [list [expr {$array_y + 0.75}] [expr {$array_y + 1.9}]]
 set s1_rail [list [expr {$array_y - 0.55}] [expr {$array_y + 0.55}]]
 set s3_rail [list [expr {$array_y - 1.9}] [expr {$array_y - 0.75}]]
@@ -317,53 +339,39 @@ rect metal1 $last_x [expr {$bus_bottom + 0.3}] [expr {$end_x + 1.4}] $bus_bottom
 rect metal1 [expr {$array_x - 1.4}] $bus_bottom [expr {$array_x - 0.9}] $bus_top
 rect metal1 [expr {$end_x + 0.9}] $bus_bottom [expr {$end_x + 1.4}] $bus_top
 
-# ------------------------------------------------------------ M3 switch -----
-# xmsw3 in units of two fingers at the array's pitch, right under it. Every
-# M3 unit drops its source onto the s3 sheet between the two rows.
-set sw_units [param msw3 units]
-set sw_w     [param msw3 w]
-set sw_last  [unit_x $sw_units]
-set sw_s3    [list [expr {$switch_y + 0.2}] [expr {$switch_y + 1.9}]]
-set sw_vss   [list [expr {$switch_y - 1.9}] [expr {$switch_y - 0.2}]]
-for {set j 1} {$j <= $sw_units} {incr j} {
-    set x [unit_x $j]
-    place xmsw3_$j nfet_01v8 $x $switch_y [list w $sw_w l [param msw3 l] nf 2 guard 0]
-    stripe_via $x {*}$sw_s3
-    stripe_via [stripe_x $x 2 0] {*}$sw_vss
-    stripe_via [stripe_x $x 2 2] {*}$sw_vss
-}
-gate_buses $switch_y $sw_w [expr {$first_x - 1.4}] [expr {$sw_last + 1.4}]
-set sw_bus_top    [expr {$switch_y + $sw_w / 2.0 + 0.86}]
+# ------------------------------------------------------------ switch row ----
+# xmsw3 and Mb's source switch xmref under the array, sources on one vss
+# rail. xmsw3's drains take s3 and xmref's take mbs, so Mb's source sits in
+# the same surroundings as M3's.
+set sw_w   [param msw3 w]
+set sw_s3  [list [expr {$switch_y + 0.2}] [expr {$switch_y + 1.9}]]
+set sw_vss [list [expr {$switch_y - 1.9}] [expr {$switch_y - 0.2}]]
+set sw3_x  [expr {$first_x - 1.4 + [reach [param msw3 nf]]}]
+set mref_x [expr {$sw3_x + [reach [param msw3 nf]] + 3.8 + [reach [param mref nf]]}]
+finger_row xmsw3 msw3 $sw3_x $switch_y $sw_vss $sw_s3
+finger_row xmref mref $mref_x $switch_y $sw_vss $sw_s3
+
+# boost and en land on a side bar each
 set sw_bus_bottom [expr {$switch_y - $sw_w / 2.0 - 0.86}]
-foreach x [list [expr {$first_x - 1.15}] [expr {$sw_last + 1.15}]] {
-    rect metal1 [expr {$x - 0.25}] $sw_bus_bottom [expr {$x + 0.25}] $sw_bus_top
+set boost_x [expr {$sw3_x - [reach [param msw3 nf]] + 0.25}]
+set en_x    [expr {$mref_x + [reach [param mref nf]] - 0.25}]
+foreach x [list $boost_x $en_x] {
+    stack 1 3 [expr {$x - 0.19}] [expr {$sw_bus_bottom + 0.06}] [expr {$x + 0.19}] [expr {$sw_bus_bottom + 0.56}]
 }
-set boost_x [expr {$sw_last + 1.15}]
 
 # ------------------------------------------------------------ cascode -------
 # M2 and M4 share the d rail below them. Even stripes are their sources on
 # d, odd stripes their drains on out and vdd.
-proc reach {nf} {return [expr {$nf * 0.24 + 0.94}]}
 set m2_x [expr {$array_x + 12.0}]
 set m4_x [expr {$m2_x + [reach [param m2 nf]] + 0.64 + [reach [param m4 nf]]}]
-set m4_half [expr {[param m4 nf] * 0.24 + 0.115}]
-set casc_w [param m2 w]
+set m4_half [half [param m4 nf]]
 set dc_rail  [list [expr {$casc_y - 1.9}] [expr {$casc_y - 0.2}]]
 set top_rail [list [expr {$casc_y + 0.2}] [expr {$casc_y + 1.9}]]
 
 foreach {name x} [list xm2 $m2_x xm4 $m4_x] {
-    set nf [param [string range $name 1 end] nf]
-    place $name nfet_01v8 $x $casc_y [list w $casc_w l [param m2 l] nf $nf guard 0]
-    for {set k 0} {$k <= $nf} {incr k} {
-        stripe_via [stripe_x $x $nf $k] {*}[expr {$k % 2 ? $top_rail : $dc_rail}]
-    }
-    set half [expr {$nf * 0.24 + 0.115}]
-    set reach [reach $nf]
-    gate_buses $casc_y $casc_w [expr {$x - $reach}] [expr {$x + $reach}]
-    foreach side {-1 1} {
-        rect metal1 [expr {$x + $side * ($reach - 0.5)}] [expr {$casc_y - $casc_w / 2.0 - 0.86}] \
-            [expr {$x + $side * $reach}] [expr {$casc_y + $casc_w / 2.0 + 0.86}]
-    }
+    set key [string range $name 1 end]
+    finger_row $name $key $x $casc_y $dc_rail $top_rail
+    set half [half [param $key nf]]
     rect metal2 [expr {$x - $half - 0.1}] [lindex $top_rail 0] [expr {$x + $half + 0.1}] [lindex $top_rail 1]
 }
 set dc_end [expr {$m4_x + $m4_half + 0.1}]
@@ -383,14 +391,20 @@ set ring_y2 [expr {$casc_y + 4.46}]
 rect metal2 [expr {$first_x - 0.8}] [lindex $d_rail 0] [expr {$last_x + 0.8}] [lindex $d_rail 1]
 rect metal2 [expr {$array_x - 2.4}] [lindex $s1_rail 0] [expr {$last_x + 0.8}] [lindex $s1_rail 1]
 
-# s3 sheet from the array's source rail down over the switch's
-rect metal2 [expr {$first_x - 0.67}] [lindex $sw_s3 0] [expr {$last_x + 0.67}] [lindex $s3_rail 1]
-rect metal2 [expr {$first_x - 0.67}] [lindex $sw_s3 0] [expr {$sw_last + 0.67}] [lindex $sw_s3 1]
-
-# vss under the end units and along the switch
+# s3 sheet from the array's source rail down over xmsw3's drains
 set end_dummy [unit_x [expr {$units + 1}]]
+set sw3_half  [half [param msw3 nf]]
+rect metal2 [expr {$first_x - 0.67}] [lindex $s3_rail 0] [expr {$end_dummy + 0.67}] [lindex $s3_rail 1]
+rect metal2 [expr {$sw3_x - $sw3_half - 0.1}] [lindex $sw_s3 0] [expr {$sw3_x + $sw3_half + 0.1}] [lindex $s3_rail 1]
+
+# mbs from Mb's sources down and along over xmref's drains
+rect metal2 [expr {$mb_x - 0.67}] [lindex $s3_rail 0] [expr {$mb_x + 0.67}] [lindex $s3_rail 1]
+rect metal2 [expr {$mb_x - 0.67}] [lindex $sw_s3 0] [expr {$mb_x - 0.07}] [lindex $s3_rail 0]
+rect metal2 [expr {$mref_x - [half [param mref nf]] - 0.1}] [lindex $sw_s3 0] [expr {$mb_x - 0.07}] [lindex $sw_s3 1]
+
+# vss under the outer dummies and along the switch row
 rect metal2 [expr {$ring_x1 + 0.1}] [lindex $s3_rail 0] [expr {$array_x + 0.67}] [lindex $s3_rail 1]
-rect metal2 [expr {$end_dummy - 0.67}] [lindex $s3_rail 0] [expr {$ring_x2 - 0.1}] [lindex $s3_rail 1]
+rect metal2 [expr {$end_x - 0.67}] [lindex $s3_rail 0] [expr {$ring_x2 - 0.1}] [lindex $s3_rail 1]
 rect metal2 [expr {$ring_x1 + 0.1}] [lindex $sw_vss 0] [expr {$ring_x2 - 0.1}] [lindex $sw_vss 1]
 
 # ------------------------------------------------------------ ring ----------
@@ -557,34 +571,42 @@ rect metal4 $x1 [expr {$y2 - 0.2}] $x2 [lindex [plate xcn2] 1]
 stack 4 5 [expr {$bias_x - 0.8}] [expr {$gap2_y - 1.2}] [expr {$bias_x + 0.8}] [expr {$gap2_y + 1.0}]
 
 # ------------------------------------------------------------ reference -----
-# xmref stands over Mb in the cascode row and passes iref to ref. xmoff
-# beside it pulls the filtered bias to vss in power-down.
-set mref_y  $casc_y
-set mref_w  [param mref w]
-set iref_rail [list [expr {$mref_y + 0.2}] [expr {$mref_y + 1.9}]]
-set ref_rail  [list [expr {$mref_y - 1.9}] [expr {$mref_y - 0.2}]]
-place xmref nfet_01v8 $mb_x $mref_y [list w $mref_w l [param mref l] nf 2 guard 0]
-stripe_via $mb_x {*}$iref_rail
-foreach k {0 2} {stripe_via [stripe_x $mb_x 2 $k] {*}$ref_rail}
-foreach rail [list $iref_rail $ref_rail] {
-    rect metal2 [expr {$mb_x - 0.7}] [lindex $rail 0] [expr {$mb_x + 0.7}] [lindex $rail 1]
-}
-rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$mb_x + 0.3}] [lindex $ref_rail 0]
-rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$rb1_x + 0.4}] [lindex $d_rail 1]
+# xmiso stands over Mb in the cascode row and passes Mb's gate voltage on
+# to Rb1. xmoff beside it pulls the filtered bias to vss in power-down.
+set iso_y $casc_y
+set iso_w [param miso w]
+place xmiso nfet_01v8 $mb_x $iso_y [list w $iso_w l [param miso l] nf 1 guard 0]
+set left  [stripe_x $mb_x 1 0]
+set right [stripe_x $mb_x 1 1]
 
-set en_x [expr {$mb_x + 1.05}]
-gate_buses $mref_y $mref_w [expr {$mb_x - 0.385}] [expr {$en_x + 0.25}]
-set mref_bus [expr {$mref_y - $mref_w / 2.0 - 0.86}]
-rect metal1 [expr {$en_x - 0.25}] $mref_bus [expr {$en_x + 0.25}] [expr {$mref_y + $mref_w / 2.0 + 0.86}]
-stack 1 3 [expr {$en_x - 0.19}] [expr {$mref_bus + 0.06}] [expr {$en_x + 0.19}] [expr {$mref_bus + 0.56}]
+# iref from Mb's drain up to the left stripe
+rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$mb_x + 0.2}] [lindex $d_rail 1]
+rect metal2 [expr {$left - 0.18}] [lindex $d_rail 0] $mb_x [expr {$iso_y + 1.6}]
+rect metal1 [expr {$left - 0.18}] [expr {$iso_y + 0.9}] [expr {$left + 0.135}] [expr {$iso_y + 1.6}]
+rect via1 [expr {$left - 0.13}] [expr {$iso_y + 1.0}] [expr {$left + 0.13}] [expr {$iso_y + 1.5}]
+
+# iso from the right stripe round to Rb1's lower end
+set iso_x [expr {$mb_x + 0.9}]
+rect metal1 [expr {$right - 0.115}] [expr {$iso_y - 1.65}] [expr {$right + 0.24}] [expr {$iso_y - 0.95}]
+rect via1 [expr {$right - 0.07}] [expr {$iso_y - 1.55}] [expr {$right + 0.19}] [expr {$iso_y - 1.05}]
+rect metal2 [expr {$right - 0.07}] [expr {$iso_y - 1.65}] [expr {$iso_x + 0.2}] [expr {$iso_y - 0.95}]
+rect metal2 [expr {$iso_x - 0.2}] [lindex $d_rail 0] [expr {$iso_x + 0.2}] [expr {$iso_y - 0.95}]
+rect metal2 [expr {$iso_x - 0.2}] [lindex $d_rail 0] [expr {$rb1_x + 0.4}] [lindex $d_rail 1]
+
+# en from its track up to the lower gate contact
+set gate_y [expr {$iso_y - $iso_w / 2.0 - 0.16}]
+set branch_x [expr {$mb_x - 1.0}]
+rect metal1 [expr {$branch_x - 0.2}] [expr {$gate_y - 0.46}] [expr {$mb_x + 0.145}] $gate_y
+rect via1 [expr {$branch_x - 0.13}] [expr {$gate_y - 0.36}] [expr {$branch_x + 0.13}] [expr {$gate_y - 0.1}]
+rect metal1 [expr {$mb_x - 0.145}] [expr {$iso_y + $iso_w / 2.0 + 0.16}] [expr {$mb_x + 0.145}] [expr {$iso_y + $iso_w / 2.0 + 0.6}]
 
 set moff_x [expr {$mb_x + 2.95}]
 set moff_w [param moff w]
-place xmoff nfet_01v8 $moff_x [expr {$mref_y - 0.155}] [list w $moff_w l [param moff l] nf 1 guard 0 topc 0]
+place xmoff nfet_01v8 $moff_x [expr {$iso_y - 0.155}] [list w $moff_w l [param moff l] nf 1 guard 0 topc 0]
 set left  [stripe_x $moff_x 1 0]
 set right [stripe_x $moff_x 1 1]
-set y1 [expr {$mref_y - 0.3}]
-set y2 [expr {$mref_y + 0.3}]
+set y1 [expr {$iso_y - 0.3}]
+set y2 [expr {$iso_y + 0.3}]
 rect metal1 [expr {$right - 0.115}] $y1 [expr {$ring_x2 - 0.1}] $y2
 rect mcon [expr {$ring_x2 - 0.45}] [expr {$y1 + 0.06}] [expr {$ring_x2 - 0.15}] [expr {$y2 - 0.06}]
 rect metal1 [expr {$left - 0.2}] $y1 [expr {$left + 0.115}] $y2
@@ -592,10 +614,10 @@ rect via1 [expr {$left - 0.17}] $y1 [expr {$left + 0.09}] $y2
 rect metal2 [expr {$left - 0.2}] $y1 [expr {$rb1_x + 0.3}] $y2
 rect metal2 [expr {$rb1_x - 0.3}] [expr {$bias_y + 1.3}] [expr {$rb1_x + 0.3}] $y2
 set enb_x $moff_x
-set gate_y [expr {$mref_y - $moff_w / 2.0 - 0.16}]
-rect metal1 [expr {$enb_x - 0.25}] [expr {$gate_y - 1.5}] [expr {$enb_x + 0.25}] [expr {$gate_y - 0.1}]
-rect metal1 [expr {$enb_x - 0.145}] [expr {$gate_y - 0.2}] [expr {$enb_x + 0.145}] $gate_y
-stack 1 3 [expr {$enb_x - 0.19}] [expr {$gate_y - 1.44}] [expr {$enb_x + 0.19}] [expr {$gate_y - 0.84}]
+set enb_gate [expr {$iso_y - $moff_w / 2.0 - 0.16}]
+rect metal1 [expr {$enb_x - 0.25}] [expr {$enb_gate - 1.5}] [expr {$enb_x + 0.25}] [expr {$enb_gate - 0.1}]
+rect metal1 [expr {$enb_x - 0.145}] [expr {$enb_gate - 0.2}] [expr {$enb_x + 0.145}] $enb_gate
+stack 1 3 [expr {$enb_x - 0.19}] [expr {$enb_gate - 1.44}] [expr {$enb_x + 0.19}] [expr {$enb_gate - 0.84}]
 
 # ------------------------------------------------------------ cascode gate --
 # vcas runs on metal3 from M2's gate past rcas, then on metal5 up to the
@@ -612,7 +634,7 @@ lassign [pad xrcas 1] x1 y1 x2 y2
 rect metal1 $x1 $y1 $x2 $vdd_y2
 rect via1 [expr {$x1 + 0.06}] [expr {$vdd_y1 + 0.1}] [expr {$x2 - 0.06}] [expr {$vdd_y2 - 0.1}]
 
-set casc_bus [expr {$casc_y + $casc_w / 2.0 + 0.16}]
+set casc_bus [expr {$casc_y + [param m2 w] / 2.0 + 0.16}]
 set vx1 [expr {$m2_x - 3.0}]
 set vx2 [expr {$m2_x - 1.5}]
 stack 1 3 $vx1 [expr {$casc_bus + 0.1}] $vx2 [expr {$casc_bus + 0.6}]
@@ -626,38 +648,68 @@ stub xccas2 [expr {$gap2_y - 1.1}]
 stack 4 5 [expr {$vcas_x - 0.7}] [expr {$gap2_y - 1.0}] [expr {$vcas_x + 0.7}] [expr {$gap2_y + 1.0}]
 
 # ------------------------------------------------------------ steer ---------
-# A metal4 run from M4's gate crosses the Cst plate. The feed resistor lies
-# along x under it, and the switch block below takes steer on metal4.
+# A metal4 run from M4's gate crosses the Cst plate. The switch block below
+# takes steer from the plate, and the feed comes up to the run from the
+# resistor band.
 set steer_y1 40.0
 set steer_y2 41.0
 set jumper_x [expr {$m4_x + [reach [param m4 nf]] - 0.25}]
 stack 1 4 [expr {$jumper_x - 0.19}] [expr {$steer_y1 + 0.1}] [expr {$jumper_x + 0.19}] [expr {$steer_y2 - 0.1}]
-resistor xrst rst 84.5 31.0 1
-set rst_end [lindex [pad xrst 1] 2]
-set cst_x [expr {max($rst_end + 1.5, $vcas_x + 2.5)}]
+
+# ------------------------------------------------------------ feeds ---------
+# The 80 kohm feeds lie along x under the control ring, each as two
+# segments in series: the upper one from the vdd strap at the left, the
+# lower one back from the right end to the output at the left.
+set feed_x  61.2
+set feed_dy 2.1
+set feeds {
+    xrst rst 31.0
+    xrbo rbo 26.8
+    xren ren 22.6
+}
+foreach {name key y} $feeds {
+    set l [expr {double([param $key l]) / [param $key split]}]
+    set x [expr {$feed_x + $l / 2.0 + 2.05}]
+    resistor ${name}_a $key $x $y 1
+    resistor ${name}_b $key [expr {$x + 2.6}] [expr {$y - $feed_dy}] 1
+    lassign [pad ${name}_a 0] x1 y1 x2 y2
+    rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
+    lassign [pad ${name}_a 1] x1 y1 x2 y2
+    lassign [pad ${name}_b 1] bx1 by1 bx2 by2
+    rect metal1 [expr {$x2 - 0.8}] $by1 [expr {$bx1 + 0.8}] $y2
+    set out($name) [pad ${name}_b 0]
+}
+rect metal2 61.5 $y1 62.5 $vdd_y2
+
+set cst_x [expr {max([lindex [pad xrst_a 1] 2] + 1.5, $vcas_x + 2.5)}]
 cap xcst cst $cst_x 27.0 bottom
 rect metal4 [expr {$jumper_x - 0.27}] $steer_y1 [expr {[lindex [plate xcst] 2] - 1.0}] $steer_y2
 
-lassign [pad xrst 0] x1 y1 x2 y2
-rect metal2 61.5 $y1 62.5 $vdd_y2
-rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
-lassign [pad xrst 1] x1 y1 x2 y2
-stack 1 4 [expr {$x2 - 1.5}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-rect metal4 [expr {$x2 - 1.56}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] $steer_y2
+# steer straight up to the run, enb and boost up into the control ring
+lassign $out(xrst) x1 y1 x2 y2
+stack 1 4 [expr {$x1 + 0.5}] [expr {$y1 + 0.1}] [expr {$x1 + 1.5}] [expr {$y2 - 0.1}]
+rect metal4 [expr {$x1 + 0.44}] [expr {$y1 + 0.04}] [expr {$x1 + 1.56}] $steer_y2
+set enb_up   [expr {$x1 + 2.4}]
+set boost_up [expr {$x1 + 3.4}]
+foreach {name x} [list xren $enb_up xrbo $boost_up] {
+    lassign $out($name) x1 y1 x2 y2
+    rect metal1 $x2 $y1 [expr {$x + 0.4}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
+}
 
 # ------------------------------------------------------------ mode control --
-# Pin pull-downs, the two inverters, the steer pull-down pair and the lp
-# switch share a tap ring between the resistor band and the steer run. Its
-# vss rail is metal1 over the ring's lower side, tied to the Cst plate. en,
-# enb and boost leave it westward on three metal3 tracks.
+# Pin pull-downs, the two inverters and the steer pull-down pair share a tap
+# ring over the feeds. Its vss rail is metal1 over the ring's lower side,
+# tied to the Cst plate. en, boost and enb leave it westward on three
+# metal3 tracks, below four metal2 tracks that carry the gate nets inside.
 set ctrl_y    35.4
-set ctrl_ring {63.0 32.2 104.0 41.0}
+set ctrl_ring {63.0 32.2 107.0 41.0}
 set en_track  {37.9 38.3}
 set hg_track  {38.5 38.9}
 set lp_track  {39.1 39.5}
 set vdd_track {39.7 40.1}
-set boost_y   {31.9 32.5}
-set en_y      {32.9 33.5}
+set en_y      {31.9 32.5}
+set boost_y   {32.9 33.5}
 set enb_y     {33.9 34.5}
 
 lassign $ctrl_ring cx1 cy1 cx2 cy2
@@ -671,7 +723,8 @@ stack 1 3 [expr {$cx2 - 0.5}] 36.7 [expr {$cx2 - 0.1}] 37.3
 rect metal3 [expr {$cx2 - 0.56}] 36.64 [expr {$cst_x + 0.5}] 37.36
 set rail_top [expr {$cy1 + 0.6}]
 
-# Gate contact on top only, so sources drop straight onto the rail.
+# Gate contact on top only, so sources drop straight onto the rail. The
+# kit cell then sits 0.155 um above its diffusion's centre.
 proc logic_fet {name key x} {
     global ctrl_y
     place $name nfet_01v8 $x [expr {$ctrl_y + 0.155}] [list w [param $key w] l [param $key l] nf 1 guard 0 botc 0]
@@ -682,6 +735,10 @@ proc to_rail {x y} {
     rect metal1 [expr {$x - 0.115}] [expr {$rail_top - 0.05}] [expr {$x + 0.115}] $y
 }
 
+proc track_via {x track} {
+    rect via1 [expr {$x - 0.13}] [expr {[lindex $track 0] + 0.07}] [expr {$x + 0.13}] [expr {[lindex $track 1] - 0.07}]
+}
+
 # Gate strap from the top contact up to a metal2 track.
 proc gate_up {x key track} {
     global ctrl_y
@@ -690,150 +747,91 @@ proc gate_up {x key track} {
     track_via $x $track
 }
 
-proc track_via {x track} {
-    rect via1 [expr {$x - 0.13}] [expr {[lindex $track 0] + 0.07}] [expr {$x + 0.13}] [expr {[lindex $track 1] - 0.07}]
+# inverters and the steer pull-down pair, sources on the rail
+set logic {
+    xmbe  mbe  68.8 en
+    xmbl  mbl  70.0 lp
+    xmen  men  71.6 en
+    xmpde mpde 73.2 en
+    xmpd  mpd  74.4 hg
+}
+foreach {name key x gate} $logic {
+    logic_fet $name $key $x
+    gate_up $x $key [set ${gate}_track]
+    set fet($name) $x
+}
+foreach name {xmbe xmen xmpde} {
+    to_rail [expr {$fet($name) - 0.22}] $ctrl_y
+}
+foreach {a b} {xmbe xmbl xmpde xmpd} {
+    rect metal1 [expr {$fet($a) + 0.105}] [expr {$ctrl_y - 0.4}] [expr {$fet($b) - 0.105}] [expr {$ctrl_y + 0.4}]
 }
 
-# pin pull-downs: source to the rail, drain out right and up to its pin track
+# steer from xmpd's drain up to the run, raised clear of the vdd track
+set x [expr {$fet(xmpd) + 0.22}]
+rect metal1 [expr {$x - 0.115}] [expr {$ctrl_y - 0.5}] [expr {$x + 0.68}] [expr {$ctrl_y + 0.5}]
+rect metal1 [expr {$x + 0.18}] [expr {$ctrl_y - 0.5}] [expr {$x + 0.68}] [expr {$steer_y2 + 0.56}]
+rect metal4 [expr {$x + 0.12}] $steer_y1 [expr {$x + 0.74}] [expr {$steer_y2 + 0.56}]
+stack 1 4 [expr {$x + 0.24}] [expr {$steer_y2 - 0.24}] [expr {$x + 0.62}] [expr {$steer_y2 + 0.5}]
+
+# boost and enb from the inverter drains to their feed straps
+set x [expr {$fet(xmbl) + 0.22}]
+rect metal1 [expr {$x - 0.115}] [expr {[lindex $boost_y 0] + 0.05}] [expr {$x + 0.18}] $ctrl_y
+rect via1 [expr {$x - 0.1}] [expr {[lindex $boost_y 0] + 0.1}] [expr {$x + 0.16}] [expr {[lindex $boost_y 0] + 0.36}]
+rect metal2 [expr {$boost_up - 0.2}] [lindex $boost_y 0] [expr {$x + 0.21}] [lindex $boost_y 1]
+set x [expr {$fet(xmen) + 0.22}]
+rect metal1 [expr {$x - 0.115}] [lindex $enb_y 0] [expr {$x + 0.25}] $ctrl_y
+rect via1 [expr {$x - 0.0625}] [expr {[lindex $enb_y 0] + 0.05}] [expr {$x + 0.1975}] [expr {[lindex $enb_y 1] - 0.05}]
+rect metal2 [expr {$enb_up - 0.2}] [lindex $enb_y 0] [expr {$x + 0.25}] [lindex $enb_y 1]
+foreach {name x track} [list xren $enb_up $enb_y xrbo $boost_up $boost_y] {
+    rect metal2 [expr {$x - 0.2}] [lindex $out($name) 1] [expr {$x + 0.2}] [lindex $track 1]
+    rect via2 [expr {$x - 0.14}] [expr {[lindex $track 0] + 0.06}] [expr {$x + 0.14}] [expr {[lindex $track 1] - 0.06}]
+}
+
+# en down from its metal2 track onto its metal3 track
+set en_down [expr {$fet(xmpd) + 1.5}]
+rect metal2 [expr {$en_down - 0.2}] [lindex $en_y 0] [expr {$en_down + 0.2}] [lindex $en_track 1]
+rect via2 [expr {$en_down - 0.14}] [expr {[lindex $en_y 0] + 0.06}] [expr {$en_down + 0.14}] [expr {[lindex $en_y 1] - 0.06}]
+
+# pin pull-downs, gates on vdd, drains out right and up to their pin tracks
 set pd_w [param pin_pd w]
 set pd_half [expr {[param pin_pd l] / 2.0 + 0.145}]
-foreach {name x track} [list xpden 71.0 $en_track xpdlp 80.8 $lp_track xpdhg 90.6 $hg_track] {
+set pd_first [expr {$en_down + 0.9 + $pd_half + 0.15}]
+set pd_pitch [expr {2.0 * $pd_half + 1.5}]
+set column 0
+foreach {name track} {xpden en xpdlp lp xpdhg hg} {
+    set x [expr {$pd_first + $column * $pd_pitch}]
+    incr column
     logic_fet $name pin_pd $x
     set y1 [expr {$ctrl_y - $pd_w / 2.0}]
     set y2 [expr {$ctrl_y + $pd_w / 2.0}]
     to_rail [expr {$x - $pd_half}] $y2
     set dx [expr {$x + $pd_half}]
     rect metal1 [expr {$dx - 0.115}] $y1 [expr {$dx + 0.6}] $y2
-    rect metal1 [expr {$dx + 0.3}] $y1 [expr {$dx + 0.6}] [lindex $track 1]
-    track_via [expr {$dx + 0.45}] $track
+    rect metal1 [expr {$dx + 0.3}] $y1 [expr {$dx + 0.6}] [lindex [set ${track}_track] 1]
+    track_via [expr {$dx + 0.45}] [set ${track}_track]
+    set drain($track) [expr {$dx + 0.45}]
     rect metal1 [expr {$x - 0.3}] [expr {$y2 + 0.16}] [expr {$x + 0.3}] [lindex $vdd_track 1]
     track_via $x $vdd_track
 }
 
-# steer pull-down over its en switch, then the boost inverter and the
-# enable inverter
-foreach {name key x} {xmpde mpde 96.0 xmpd mpd 97.2 xmbe mbe 99.0 xmbl mbl 100.2 xmen men 101.8} {
-    logic_fet $name $key $x
-    set fet($name) $x
-}
-proc bridge {a b} {
-    global fet ctrl_y
-    rect metal1 [expr {$fet($a) + 0.105}] [expr {$ctrl_y - 0.4}] [expr {$fet($b) - 0.105}] [expr {$ctrl_y + 0.4}]
-}
-bridge xmpde xmpd
-bridge xmbe xmbl
-foreach name {xmpde xmbe xmen} {
-    to_rail [expr {$fet($name) - 0.22}] $ctrl_y
-}
-gate_up $fet(xmpde) mpde $en_track
-gate_up $fet(xmpd)  mpd  $hg_track
-gate_up $fet(xmbe)  mbe  $en_track
-gate_up $fet(xmbl)  mbl  $lp_track
-gate_up $fet(xmen)  men  $en_track
-
-set x [expr {$fet(xmpd) + 0.22}]
-rect metal1 [expr {$x - 0.115}] [expr {$ctrl_y - 0.5}] [expr {$x + 0.68}] [expr {$ctrl_y + 0.5}]
-rect metal1 [expr {$x + 0.18}] [expr {$ctrl_y - 0.5}] [expr {$x + 0.68}] $steer_y2
-stack 1 4 [expr {$x + 0.24}] [expr {$steer_y1 + 0.1}] [expr {$x + 0.62}] [expr {$steer_y2 - 0.1}]
-
-# en down from its track onto the middle metal3 track
-set en_down [expr {$fet(xmpd) + 1.2}]
-rect metal2 [expr {$en_down - 0.2}] [lindex $en_y 0] [expr {$en_down + 0.2}] [lindex $en_track 1]
-rect via2 [expr {$en_down - 0.14}] [expr {[lindex $en_y 0] + 0.06}] [expr {$en_down + 0.14}] [expr {[lindex $en_y 1] - 0.06}]
-
-# boost and enb from the inverter drains
-set x [expr {$fet(xmbl) + 0.22}]
-rect metal1 [expr {$x - 0.115}] 33.05 [expr {$x + 0.18}] $ctrl_y
-rect via1 [expr {$x - 0.1}] 33.1 [expr {$x + 0.16}] 33.6
-rect metal2 [expr {$x - 0.15}] [lindex $boost_y 0] [expr {$x + 0.21}] 33.66
-rect via2 [expr {$x - 0.11}] [expr {[lindex $boost_y 0] + 0.06}] [expr {$x + 0.17}] [expr {[lindex $boost_y 1] - 0.06}]
-set boost_east $x
-set x [expr {$fet(xmen) + 0.22}]
-rect metal1 [expr {$x - 0.115}] [lindex $enb_y 0] [expr {$x + 0.25}] $ctrl_y
-rect via1 [expr {$x - 0.0625}] [expr {[lindex $enb_y 0] + 0.05}] [expr {$x + 0.1975}] [expr {[lindex $enb_y 1] - 0.05}]
-rect metal2 [expr {$x - 0.2}] [lindex $enb_y 0] [expr {$x + 0.25}] [lindex $enb_y 1]
-rect via2 [expr {$x - 0.125}] [expr {[lindex $enb_y 0] + 0.05}] [expr {$x + 0.155}] [expr {[lindex $enb_y 1] - 0.05}]
-set enb_east $x
-
-# metal2 tracks and pin labels
-rect metal2 75.3 {*}[lindex $en_track 0] [expr {$fet(xmen) + 0.2}] [lindex $en_track 1]
-rect metal2 [expr {90.6 + $pd_half + 0.2}] [lindex $hg_track 0] [expr {$fet(xmpd) + 0.2}] [lindex $hg_track 1]
-rect metal2 65.75 [lindex $lp_track 0] [expr {$fet(xmbl) + 0.2}] [lindex $lp_track 1]
-rect metal2 61.5 [lindex $vdd_track 0] 90.9 [lindex $vdd_track 1]
-
-# ------------------------------------------------------------ lp switch -----
-# xmlp in the control ring's west end. The low-power trim stands on the g
-# bar with its metal4 plate on g. Its metal3 plate takes lpcap, which xmlp holds
-# at vss whenever the trim is in, so the plate's substrate capacitance stays
-# off g in every mode.
-set mlp_x 65.0
-set mlp_y 36.2
-set mlp_w [param mlp w]
-set lpcap_rail [list [expr {$mlp_y - 1.9}] [expr {$mlp_y - 0.2}]]
-set lpvss_rail [list [expr {$mlp_y + 0.2}] [expr {$mlp_y + 1.9}]]
-place xmlp nfet_01v8 $mlp_x $mlp_y [list w $mlp_w l [param mlp l] nf 2 guard 0]
-stripe_via $mlp_x {*}$lpvss_rail
-foreach k {0 2} {stripe_via [stripe_x $mlp_x 2 $k] {*}$lpcap_rail}
-rect metal2 [expr {$mlp_x - 0.7}] [lindex $lpcap_rail 0] [expr {$mlp_x + 0.7}] [lindex $lpcap_rail 1]
-rect metal2 [expr {$cx1 + 0.1}] [lindex $lpvss_rail 0] [expr {$mlp_x + 0.7}] [lindex $lpvss_rail 1]
-ring_tie [expr {$cx1 + 0.15}] [expr {[lindex $lpvss_rail 0] + 0.1}] [expr {$cx1 + 0.45}] [expr {[lindex $lpvss_rail 1] - 0.1}]
-set lp_x [expr {$mlp_x + 1.05}]
-gate_buses $mlp_y $mlp_w [expr {$mlp_x - 0.385}] [expr {$lp_x + 0.25}]
-rect metal1 [expr {$lp_x - 0.25}] [expr {$mlp_y - $mlp_w / 2.0 - 0.86}] [expr {$lp_x + 0.25}] [lindex $lp_track 1]
-track_via $lp_x $lp_track
-
-cap xclp clp 58.0 [expr {$gbar_y2 + 0.4}] bottom
-stub xclp [expr {$gbar_y2 - 0.1}]
-lassign [bottom xclp] x1 y1 x2 y2
-rect metal3 [expr {$mlp_x - 0.34}] [expr {$y2 - 0.3}] [expr {$mlp_x + 0.34}] 31.36
-rect metal2 [expr {$mlp_x - 0.3}] 30.64 [expr {$mlp_x + 0.3}] [lindex $lpcap_rail 0]
-rect via2 [expr {$mlp_x - 0.28}] 30.7 [expr {$mlp_x + 0.28}] 31.3
-
-set rlph_y 22.7
-resistor xrlph rlph [expr {$x2 + 0.9 + [param rlph l] / 2.0 + 2.05}] $rlph_y 1
-lassign [pad xrlph 0] rx1 ry1 rx2 ry2
-stack 1 3 [expr {$rx1 + 0.1}] [expr {$ry1 + 0.1}] [expr {$rx2 - 0.1}] [expr {$ry2 - 0.1}]
-rect metal3 [expr {$x2 - 0.3}] [expr {$ry1 + 0.04}] [expr {$rx1 + 0.5}] [expr {$ry2 - 0.04}]
-lassign [pad xrlph 1] rx1 ry1 rx2 ry2
-set x [expr {$rx2 - 0.8}]
-rect via1 [expr {$x - 0.3}] [expr {$ry1 + 0.1}] [expr {$x + 0.3}] [expr {$ry2 - 0.1}]
-rect metal2 [expr {$x - 0.35}] $ry1 [expr {$x + 0.35}] [expr {$cy1 + 0.6}]
-rect via1 [expr {$x - 0.3}] [expr {$cy1 + 0.15}] [expr {$x + 0.3}] [expr {$cy1 + 0.45}]
-
-# ------------------------------------------------------------ inverter loads -
-# 40 kohm loads under xrst, vdd ends on the shared strap at the left, enb
-# and boost straps up from the right ends.
-resistor xrbo rbo 84.5 28.9 1
-resistor xren ren 84.5 26.8 1
-foreach name {xrbo xren} {
-    lassign [pad $name 0] x1 y1 x2 y2
-    rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
-}
-rect metal2 61.5 $y1 62.5 [lindex [pad xrst 0] 1]
-
-lassign [pad xrbo 1] x1 y1 x2 y2
-set bx 104.5
-rect metal1 [expr {$bx - 0.4}] $y1 $x1 $y2
-rect via1 [expr {$bx - 0.23}] [expr {$y1 + 0.1}] [expr {$bx + 0.23}] [expr {$y2 - 0.1}]
-rect metal2 [expr {$bx - 0.3}] $y1 [expr {$bx + 0.3}] [lindex $boost_y 1]
-rect metal2 [expr {$boost_east - 0.15}] [lindex $boost_y 0] [expr {$bx + 0.3}] [lindex $boost_y 1]
-lassign [pad xren 1] x1 y1 x2 y2
-set ex 105.6
-rect metal1 [expr {$ex - 0.4}] $y1 $x1 $y2
-rect via1 [expr {$ex - 0.23}] [expr {$y1 + 0.1}] [expr {$ex + 0.23}] [expr {$y2 - 0.1}]
-rect metal2 [expr {$ex - 0.3}] $y1 [expr {$ex + 0.3}] [lindex $enb_y 1]
-rect metal2 [expr {$enb_east - 0.115}] [lindex $enb_y 0] [expr {$ex + 0.3}] [lindex $enb_y 1]
+# metal2 tracks and the pin labels on them
+rect metal2 [expr {$fet(xmbe) - 0.2}] [lindex $en_track 0] [expr {$drain(en) + 0.2}] [lindex $en_track 1]
+rect metal2 [expr {$fet(xmpd) - 0.2}] [lindex $hg_track 0] [expr {$drain(hg) + 0.2}] [lindex $hg_track 1]
+rect metal2 [expr {$fet(xmbl) - 0.2}] [lindex $lp_track 0] [expr {$drain(lp) + 0.2}] [lindex $lp_track 1]
+rect metal2 61.5 [lindex $vdd_track 0] [expr {$x + 0.2}] [lindex $vdd_track 1]
 
 # ------------------------------------------------------------ westward tracks
-# boost down to the switch's gate side bar, en up to xmref's gate, enb up
-# to xmoff's gate.
-rect metal3 [expr {$boost_x - 0.3}] [lindex $boost_y 0] [expr {$boost_east + 0.21}] [lindex $boost_y 1]
-rect metal3 [expr {$boost_x - 0.3}] [expr {$switch_y - 0.1}] [expr {$boost_x + 0.3}] [lindex $boost_y 1]
-stack 1 3 [expr {$boost_x - 0.19}] [expr {$switch_y}] [expr {$boost_x + 0.19}] [expr {$switch_y + 0.6}]
+# boost down to xmsw3's side bar, en down to xmref's and up to xmiso's
+# gate, enb up to xmoff's gate.
+rect metal3 [expr {$boost_x - 0.25}] [lindex $boost_y 0] [expr {$boost_up + 0.2}] [lindex $boost_y 1]
+rect metal3 [expr {$boost_x - 0.25}] $sw_bus_bottom [expr {$boost_x + 0.25}] [lindex $boost_y 1]
 rect metal3 [expr {$en_x - 0.25}] [lindex $en_y 0] [expr {$en_down + 0.2}] [lindex $en_y 1]
-rect metal3 [expr {$en_x - 0.25}] [lindex $en_y 0] [expr {$en_x + 0.25}] [expr {$mref_bus + 0.62}]
-rect metal3 [expr {$enb_x - 0.25}] [lindex $enb_y 0] [expr {$enb_east + 0.25}] [lindex $enb_y 1]
-rect metal3 [expr {$enb_x - 0.25}] [lindex $enb_y 0] [expr {$enb_x + 0.25}] [expr {$gate_y - 0.78}]
+rect metal3 [expr {$en_x - 0.25}] $sw_bus_bottom [expr {$en_x + 0.25}] [lindex $en_y 1]
+rect metal2 [expr {$branch_x - 0.2}] [lindex $en_y 0] [expr {$branch_x + 0.2}] $gate_y
+rect via2 [expr {$branch_x - 0.14}] [expr {[lindex $en_y 0] + 0.06}] [expr {$branch_x + 0.14}] [expr {[lindex $en_y 1] - 0.06}]
+rect metal3 [expr {$enb_x - 0.25}] [lindex $enb_y 0] [expr {$enb_up + 0.2}] [lindex $enb_y 1]
+rect metal3 [expr {$enb_x - 0.25}] [lindex $enb_y 0] [expr {$enb_x + 0.25}] [expr {$enb_gate - 0.78}]
 
 # ------------------------------------------------------------ switch block --
 # Cb1's damping resistor and its switch sit right of Cb1, the switch in a
@@ -906,10 +904,10 @@ pin vss   metal2 10 [lindex $sw_vss 0] 11 [lindex $sw_vss 1]
 pin out   metal2 [expr {$m2_x - 1}] [lindex $top_rail 0] [expr {$m2_x + 1}] [lindex $top_rail 1]
 pin rfout metal3 {*}[lrange [bottom xco1] 0 1] [expr {[lindex [bottom xco1] 0] + 1}] [expr {[lindex [bottom xco1] 1] + 1}]
 pin vdd   metal2 [expr {$m4_x - 1}] [lindex $top_rail 0] [expr {$m4_x + 1}] [lindex $top_rail 1]
-pin iref  metal2 [expr {$mb_x - 0.5}] [lindex $iref_rail 0] [expr {$mb_x + 0.5}] [lindex $iref_rail 1]
-pin en    metal2 76 [lindex $en_track 0] 77 [lindex $en_track 1]
-pin lp    metal2 86 [lindex $lp_track 0] 87 [lindex $lp_track 1]
-pin hg    metal2 95.5 [lindex $hg_track 0] 96.5 [lindex $hg_track 1]
+pin iref  metal2 [expr {$mb_x - 0.38}] 35.0 [expr {$mb_x - 0.02}] 35.5
+pin en    metal2 [expr {$drain(en) - 1.2}] [lindex $en_track 0] [expr {$drain(en) - 0.4}] [lindex $en_track 1]
+pin lp    metal2 [expr {$drain(lp) - 1.2}] [lindex $lp_track 0] [expr {$drain(lp) - 0.4}] [lindex $lp_track 1]
+pin hg    metal2 [expr {$drain(hg) - 1.2}] [lindex $hg_track 0] [expr {$drain(hg) - 0.4}] [lindex $hg_track 1]
 
 # ------------------------------------------------------------ output --------
 select top cell
