@@ -5,9 +5,9 @@
 # ------------------------------------------------------------ sizes ---------
 # Transistors give one finger's width and the finger count, capacitors the
 # plate, resistors the length and the kit's width code. A split resistor is
-# drawn as that many equal segments in series, which LVS merges. Rows and the blocks
-# beside Cb1 move with these sizes, but the grid of the upper rows holds
-# plates up to 30 um only.
+# drawn as two equal segments in series, which LVS merges. Rows and the
+# blocks beside Cb1 move with these sizes, but the grid of the upper rows
+# holds plates up to 30 um only.
 set size {
     m1     {w 4    l 0.15 units 12}
     m3     {w 4    l 0.15 units 12}
@@ -45,6 +45,9 @@ set size {
     rdamp  {l 2    type 5p73}
 }
 
+# Ports in the schematic's order. Other labels (g, d) are probes only.
+set ports {rfin s1 out rfout en lp hg iref vdd vss}
+
 set out_dir build/layout
 file mkdir $out_dir
 
@@ -55,23 +58,20 @@ proc param {name key {default ""}} {
     return [dict get $size $name $key]
 }
 
-proc grid {value} {
-    return [expr {int(round($value * 200.0))}]
+proc dbu {value} {return [expr {int(round($value * 200.0))}]}
+
+proc setbox {x1 y1 x2 y2} {
+    box values [dbu [expr {min($x1, $x2)}]] [dbu [expr {min($y1, $y2)}]] \
+        [dbu [expr {max($x1, $x2)}]] [dbu [expr {max($y1, $y2)}]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box values [grid $xa] [grid $ya] [grid $xb] [grid $yb]
-    paint $layer
-}
+proc rect {layer x1 y1 x2 y2} {setbox $x1 $y1 $x2 $y2; paint $layer}
+proc unpaint {layer x1 y1 x2 y2} {setbox $x1 $y1 $x2 $y2; erase $layer}
 
-proc unpaint {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    erase $layer
+# Via cut centred on x, at the layer's minimum width.
+proc cut {layer x y1 y2} {
+    set half [dict get {via1 0.13 via2 0.14} $layer]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # Metal from layer low to high over the box, with cuts inside it.
@@ -87,22 +87,28 @@ proc stack {low high x1 y1 x2 y2} {
     }
 }
 
-# Places a generator cell with its origin at (x, y), turned a quarter clockwise
-# on request.
+# Generator cell centred on (x, y), turned a quarter clockwise on request.
 proc place {name device x y params {turn 0}} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
     select cell $name
     if {$turn} {clockwise 90}
     lassign [select bbox] x1 y1 x2 y2
-    move e [expr {[grid $x] - ($x1 + $x2) / 2}]
-    move n [expr {[grid $y] - ($y1 + $y2) / 2}]
+    move e [expr {[dbu $x] - ($x1 + $x2) / 2}]
+    move n [expr {[dbu $y] - ($y1 + $y2) / 2}]
     select clear
 }
 
+# Label on metal, made a port at once when the net is one of the ports.
 proc pin {net layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    global ports
+    setbox $x1 $y1 $x2 $y2
     label $net c $layer
+    set index [lsearch -exact $ports $net]
+    if {$index < 0} return
+    port make [expr {$index + 1}]
+    if {$net eq "vdd"} {port use power}
+    if {$net eq "vss"} {port use ground}
 }
 
 # MIM with its cell's left edge at x and its top (or bottom) edge at y.
@@ -141,7 +147,18 @@ proc stub {name y} {
     }
 }
 
-# res_high_po with its centre at (x, y), upright or turned to lie along x.
+proc join_plates {layer a b} {
+    lassign [bottom $a] ax1 ay1 ax2 ay2
+    lassign [bottom $b] bx1 by1 bx2 by2
+    if {abs($ay1 - $by1) < 0.01} {
+        rect $layer $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+    } else {
+        rect $layer [expr {max($ax1, $bx1)}] $ay2 [expr {min($ax2, $bx2)}] $by1
+    }
+}
+
+# res_high_po (one segment of a split one) centred on (x, y), upright or
+# turned to lie along x.
 proc resistor {name key x y {turn 0}} {
     global resistors
     set l [expr {double([param $key l]) / [param $key split 1]}]
@@ -155,44 +172,34 @@ proc pad {name end {width 0.8}} {
     global resistors
     lassign $resistors($name) x y l turn
     set sign [expr {$end ? 1 : -1}]
-    set near [expr {$l / 2.0 - 0.055}]
-    set far  [expr {$l / 2.0 + 2.05}]
-    set a [expr {$sign * $near}]
-    set b [expr {$sign * $far}]
-    set half [expr {$width / 2.0}]
+    set a [expr {$sign * ($l / 2.0 - 0.055)}]
+    set b [expr {$sign * ($l / 2.0 + 2.05)}]
+    set h [expr {$width / 2.0}]
     if {$turn} {
-        set box [list [expr {$x + min($a, $b)}] [expr {$y - $half}] \
-            [expr {$x + max($a, $b)}] [expr {$y + $half}]]
+        set box [list [expr {$x + min($a, $b)}] [expr {$y - $h}] [expr {$x + max($a, $b)}] [expr {$y + $h}]]
     } else {
-        set box [list [expr {$x - $half}] [expr {$y + min($a, $b)}] \
-            [expr {$x + $half}] [expr {$y + max($a, $b)}]]
+        set box [list [expr {$x - $h}] [expr {$y + min($a, $b)}] [expr {$x + $h}] [expr {$y + max($a, $b)}]]
     }
     rect metal1 {*}$box
     return $box
 }
 
-# nfet stripe k and finger j positions from the device centre.
+# Stripe k of an nfet from its centre, and the device's reach to the
+# outer edge of a side bar and half width over its stripes.
 proc stripe_x {x nf k} {
     if {$nf == 1} {return [expr {$x + ($k == 0 ? -0.22 : 0.22)}]}
     return [expr {$x + ($k - $nf / 2.0) * 0.48}]
 }
-
-proc finger_x {x nf j} {
-    if {$nf == 1} {return $x}
-    return [expr {$x + ($j - ($nf - 1) / 2.0) * 0.48}]
-}
-
 proc reach {nf} {return [expr {$nf * 0.24 + 0.94}]}
 proc half {nf} {return [expr {$nf * 0.24 + 0.115}]}
 
 # Via from a source or drain stripe to a metal2 rail between y1 and y2.
 proc stripe_via {x y1 y2} {
     rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+    cut via1 $x [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
 }
 
-# Gate buses on metal1 over the top and bottom poly contacts of a
-# multi-finger device, from x1 to x2.
+# Gate buses on metal1 over the top and bottom poly contacts, x1 to x2.
 proc gate_buses {y w x1 x2} {
     set top [expr {$y + $w / 2.0 + 0.16}]
     set bottom [expr {$y - $w / 2.0 - 0.16}]
@@ -219,28 +226,16 @@ proc finger_row {name key x y lower upper} {
 
 # p-tap ring on local interconnect, outer corners (x1, y1) and (x2, y2).
 proc tap_ring {x1 y1 x2 y2} {
-    set width 0.6
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-            $x1 [expr {$y2 - $width}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + $width}] $y2 \
-            [expr {$x2 - $width}] $y1 $x2 $y2] {
+    set w 0.6
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}]  $x1 [expr {$y2 - $w}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $w}] $y2  [expr {$x2 - $w}] $y1 $x2 $y2] {
         rect psd $a $b $c $d
         rect locali $a $b $c $d
-    }
-    set inset 0.215
-    foreach {a b c d} [list [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y1 + $width - $inset}] \
-            [expr {$x1 + $inset}] [expr {$y2 - $width + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}] \
-            [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x1 + $width - $inset}] [expr {$y2 - $inset}] \
-            [expr {$x2 - $width + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]] {
-        rect psc $a $b $c $d
+        rect psc [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
     }
 }
 
-# Tie from a metal2 vss strap down to the tap ring.
+# Tie from a metal2 vss strap down to a tap ring.
 proc ring_tie {x1 y1 x2 y2} {
     rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
     rect mcon $x1 $y1 $x2 $y2
@@ -419,22 +414,24 @@ foreach x [list [expr {$ring_x1 + 0.3}] [expr {$ring_x2 - 0.3}]] {
 # ------------------------------------------------------------ g caps --------
 # Row below the ring, tops aligned. The metal4 g bar above them feeds the
 # array's lower gate bus through metal3 fingers that cross the switch.
-set row0_top [expr {$ring_y1 - 4.94}]
-set gap      2.0
-cap xca  ca  0.0 $row0_top
-set x [expr {[lindex [bottom xca] 2] + $gap}]
-cap xcb0 cb0 $x $row0_top
-set x [expr {max([lindex [bottom xcb0] 2] + $gap, 28.0)}]
-cap xci1 ci $x $row0_top
-cap xci2 ci [expr {[lindex [bottom xci1] 2] + $gap}] $row0_top
-cap xcb1 cb1 [expr {[lindex [bottom xci2] 2] + $gap}] $row0_top
-
-set gbar_y1 [expr {$row0_top + 1.0}]
-set gbar_y2 [expr {$gbar_y1 + 2.0}]
-rect metal4 [lindex [plate xca] 0] $gbar_y1 [lindex [plate xcb1] 2] $gbar_y2
-foreach name {xca xcb0 xci1 xci2 xcb1} {
-    stub $name [expr {$gbar_y1 + 0.1}]
+# name, size and the least x of each cell, left to right
+set row0 {
+    xca  ca  0.0
+    xcb0 cb0 0.0
+    xci1 ci  28.0
+    xci2 ci  0.0
+    xcb1 cb1 0.0
 }
+set row0_top [expr {$ring_y1 - 4.94}]
+set gbar_y1  [expr {$row0_top + 1.0}]
+set gbar_y2  [expr {$gbar_y1 + 2.0}]
+set x 0.0
+foreach {name key least} $row0 {
+    cap $name $key [expr {max($x, $least)}] $row0_top
+    stub $name [expr {$gbar_y1 + 0.1}]
+    set x [expr {[lindex [bottom $name] 2] + 2.0}]
+}
+rect metal4 [lindex [plate xca] 0] $gbar_y1 [lindex [plate xcb1] 2] $gbar_y2
 set cb0_x [expr {([lindex [bottom xcb0] 0] + [lindex [bottom xcb0] 2]) / 2.0}]
 foreach x {10.0 14.0 18.0 22.0 26.0 30.0 34.0 38.0 42.0} {
     unpaint metal2 [expr {$x - 0.56}] [expr {$bus_bottom - 0.2}] [expr {$x + 0.56}] [expr {$bus_bottom + 0.9}]
@@ -466,7 +463,7 @@ ring_tie [expr {$x - 0.75}] [expr {$ring_y1 + 0.15}] [expr {$x + 0.75}] [expr {$
 # Co's, so the vss plates are joined in the gaps into one metal3 sheet.
 set row2 {xcl cl xco1 co xco2 co xcn1 cn xccas1 ccas xccas2 ccas}
 set row3 {xcd1 cd xcd2 cd xcd3 cd xcn2 cn xcd4 cd xcd5 cd}
-set widest 0.0
+set widest  0.0
 set tallest 0.0
 foreach key {cl co cn ccas cd} {
     set widest [expr {max($widest, [param $key w])}]
@@ -475,24 +472,11 @@ foreach key {cl co cn ccas cd} {
 set pitch  [expr {$widest + 1.86 + 2.0}]
 set row2_y 49.0
 set row3_y [expr {$row2_y + $tallest + 0.4 + 4.0}]
-set column 0
-foreach {name key} $row2 {
-    cap $name $key [expr {$column * $pitch}] $row2_y bottom
-    incr column
-}
-set column 0
-foreach {name key} $row3 {
-    cap $name $key [expr {$column * $pitch}] $row3_y bottom
-    incr column
-}
-
-proc join_plates {layer a b} {
-    lassign [bottom $a] ax1 ay1 ax2 ay2
-    lassign [bottom $b] bx1 by1 bx2 by2
-    if {abs($ay1 - $by1) < 0.01} {
-        rect $layer $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
-    } else {
-        rect $layer [expr {max($ax1, $bx1)}] $ay2 [expr {min($ax2, $bx2)}] $by1
+foreach {y row} [list $row2_y $row2 $row3_y $row3] {
+    set column 0
+    foreach {name key} $row {
+        cap $name $key [expr {$column * $pitch}] $y bottom
+        incr column
     }
 }
 
@@ -543,12 +527,12 @@ stack 4 5 [expr {$vdd_x - 0.8}] [expr {$vbar_y1 + 0.2}] [expr {$vdd_x + 0.8}] [e
 rect metal5 [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] $vbar_y2
 
 # ------------------------------------------------------------ bias ----------
-# Rb1 takes ref from Mb to the filtered node, Rb2 feeds it to the g bar.
+# Rb1 takes iso to the filtered node, Rb2 feeds it to the g bar. Rb1's
+# lower end sits on the iso run at the d rail's height.
 set rb1_x [expr {$ring_x2 + 1.4}]
 set rb2_x [expr {$rb1_x + 2.4}]
-set rb2_l [param rb2 l]
-resistor xrb1 rb1 $rb1_x 35.0
-resistor xrb2 rb2 $rb2_x [expr {$gbar_y2 + 0.35 + $rb2_l / 2.0 + 2.05}]
+resistor xrb1 rb1 $rb1_x [expr {[lindex $d_rail 0] - 0.3 + [param rb1 l] / 2.0 + 2.05}]
+resistor xrb2 rb2 $rb2_x [expr {$gbar_y2 + 0.35 + [param rb2 l] / 2.0 + 2.05}]
 lassign [pad xrb1 0] x1 y1 x2 y2
 rect via1 [expr {$x1 + 0.1}] [expr {[lindex $d_rail 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $d_rail 1] - 0.1}]
 lassign [pad xrb1 1] x1 y1 x2 y2
@@ -583,7 +567,7 @@ set right [stripe_x $mb_x 1 1]
 rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$mb_x + 0.2}] [lindex $d_rail 1]
 rect metal2 [expr {$left - 0.18}] [lindex $d_rail 0] $mb_x [expr {$iso_y + 1.6}]
 rect metal1 [expr {$left - 0.18}] [expr {$iso_y + 0.9}] [expr {$left + 0.135}] [expr {$iso_y + 1.6}]
-rect via1 [expr {$left - 0.13}] [expr {$iso_y + 1.0}] [expr {$left + 0.13}] [expr {$iso_y + 1.5}]
+cut via1 $left [expr {$iso_y + 1.0}] [expr {$iso_y + 1.5}]
 
 # iso from the right stripe round to Rb1's lower end
 set iso_x [expr {$mb_x + 0.9}]
@@ -597,7 +581,7 @@ rect metal2 [expr {$iso_x - 0.2}] [lindex $d_rail 0] [expr {$rb1_x + 0.4}] [lind
 set gate_y [expr {$iso_y - $iso_w / 2.0 - 0.16}]
 set branch_x [expr {$mb_x - 1.0}]
 rect metal1 [expr {$branch_x - 0.2}] [expr {$gate_y - 0.46}] [expr {$mb_x + 0.145}] $gate_y
-rect via1 [expr {$branch_x - 0.13}] [expr {$gate_y - 0.36}] [expr {$branch_x + 0.13}] [expr {$gate_y - 0.1}]
+cut via1 $branch_x [expr {$gate_y - 0.36}] [expr {$gate_y - 0.1}]
 rect metal1 [expr {$mb_x - 0.145}] [expr {$iso_y + $iso_w / 2.0 + 0.16}] [expr {$mb_x + 0.145}] [expr {$iso_y + $iso_w / 2.0 + 0.6}]
 
 set moff_x [expr {$mb_x + 2.95}]
@@ -622,11 +606,11 @@ stack 1 3 [expr {$enb_x - 0.19}] [expr {$enb_gate - 1.44}] [expr {$enb_x + 0.19}
 # ------------------------------------------------------------ cascode gate --
 # vcas runs on metal3 from M2's gate past rcas, then on metal5 up to the
 # Ccas plates, which join in the gap under the decoupling row.
-set rcas_x 59.0
-resistor xrcas rcas $rcas_x 41.5
+set rcas_x  59.0
 set vcas_y1 42.4
 set vcas_y2 43.2
 set vcas_x  [expr {4 * $pitch - 1.0}]
+resistor xrcas rcas $rcas_x [expr {38.9 + [param rcas l] / 2.0 + 2.05}]
 pad xrcas 0
 stack 1 3 [expr {$rcas_x - 0.3}] 39.0 [expr {$rcas_x + 0.3}] 39.9
 rect metal3 [expr {$rcas_x - 0.4}] 38.9 [expr {$rcas_x + 0.4}] $vcas_y2
@@ -694,7 +678,7 @@ set boost_up [expr {$x1 + 3.4}]
 foreach {name x} [list xren $enb_up xrbo $boost_up] {
     lassign $out($name) x1 y1 x2 y2
     rect metal1 $x2 $y1 [expr {$x + 0.4}] $y2
-    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
+    cut via1 $x [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
 }
 
 # ------------------------------------------------------------ mode control --
@@ -736,7 +720,7 @@ proc to_rail {x y} {
 }
 
 proc track_via {x track} {
-    rect via1 [expr {$x - 0.13}] [expr {[lindex $track 0] + 0.07}] [expr {$x + 0.13}] [expr {[lindex $track 1] - 0.07}]
+    cut via1 $x [expr {[lindex $track 0] + 0.07}] [expr {[lindex $track 1] - 0.07}]
 }
 
 # Gate strap from the top contact up to a metal2 track.
@@ -785,13 +769,13 @@ rect via1 [expr {$x - 0.0625}] [expr {[lindex $enb_y 0] + 0.05}] [expr {$x + 0.1
 rect metal2 [expr {$enb_up - 0.2}] [lindex $enb_y 0] [expr {$x + 0.25}] [lindex $enb_y 1]
 foreach {name x track} [list xren $enb_up $enb_y xrbo $boost_up $boost_y] {
     rect metal2 [expr {$x - 0.2}] [lindex $out($name) 1] [expr {$x + 0.2}] [lindex $track 1]
-    rect via2 [expr {$x - 0.14}] [expr {[lindex $track 0] + 0.06}] [expr {$x + 0.14}] [expr {[lindex $track 1] - 0.06}]
+    cut via2 $x [expr {[lindex $track 0] + 0.06}] [expr {[lindex $track 1] - 0.06}]
 }
 
 # en down from its metal2 track onto its metal3 track
 set en_down [expr {$fet(xmpd) + 1.5}]
 rect metal2 [expr {$en_down - 0.2}] [lindex $en_y 0] [expr {$en_down + 0.2}] [lindex $en_track 1]
-rect via2 [expr {$en_down - 0.14}] [expr {[lindex $en_y 0] + 0.06}] [expr {$en_down + 0.14}] [expr {[lindex $en_y 1] - 0.06}]
+cut via2 $en_down [expr {[lindex $en_y 0] + 0.06}] [expr {[lindex $en_y 1] - 0.06}]
 
 # pin pull-downs, gates on vdd, drains out right and up to their pin tracks
 set pd_w [param pin_pd w]
@@ -829,7 +813,7 @@ rect metal3 [expr {$boost_x - 0.25}] $sw_bus_bottom [expr {$boost_x + 0.25}] [li
 rect metal3 [expr {$en_x - 0.25}] [lindex $en_y 0] [expr {$en_down + 0.2}] [lindex $en_y 1]
 rect metal3 [expr {$en_x - 0.25}] $sw_bus_bottom [expr {$en_x + 0.25}] [lindex $en_y 1]
 rect metal2 [expr {$branch_x - 0.2}] [lindex $en_y 0] [expr {$branch_x + 0.2}] $gate_y
-rect via2 [expr {$branch_x - 0.14}] [expr {[lindex $en_y 0] + 0.06}] [expr {$branch_x + 0.14}] [expr {[lindex $en_y 1] - 0.06}]
+cut via2 $branch_x [expr {[lindex $en_y 0] + 0.06}] [expr {[lindex $en_y 1] - 0.06}]
 rect metal3 [expr {$enb_x - 0.25}] [lindex $enb_y 0] [expr {$enb_up + 0.2}] [lindex $enb_y 1]
 rect metal3 [expr {$enb_x - 0.25}] [lindex $enb_y 0] [expr {$enb_x + 0.25}] [expr {$enb_gate - 0.78}]
 
@@ -856,7 +840,7 @@ for {set k 0} {$k <= $msw_nf} {incr k} {
     stripe_via [stripe_x $msw_x $msw_nf $k] {*}[expr {$k % 2 ? $bbank : $bvss}]
 }
 set msw_reach [reach $msw_nf]
-set msw_half [expr {$msw_nf * 0.24 + 0.115}]
+set msw_half [half $msw_nf]
 gate_buses $msw_y $msw_w [expr {$msw_x - $msw_reach}] [expr {$msw_x + $msw_half}]
 set jtop [expr {$msw_y + $msw_w / 2.0 + 2.0}]
 set jx [expr {$msw_x - $msw_reach + 0.25}]
@@ -896,25 +880,33 @@ rect metal3 [expr {$vx - 0.56}] [expr {$ry2 + 0.04}] [expr {$vx + 1.5}] [expr {[
 join_plates metal3 xcst xccas1
 
 # ------------------------------------------------------------ labels --------
-pin g     metal1 10 [expr {$bus_bottom}] 11 [expr {$bus_bottom + 0.7}]
-pin rfin  metal3 {*}[lrange [bottom xci1] 0 1] [expr {[lindex [bottom xci1] 0] + 1}] [expr {[lindex [bottom xci1] 1] + 1}]
-pin d     metal2 20 [lindex $d_rail 0] 21 [lindex $d_rail 1]
-pin s1    metal2 10 [lindex $s1_rail 0] 11 [lindex $s1_rail 1]
-pin vss   metal2 10 [lindex $sw_vss 0] 11 [lindex $sw_vss 1]
-pin out   metal2 [expr {$m2_x - 1}] [lindex $top_rail 0] [expr {$m2_x + 1}] [lindex $top_rail 1]
-pin rfout metal3 {*}[lrange [bottom xco1] 0 1] [expr {[lindex [bottom xco1] 0] + 1}] [expr {[lindex [bottom xco1] 1] + 1}]
-pin vdd   metal2 [expr {$m4_x - 1}] [lindex $top_rail 0] [expr {$m4_x + 1}] [lindex $top_rail 1]
-pin iref  metal2 [expr {$mb_x - 0.38}] 35.0 [expr {$mb_x - 0.02}] 35.5
-pin en    metal2 [expr {$drain(en) - 1.2}] [lindex $en_track 0] [expr {$drain(en) - 0.4}] [lindex $en_track 1]
-pin lp    metal2 [expr {$drain(lp) - 1.2}] [lindex $lp_track 0] [expr {$drain(lp) - 0.4}] [lindex $lp_track 1]
-pin hg    metal2 [expr {$drain(hg) - 1.2}] [lindex $hg_track 0] [expr {$drain(hg) - 0.4}] [lindex $hg_track 1]
+lassign [bottom xci1] x1 y1
+lassign [bottom xco1] ox1 oy1
+set labels [list \
+    rfin  metal3 $x1 $y1 [expr {$x1 + 1}] [expr {$y1 + 1}] \
+    s1    metal2 10 [lindex $s1_rail 0] 11 [lindex $s1_rail 1] \
+    out   metal2 [expr {$m2_x - 1}] [lindex $top_rail 0] [expr {$m2_x + 1}] [lindex $top_rail 1] \
+    rfout metal3 $ox1 $oy1 [expr {$ox1 + 1}] [expr {$oy1 + 1}] \
+    en    metal2 [expr {$drain(en) - 1.2}] [lindex $en_track 0] [expr {$drain(en) - 0.4}] [lindex $en_track 1] \
+    lp    metal2 [expr {$drain(lp) - 1.2}] [lindex $lp_track 0] [expr {$drain(lp) - 0.4}] [lindex $lp_track 1] \
+    hg    metal2 [expr {$drain(hg) - 1.2}] [lindex $hg_track 0] [expr {$drain(hg) - 0.4}] [lindex $hg_track 1] \
+    iref  metal2 [expr {$mb_x - 0.38}] 35.0 [expr {$mb_x - 0.02}] 35.5 \
+    vdd   metal2 [expr {$m4_x - 1}] [lindex $top_rail 0] [expr {$m4_x + 1}] [lindex $top_rail 1] \
+    vss   metal2 10 [lindex $sw_vss 0] 11 [lindex $sw_vss 1] \
+    g     metal1 10 $bus_bottom 11 [expr {$bus_bottom + 0.7}] \
+    d     metal2 20 [lindex $d_rail 0] 21 [lindex $d_rail 1]]
+foreach {net layer x1 y1 x2 y2} $labels {
+    pin $net $layer $x1 $y1 $x2 $y2
+}
 
 # ------------------------------------------------------------ output --------
+# The abstract hides everything but the ports. Magic's full rules follow
+# for the log: the DRC style loads a CIF style of its own, so the GDS is
+# written before it.
 select top cell
 gds write $out_dir/gamma_boost_core.gds
+lef write $out_dir/gamma_boost_core.lef -hide
 
-# Magic's full rules, printed for the log. The DRC style loads a CIF style
-# of its own, so the GDS is written before it.
 drc style drc(full)
 drc check
 drc catchup
@@ -925,8 +917,5 @@ foreach {why boxes} [drc listall why] {
         lappend places [lmap value $box {format %.2f [expr {$value / 200.0}]}]
     }
     puts "  $why: [llength $boxes] $places"
-    if {[info exists ::env(DRC_DUMP)]} {
-        foreach box $boxes {puts "    [lmap value $box {format %.2f [expr {$value / 200.0}]}]"}
-    }
 }
 quit -noprompt
