@@ -16,14 +16,9 @@ set size {
     m4     {w 4    l 0.15 nf 13}
     mb     {w 4    l 0.15 nf 2}
     mref   {w 4    l 0.15 nf 12}
-    miso   {w 4    l 0.15 nf 1}
-    moff   {w 1    l 0.15 nf 1}
     msw    {w 4    l 0.15 nf 8}
     mpd    {w 1    l 0.15 nf 1}
-    mpde   {w 2    l 0.15 nf 1}
-    men    {w 1    l 0.15 nf 1}
     mbl    {w 1    l 0.15 nf 1}
-    mbe    {w 1    l 0.15 nf 1}
     pin_pd {w 0.42 l 8    nf 1}
     ci     {w 22.2 l 22.2}
     ca     {w 12.75 l 12.75}
@@ -39,7 +34,6 @@ set size {
     rb2    {l 10   type 0p35}
     rcas   {l 1.2  type 0p35}
     rst    {l 85   type 0p35 split 2}
-    ren    {l 85   type 0p35 split 2}
     rbo    {l 85   type 0p35 split 2}
     rhold  {l 20.6 type 0p35}
     rdamp  {l 2    type 5p73}
@@ -527,8 +521,8 @@ stack 4 5 [expr {$vdd_x - 0.8}] [expr {$vbar_y1 + 0.2}] [expr {$vdd_x + 0.8}] [e
 rect metal5 [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] $vbar_y2
 
 # ------------------------------------------------------------ bias ----------
-# Rb1 takes iso to the filtered node, Rb2 feeds it to the g bar. Rb1's
-# lower end sits on the iso run at the d rail's height.
+# Rb1 takes iref to the filtered node, Rb2 feeds it to the g bar. Rb1's
+# lower end sits on the iref run at the d rail's height.
 set rb1_x [expr {$ring_x2 + 1.4}]
 set rb2_x [expr {$rb1_x + 2.4}]
 resistor xrb1 rb1 $rb1_x [expr {[lindex $d_rail 0] - 0.3 + [param rb1 l] / 2.0 + 2.05}]
@@ -554,54 +548,8 @@ lassign [plate xcn1] x1 y1 x2 y2
 rect metal4 $x1 [expr {$y2 - 0.2}] $x2 [lindex [plate xcn2] 1]
 stack 4 5 [expr {$bias_x - 0.8}] [expr {$gap2_y - 1.2}] [expr {$bias_x + 0.8}] [expr {$gap2_y + 1.0}]
 
-# ------------------------------------------------------------ reference -----
-# xmiso stands over Mb in the cascode row and passes Mb's gate voltage on
-# to Rb1. xmoff beside it pulls the filtered bias to vss in power-down.
-set iso_y $casc_y
-set iso_w [param miso w]
-place xmiso nfet_01v8 $mb_x $iso_y [list w $iso_w l [param miso l] nf 1 guard 0]
-set left  [stripe_x $mb_x 1 0]
-set right [stripe_x $mb_x 1 1]
-
-# iref from Mb's drain up to the left stripe
-rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$mb_x + 0.2}] [lindex $d_rail 1]
-rect metal2 [expr {$left - 0.18}] [lindex $d_rail 0] $mb_x [expr {$iso_y + 1.6}]
-rect metal1 [expr {$left - 0.18}] [expr {$iso_y + 0.9}] [expr {$left + 0.135}] [expr {$iso_y + 1.6}]
-cut via1 $left [expr {$iso_y + 1.0}] [expr {$iso_y + 1.5}]
-
-# iso from the right stripe round to Rb1's lower end
-set iso_x [expr {$mb_x + 0.9}]
-rect metal1 [expr {$right - 0.115}] [expr {$iso_y - 1.65}] [expr {$right + 0.24}] [expr {$iso_y - 0.95}]
-rect via1 [expr {$right - 0.07}] [expr {$iso_y - 1.55}] [expr {$right + 0.19}] [expr {$iso_y - 1.05}]
-rect metal2 [expr {$right - 0.07}] [expr {$iso_y - 1.65}] [expr {$iso_x + 0.2}] [expr {$iso_y - 0.95}]
-rect metal2 [expr {$iso_x - 0.2}] [lindex $d_rail 0] [expr {$iso_x + 0.2}] [expr {$iso_y - 0.95}]
-rect metal2 [expr {$iso_x - 0.2}] [lindex $d_rail 0] [expr {$rb1_x + 0.4}] [lindex $d_rail 1]
-
-# en from its track up to the lower gate contact
-set gate_y [expr {$iso_y - $iso_w / 2.0 - 0.16}]
-set branch_x [expr {$mb_x - 1.0}]
-rect metal1 [expr {$branch_x - 0.2}] [expr {$gate_y - 0.46}] [expr {$mb_x + 0.145}] $gate_y
-cut via1 $branch_x [expr {$gate_y - 0.36}] [expr {$gate_y - 0.1}]
-rect metal1 [expr {$mb_x - 0.145}] [expr {$iso_y + $iso_w / 2.0 + 0.16}] [expr {$mb_x + 0.145}] [expr {$iso_y + $iso_w / 2.0 + 0.6}]
-
-set moff_x [expr {$mb_x + 2.95}]
-set moff_w [param moff w]
-place xmoff nfet_01v8 $moff_x [expr {$iso_y - 0.155}] [list w $moff_w l [param moff l] nf 1 guard 0 topc 0]
-set left  [stripe_x $moff_x 1 0]
-set right [stripe_x $moff_x 1 1]
-set y1 [expr {$iso_y - 0.3}]
-set y2 [expr {$iso_y + 0.3}]
-rect metal1 [expr {$right - 0.115}] $y1 [expr {$ring_x2 - 0.1}] $y2
-rect mcon [expr {$ring_x2 - 0.45}] [expr {$y1 + 0.06}] [expr {$ring_x2 - 0.15}] [expr {$y2 - 0.06}]
-rect metal1 [expr {$left - 0.2}] $y1 [expr {$left + 0.115}] $y2
-rect via1 [expr {$left - 0.17}] $y1 [expr {$left + 0.09}] $y2
-rect metal2 [expr {$left - 0.2}] $y1 [expr {$rb1_x + 0.3}] $y2
-rect metal2 [expr {$rb1_x - 0.3}] [expr {$bias_y + 1.3}] [expr {$rb1_x + 0.3}] $y2
-set enb_x $moff_x
-set enb_gate [expr {$iso_y - $moff_w / 2.0 - 0.16}]
-rect metal1 [expr {$enb_x - 0.25}] [expr {$enb_gate - 1.5}] [expr {$enb_x + 0.25}] [expr {$enb_gate - 0.1}]
-rect metal1 [expr {$enb_x - 0.145}] [expr {$enb_gate - 0.2}] [expr {$enb_x + 0.145}] $enb_gate
-stack 1 3 [expr {$enb_x - 0.19}] [expr {$enb_gate - 1.44}] [expr {$enb_x + 0.19}] [expr {$enb_gate - 0.84}]
+# iref from Mb's drain along the d rail's height to Rb1
+rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$rb1_x + 0.4}] [lindex $d_rail 1]
 
 # ------------------------------------------------------------ cascode gate --
 # vcas runs on metal3 from M2's gate past rcas, then on metal5 up to the
@@ -615,8 +563,7 @@ pad xrcas 0
 stack 1 3 [expr {$rcas_x - 0.3}] 39.0 [expr {$rcas_x + 0.3}] 39.9
 rect metal3 [expr {$rcas_x - 0.4}] 38.9 [expr {$rcas_x + 0.4}] $vcas_y2
 lassign [pad xrcas 1] x1 y1 x2 y2
-rect metal1 $x1 $y1 $x2 $vdd_y2
-rect via1 [expr {$x1 + 0.06}] [expr {$vdd_y1 + 0.1}] [expr {$x2 - 0.06}] [expr {$vdd_y2 - 0.1}]
+set rcas_top [expr {$y1 + 0.1}]
 
 set casc_bus [expr {$casc_y + [param m2 w] / 2.0 + 0.16}]
 set vx1 [expr {$m2_x - 3.0}]
@@ -641,15 +588,15 @@ set jumper_x [expr {$m4_x + [reach [param m4 nf]] - 0.25}]
 stack 1 4 [expr {$jumper_x - 0.19}] [expr {$steer_y1 + 0.1}] [expr {$jumper_x + 0.19}] [expr {$steer_y2 - 0.1}]
 
 # ------------------------------------------------------------ feeds ---------
-# The 80 kohm feeds lie along x under the control ring, each as two
-# segments in series: the upper one from the vdd strap at the left, the
-# lower one back from the right end to the output at the left.
+# The 80 kohm feeds from en lie along x under the control ring, each as two
+# segments in series: the upper one from the en strap at the left, the
+# lower one back from the right end to its output at the left. The strap
+# also takes Rcas's top end.
 set feed_x  61.2
 set feed_dy 2.1
 set feeds {
     xrst rst 31.0
     xrbo rbo 26.8
-    xren ren 22.6
 }
 foreach {name key y} $feeds {
     set l [expr {double([param $key l]) / [param $key split]}]
@@ -663,48 +610,38 @@ foreach {name key y} $feeds {
     rect metal1 [expr {$x2 - 0.8}] $by1 [expr {$bx1 + 0.8}] $y2
     set out($name) [pad ${name}_b 0]
 }
-rect metal2 61.5 $y1 62.5 $vdd_y2
+rect metal2 61.5 $y1 62.5 [expr {$rcas_top + 0.8}]
+rect metal1 $rcas_x $rcas_top 62.5 [expr {$rcas_top + 0.7}]
+rect via1 61.6 [expr {$rcas_top + 0.1}] 62.4 [expr {$rcas_top + 0.6}]
 
 set cst_x [expr {max([lindex [pad xrst_a 1] 2] + 1.5, $vcas_x + 2.5)}]
 cap xcst cst $cst_x 27.0 bottom
 rect metal4 [expr {$jumper_x - 0.27}] $steer_y1 [expr {[lindex [plate xcst] 2] - 1.0}] $steer_y2
 
-# steer straight up to the run, enb and boost up into the control ring
+# steer straight up to the run, boost up into the control ring
 lassign $out(xrst) x1 y1 x2 y2
 stack 1 4 [expr {$x1 + 0.5}] [expr {$y1 + 0.1}] [expr {$x1 + 1.5}] [expr {$y2 - 0.1}]
 rect metal4 [expr {$x1 + 0.44}] [expr {$y1 + 0.04}] [expr {$x1 + 1.56}] $steer_y2
-set enb_up   [expr {$x1 + 2.4}]
-set boost_up [expr {$x1 + 3.4}]
-foreach {name x} [list xren $enb_up xrbo $boost_up] {
-    lassign $out($name) x1 y1 x2 y2
-    rect metal1 $x2 $y1 [expr {$x + 0.4}] $y2
-    cut via1 $x [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
-}
+set boost_up [expr {$x1 + 2.4}]
+lassign $out(xrbo) x1 y1 x2 y2
+rect metal1 $x2 $y1 [expr {$boost_up + 0.4}] $y2
+cut via1 $boost_up [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
 
 # ------------------------------------------------------------ mode control --
-# Pin pull-downs, the two inverters and the steer pull-down pair share a tap
-# ring over the feeds. Its vss rail is metal1 over the ring's lower side,
-# tied to the Cst plate. en, boost and enb leave it westward on three
-# metal3 tracks, below four metal2 tracks that carry the gate nets inside.
+# The pin pull-downs, the boost inverter's nfet and the steer pull-down share
+# a tap ring over the feeds. Its vss rail is metal1 over the ring's lower
+# side, tied to the Cst plate. en and boost leave westward on metal3 tracks
+# below the metal2 tracks that carry the gate nets inside.
 set ctrl_y    35.4
-set ctrl_ring {63.0 32.2 107.0 41.0}
 set en_track  {37.9 38.3}
 set hg_track  {38.5 38.9}
 set lp_track  {39.1 39.5}
 set vdd_track {39.7 40.1}
 set en_y      {31.9 32.5}
 set boost_y   {32.9 33.5}
-set enb_y     {33.9 34.5}
-
-lassign $ctrl_ring cx1 cy1 cx2 cy2
-tap_ring {*}$ctrl_ring
-rect metal1 $cx1 $cy1 $cx2 [expr {$cy1 + 0.6}]
-rect metal1 [expr {$cx2 - 0.6}] $cy1 $cx2 $cy2
-for {set x [expr {$cx1 + 1.0}]} {$x < $cx2} {set x [expr {$x + 4.0}]} {
-    rect mcon [expr {$x - 0.3}] [expr {$cy1 + 0.215}] [expr {$x + 0.3}] [expr {$cy1 + 0.385}]
-}
-stack 1 3 [expr {$cx2 - 0.5}] 36.7 [expr {$cx2 - 0.1}] 37.3
-rect metal3 [expr {$cx2 - 0.56}] 36.64 [expr {$cst_x + 0.5}] 37.36
+set cx1 63.0
+set cy1 32.2
+set cy2 41.0
 set rail_top [expr {$cy1 + 0.6}]
 
 # Gate contact on top only, so sources drop straight onto the rail. The
@@ -723,33 +660,24 @@ proc track_via {x track} {
     cut via1 $x [expr {[lindex $track 0] + 0.07}] [expr {[lindex $track 1] - 0.07}]
 }
 
-# Gate strap from the top contact up to a metal2 track.
-proc gate_up {x key track} {
-    global ctrl_y
-    set y [expr {$ctrl_y + [param $key w] / 2.0 + 0.16}]
-    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [lindex $track 1]
-    track_via $x $track
-}
-
-# inverters and the steer pull-down pair, sources on the rail
-set logic {
-    xmbe  mbe  68.8 en
-    xmbl  mbl  70.0 lp
-    xmen  men  71.6 en
-    xmpde mpde 73.2 en
-    xmpd  mpd  74.4 hg
-}
-foreach {name key x gate} $logic {
+# boost inverter and steer pull-down: gate strap up to its track
+foreach {name key x track} {xmbl mbl 68.0 lp xmpd mpd 69.6 hg} {
     logic_fet $name $key $x
-    gate_up $x $key [set ${gate}_track]
+    to_rail [expr {$x - 0.22}] $ctrl_y
+    set y [expr {$ctrl_y + [param $key w] / 2.0 + 0.16}]
+    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [lindex [set ${track}_track] 1]
+    track_via $x [set ${track}_track]
     set fet($name) $x
 }
-foreach name {xmbe xmen xmpde} {
-    to_rail [expr {$fet($name) - 0.22}] $ctrl_y
-}
-foreach {a b} {xmbe xmbl xmpde xmpd} {
-    rect metal1 [expr {$fet($a) + 0.105}] [expr {$ctrl_y - 0.4}] [expr {$fet($b) - 0.105}] [expr {$ctrl_y + 0.4}]
-}
+
+# boost from xmbl's drain to its feed strap and track
+set x [expr {$fet(xmbl) + 0.22}]
+set y0 [lindex $boost_y 0]
+rect metal1 [expr {$x - 0.115}] [expr {$y0 + 0.05}] [expr {$x + 0.25}] $ctrl_y
+rect via1 [expr {$x - 0.0625}] [expr {$y0 + 0.1}] [expr {$x + 0.1975}] [expr {$y0 + 0.36}]
+rect metal2 [expr {$boost_up - 0.2}] $y0 [expr {$x + 0.25}] [lindex $boost_y 1]
+rect metal2 [expr {$boost_up - 0.2}] [lindex $out(xrbo) 1] [expr {$boost_up + 0.2}] [lindex $boost_y 1]
+cut via2 $boost_up [expr {$y0 + 0.06}] [expr {[lindex $boost_y 1] - 0.06}]
 
 # steer from xmpd's drain up to the run, raised clear of the vdd track
 set x [expr {$fet(xmpd) + 0.22}]
@@ -758,29 +686,10 @@ rect metal1 [expr {$x + 0.18}] [expr {$ctrl_y - 0.5}] [expr {$x + 0.68}] [expr {
 rect metal4 [expr {$x + 0.12}] $steer_y1 [expr {$x + 0.74}] [expr {$steer_y2 + 0.56}]
 stack 1 4 [expr {$x + 0.24}] [expr {$steer_y2 - 0.24}] [expr {$x + 0.62}] [expr {$steer_y2 + 0.5}]
 
-# boost and enb from the inverter drains to their feed straps
-set x [expr {$fet(xmbl) + 0.22}]
-rect metal1 [expr {$x - 0.115}] [expr {[lindex $boost_y 0] + 0.05}] [expr {$x + 0.18}] $ctrl_y
-rect via1 [expr {$x - 0.1}] [expr {[lindex $boost_y 0] + 0.1}] [expr {$x + 0.16}] [expr {[lindex $boost_y 0] + 0.36}]
-rect metal2 [expr {$boost_up - 0.2}] [lindex $boost_y 0] [expr {$x + 0.21}] [lindex $boost_y 1]
-set x [expr {$fet(xmen) + 0.22}]
-rect metal1 [expr {$x - 0.115}] [lindex $enb_y 0] [expr {$x + 0.25}] $ctrl_y
-rect via1 [expr {$x - 0.0625}] [expr {[lindex $enb_y 0] + 0.05}] [expr {$x + 0.1975}] [expr {[lindex $enb_y 1] - 0.05}]
-rect metal2 [expr {$enb_up - 0.2}] [lindex $enb_y 0] [expr {$x + 0.25}] [lindex $enb_y 1]
-foreach {name x track} [list xren $enb_up $enb_y xrbo $boost_up $boost_y] {
-    rect metal2 [expr {$x - 0.2}] [lindex $out($name) 1] [expr {$x + 0.2}] [lindex $track 1]
-    cut via2 $x [expr {[lindex $track 0] + 0.06}] [expr {[lindex $track 1] - 0.06}]
-}
-
-# en down from its metal2 track onto its metal3 track
-set en_down [expr {$fet(xmpd) + 1.5}]
-rect metal2 [expr {$en_down - 0.2}] [lindex $en_y 0] [expr {$en_down + 0.2}] [lindex $en_track 1]
-cut via2 $en_down [expr {[lindex $en_y 0] + 0.06}] [expr {[lindex $en_y 1] - 0.06}]
-
 # pin pull-downs, gates on vdd, drains out right and up to their pin tracks
 set pd_w [param pin_pd w]
 set pd_half [expr {[param pin_pd l] / 2.0 + 0.145}]
-set pd_first [expr {$en_down + 0.9 + $pd_half + 0.15}]
+set pd_first [expr {$fet(xmpd) + 1.3 + $pd_half}]
 set pd_pitch [expr {2.0 * $pd_half + 1.5}]
 set column 0
 foreach {name track} {xpden en xpdlp lp xpdhg hg} {
@@ -798,24 +707,32 @@ foreach {name track} {xpden en xpdlp lp xpdhg hg} {
     rect metal1 [expr {$x - 0.3}] [expr {$y2 + 0.16}] [expr {$x + 0.3}] [lindex $vdd_track 1]
     track_via $x $vdd_track
 }
+set cx2 [expr {$dx + 2.2}]
 
-# metal2 tracks and the pin labels on them
-rect metal2 [expr {$fet(xmbe) - 0.2}] [lindex $en_track 0] [expr {$drain(en) + 0.2}] [lindex $en_track 1]
+# tap ring with its vss rail, tied east to the Cst plate
+tap_ring $cx1 $cy1 $cx2 $cy2
+rect metal1 $cx1 $cy1 $cx2 $rail_top
+rect metal1 [expr {$cx2 - 0.6}] $cy1 $cx2 $cy2
+for {set x [expr {$cx1 + 1.0}]} {$x < $cx2} {set x [expr {$x + 4.0}]} {
+    rect mcon [expr {$x - 0.3}] [expr {$cy1 + 0.215}] [expr {$x + 0.3}] [expr {$cy1 + 0.385}]
+}
+stack 1 3 [expr {$cx2 - 0.5}] 36.7 [expr {$cx2 - 0.1}] 37.3
+rect metal3 [expr {$cx2 - 0.56}] 36.64 [expr {$cst_x + 0.5}] 37.36
+
+# metal2 tracks, en from its strap and vdd from the bar above
+rect metal2 61.5 [lindex $en_track 0] [expr {$drain(en) + 0.2}] [lindex $en_track 1]
 rect metal2 [expr {$fet(xmpd) - 0.2}] [lindex $hg_track 0] [expr {$drain(hg) + 0.2}] [lindex $hg_track 1]
 rect metal2 [expr {$fet(xmbl) - 0.2}] [lindex $lp_track 0] [expr {$drain(lp) + 0.2}] [lindex $lp_track 1]
-rect metal2 61.5 [lindex $vdd_track 0] [expr {$x + 0.2}] [lindex $vdd_track 1]
+rect metal2 63.2 [lindex $vdd_track 0] [expr {$pd_first + 2 * $pd_pitch + 0.3}] [lindex $vdd_track 1]
+rect metal2 63.2 [lindex $vdd_track 0] 63.8 $vdd_y2
 
 # ------------------------------------------------------------ westward tracks
-# boost down to xmsw3's side bar, en down to xmref's and up to xmiso's
-# gate, enb up to xmoff's gate.
+# boost down to xmsw3's side bar, en from its strap down to xmref's.
 rect metal3 [expr {$boost_x - 0.25}] [lindex $boost_y 0] [expr {$boost_up + 0.2}] [lindex $boost_y 1]
 rect metal3 [expr {$boost_x - 0.25}] $sw_bus_bottom [expr {$boost_x + 0.25}] [lindex $boost_y 1]
-rect metal3 [expr {$en_x - 0.25}] [lindex $en_y 0] [expr {$en_down + 0.2}] [lindex $en_y 1]
+rect metal3 [expr {$en_x - 0.25}] [lindex $en_y 0] 62.5 [lindex $en_y 1]
 rect metal3 [expr {$en_x - 0.25}] $sw_bus_bottom [expr {$en_x + 0.25}] [lindex $en_y 1]
-rect metal2 [expr {$branch_x - 0.2}] [lindex $en_y 0] [expr {$branch_x + 0.2}] $gate_y
-cut via2 $branch_x [expr {[lindex $en_y 0] + 0.06}] [expr {[lindex $en_y 1] - 0.06}]
-rect metal3 [expr {$enb_x - 0.25}] [lindex $enb_y 0] [expr {$enb_up + 0.2}] [lindex $enb_y 1]
-rect metal3 [expr {$enb_x - 0.25}] [lindex $enb_y 0] [expr {$enb_x + 0.25}] [expr {$enb_gate - 0.78}]
+cut via2 62.0 [expr {[lindex $en_y 0] + 0.06}] [expr {[lindex $en_y 1] - 0.06}]
 
 # ------------------------------------------------------------ switch block --
 # Cb1's damping resistor and its switch sit right of Cb1, the switch in a
@@ -890,7 +807,7 @@ set labels [list \
     en    metal2 [expr {$drain(en) - 1.2}] [lindex $en_track 0] [expr {$drain(en) - 0.4}] [lindex $en_track 1] \
     lp    metal2 [expr {$drain(lp) - 1.2}] [lindex $lp_track 0] [expr {$drain(lp) - 0.4}] [lindex $lp_track 1] \
     hg    metal2 [expr {$drain(hg) - 1.2}] [lindex $hg_track 0] [expr {$drain(hg) - 0.4}] [lindex $hg_track 1] \
-    iref  metal2 [expr {$mb_x - 0.38}] 35.0 [expr {$mb_x - 0.02}] 35.5 \
+    iref  metal2 [expr {$rb1_x - 2.0}] [lindex $d_rail 0] [expr {$rb1_x - 1.0}] [lindex $d_rail 1] \
     vdd   metal2 [expr {$m4_x - 1}] [lindex $top_rail 0] [expr {$m4_x + 1}] [lindex $top_rail 1] \
     vss   metal2 10 [lindex $sw_vss 0] 11 [lindex $sw_vss 1] \
     g     metal1 10 $bus_bottom 11 [expr {$bus_bottom + 0.7}] \
