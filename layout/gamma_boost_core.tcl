@@ -117,19 +117,15 @@ proc cap {name key x y {edge top}} {
     set caps($name) [list $cx $cy $w $l]
 }
 
-proc plate {name} {
+# Outline of a MIM's plate (metal4) or bottom plate (metal3).
+proc outline {name left low right high} {
     global caps
     lassign $caps($name) cx cy w l
-    return [list [expr {$cx - $w / 2.0 - 0.53}] [expr {$cy - $l / 2.0 + 0.2}] \
-        [expr {$cx + $w / 2.0 - 0.93}] [expr {$cy + $l / 2.0 - 0.2}]]
+    return [list [expr {$cx - $w / 2.0 - $left}] [expr {$cy - $l / 2.0 - $low}] \
+        [expr {$cx + $w / 2.0 + $right}] [expr {$cy + $l / 2.0 + $high}]]
 }
-
-proc bottom {name} {
-    global caps
-    lassign $caps($name) cx cy w l
-    return [list [expr {$cx - $w / 2.0 - 0.93}] [expr {$cy - $l / 2.0 - 0.2}] \
-        [expr {$cx + $w / 2.0 + 0.93}] [expr {$cy + $l / 2.0 + 0.2}]]
-}
+proc plate {name} {outline $name 0.53 -0.2 -0.93 -0.2}
+proc bottom {name} {outline $name 0.93 0.2 0.93 0.2}
 
 # Metal4 from the top plate straight up or down to y.
 proc stub {name y} {
@@ -502,7 +498,8 @@ foreach x [list [expr {$m2_x - 4.5}] $m2_x [expr {$m2_x + 4.5}]] {
 
 # ------------------------------------------------------------ vdd -----------
 # Decoupling tops join in a metal4 bar along the top edge. metal5 takes vdd
-# down to a metal2 bar above the ring, which feeds M4 and both resistors.
+# down to a metal2 bar above the ring, which feeds M4 and the pull-downs'
+# gates in the control ring.
 set vbar_y1 [expr {$row3_y + $tallest + 0.4 + 0.8}]
 set vbar_y2 [expr {$vbar_y1 + 1.8}]
 rect metal4 [lindex [plate xcd1] 0] $vbar_y1 [lindex [plate xcd5] 2] $vbar_y2
@@ -651,14 +648,8 @@ proc logic_fet {name key x} {
     place $name nfet_01v8 $x [expr {$ctrl_y + 0.155}] [list w [param $key w] l [param $key l] nf 1 guard 0 botc 0]
 }
 
-proc to_rail {x y} {
-    global rail_top
-    rect metal1 [expr {$x - 0.115}] [expr {$rail_top - 0.05}] [expr {$x + 0.115}] $y
-}
-
-proc track_via {x track} {
-    cut via1 $x [expr {[lindex $track 0] + 0.07}] [expr {[lindex $track 1] - 0.07}]
-}
+proc to_rail {x y} {rect metal1 [expr {$x - 0.115}] [expr {$::rail_top - 0.05}] [expr {$x + 0.115}] $y}
+proc track_via {x track} {cut via1 $x [expr {[lindex $track 0] + 0.07}] [expr {[lindex $track 1] - 0.07}]}
 
 # boost inverter and steer pull-down: gate strap up to its track
 foreach {name key x track} {xmbl mbl 68.0 lp xmpd mpd 69.6 hg} {
@@ -829,10 +820,7 @@ drc check
 drc catchup
 puts "DRC errors: [drc list count total]"
 foreach {why boxes} [drc listall why] {
-    set places {}
-    foreach box [lrange $boxes 0 2] {
-        lappend places [lmap value $box {format %.2f [expr {$value / 200.0}]}]
-    }
+    set places [lmap box [lrange $boxes 0 2] {lmap value $box {format %.2f [expr {$value / 200.0}]}}]
     puts "  $why: [llength $boxes] $places"
 }
 quit -noprompt
