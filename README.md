@@ -105,22 +105,30 @@ Every figure that is not met or not built yet stands in `signoff/pending`.
 ## 3. Layout
 
 The core is drawn by one Magic script from the kit's device generators and
-measures 154.4 x 106.6 um. M1 and M3 form one common-centroid array of
+measures 154.4 x 112.7 um. M1 and M3 form one common-centroid array of
 two-finger units that share the drain d, in ABBA order with a dummy at each
-end, inside a substrate tap ring. M2 and M4 sit side by side above it, and
-Mb sits beside the array at the same finger width. Each MIM's metal3 plate
-is on its quieter node (rfin for Ci, rfout for Co, vss for the shunt
-capacitors). The ports and the nets g and d are labelled on metal in the top
-cell.
+end, inside a substrate tap ring. Mb is a unit of the same row past the
+right-hand dummy, with one more dummy beyond it, so its fingers see the
+array's surroundings. The M3 source switch and Mb's source switch sit in a
+row under the array, where M3's sources drop onto a metal2 sheet (s3) over
+the switch's drains. M2 and M4 sit side by side above the array. The pin
+pull-downs, the boost inverter and the steer pull-down share a second tap
+ring over the 80 kohm feeds, which are drawn as two segments in series.
+Each MIM's metal3 plate is on its quieter node (rfin for Ci, rfout for Co,
+vss for the shunt capacitors). The ports are labelled on metal in the top
+cell and made ports in the schematic's order, so the LEF abstract that
+`make layout` writes beside the GDS lists them in that order. The nets g and
+d are labelled for the benches only.
 
 ![Core layout](doc/gamma_boost_core_layout.png)
 
 `signoff run signoff/gamma_boost_core.toml` checks the drawn core alone. On
-the commit above it found zero DRC errors in the kit's KLayout deck and in
-Magic's full rules, matched LVS against the five blocks (the dummies dropped
-as shorted), extracted 1103 fF of wiring, met the core's own current row at
-the three corners, and caught its planted layout slip (a via of every M1
-unit's source on the vss rail). Its last line read SIGNOFF PASS.
+commit f332740 it found zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, matched LVS against the six blocks (38 devices and 10
+ports, the dummies dropped as shorted), extracted 1253 fF of wiring, passed
+the LEF check, met the core's own current row at the three corners (5.38 to
+6.85 mA), and caught its planted layout slip (a via of every M1 unit's source
+on the s3 rail below). Its last line read SIGNOFF PASS.
 
 ## 4. Use
 
