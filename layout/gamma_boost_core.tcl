@@ -4,17 +4,22 @@
 
 # ------------------------------------------------------------ sizes ---------
 # Transistors give one finger's width and the finger count, capacitors the
-# plate, resistors the length and the kit's width code. Rows and the blocks
-# beside Cb1 move with these sizes, but the grid of the upper rows holds
-# plates up to 30 um only.
+# plate, resistors the length and the kit's width code. A split resistor is
+# drawn as two equal segments in series, which LVS merges. Rows and the
+# blocks beside Cb1 move with these sizes, but the grid of the upper rows
+# holds plates up to 30 um only.
 set size {
     m1     {w 4    l 0.15 units 12}
     m3     {w 4    l 0.15 units 12}
+    msw3   {w 4    l 0.15 nf 50}
     m2     {w 4    l 0.15 nf 24}
     m4     {w 4    l 0.15 nf 13}
-    mb     {w 4    l 0.15 nf 1}
+    mb     {w 4    l 0.15 nf 2}
+    mref   {w 4    l 0.15 nf 12}
     msw    {w 4    l 0.15 nf 8}
     mpd    {w 1    l 0.15 nf 1}
+    mbl    {w 1    l 0.15 nf 1}
+    pin_pd {w 0.42 l 8    nf 1}
     ci     {w 22.2 l 22.2}
     ca     {w 12.75 l 12.75}
     cb0    {w 3    l 3}
@@ -28,31 +33,39 @@ set size {
     rb1    {l 1.17 type 0p35}
     rb2    {l 10   type 0p35}
     rcas   {l 1.2  type 0p35}
-    rst    {l 42.5 type 0p35}
+    rst    {l 85   type 0p35 split 2}
+    rbo    {l 85   type 0p35 split 2}
     rhold  {l 20.6 type 0p35}
     rdamp  {l 2    type 5p73}
 }
+
+# Ports in the schematic's order. Other labels (g, d) are probes only.
+set ports {rfin s1 out rfout en lp hg iref vdd vss}
 
 set out_dir build/layout
 file mkdir $out_dir
 
 # ------------------------------------------------------------ helpers -------
-proc param {name key} {
+proc param {name key {default ""}} {
     global size
+    if {$default ne "" && ![dict exists $size $name $key]} {return $default}
     return [dict get $size $name $key]
 }
 
-proc grid {value} {
-    return [expr {int(round($value * 200.0))}]
+proc dbu {value} {return [expr {int(round($value * 200.0))}]}
+
+proc setbox {x1 y1 x2 y2} {
+    box values [dbu [expr {min($x1, $x2)}]] [dbu [expr {min($y1, $y2)}]] \
+        [dbu [expr {max($x1, $x2)}]] [dbu [expr {max($y1, $y2)}]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box values [grid $xa] [grid $ya] [grid $xb] [grid $yb]
-    paint $layer
+proc rect {layer x1 y1 x2 y2} {setbox $x1 $y1 $x2 $y2; paint $layer}
+proc unpaint {layer x1 y1 x2 y2} {setbox $x1 $y1 $x2 $y2; erase $layer}
+
+# Via cut centred on x, at the layer's minimum width.
+proc cut {layer x y1 y2} {
+    set half [dict get {via1 0.13 via2 0.14} $layer]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # Metal from layer low to high over the box, with cuts inside it.
@@ -68,22 +81,28 @@ proc stack {low high x1 y1 x2 y2} {
     }
 }
 
-# Places a generator cell with its origin at (x, y), turned a quarter clockwise
-# on request.
+# Generator cell centred on (x, y), turned a quarter clockwise on request.
 proc place {name device x y params {turn 0}} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
     select cell $name
     if {$turn} {clockwise 90}
     lassign [select bbox] x1 y1 x2 y2
-    move e [expr {[grid $x] - ($x1 + $x2) / 2}]
-    move n [expr {[grid $y] - ($y1 + $y2) / 2}]
+    move e [expr {[dbu $x] - ($x1 + $x2) / 2}]
+    move n [expr {[dbu $y] - ($y1 + $y2) / 2}]
     select clear
 }
 
+# Label on metal, made a port at once when the net is one of the ports.
 proc pin {net layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    global ports
+    setbox $x1 $y1 $x2 $y2
     label $net c $layer
+    set index [lsearch -exact $ports $net]
+    if {$index < 0} return
+    port make [expr {$index + 1}]
+    if {$net eq "vdd"} {port use power}
+    if {$net eq "vss"} {port use ground}
 }
 
 # MIM with its cell's left edge at x and its top (or bottom) edge at y.
@@ -98,19 +117,15 @@ proc cap {name key x y {edge top}} {
     set caps($name) [list $cx $cy $w $l]
 }
 
-proc plate {name} {
+# Outline of a MIM's plate (metal4) or bottom plate (metal3).
+proc outline {name left low right high} {
     global caps
     lassign $caps($name) cx cy w l
-    return [list [expr {$cx - $w / 2.0 - 0.53}] [expr {$cy - $l / 2.0 + 0.2}] \
-        [expr {$cx + $w / 2.0 - 0.93}] [expr {$cy + $l / 2.0 - 0.2}]]
+    return [list [expr {$cx - $w / 2.0 - $left}] [expr {$cy - $l / 2.0 - $low}] \
+        [expr {$cx + $w / 2.0 + $right}] [expr {$cy + $l / 2.0 + $high}]]
 }
-
-proc bottom {name} {
-    global caps
-    lassign $caps($name) cx cy w l
-    return [list [expr {$cx - $w / 2.0 - 0.93}] [expr {$cy - $l / 2.0 - 0.2}] \
-        [expr {$cx + $w / 2.0 + 0.93}] [expr {$cy + $l / 2.0 + 0.2}]]
-}
+proc plate {name} {outline $name 0.53 -0.2 -0.93 -0.2}
+proc bottom {name} {outline $name 0.93 0.2 0.93 0.2}
 
 # Metal4 from the top plate straight up or down to y.
 proc stub {name y} {
@@ -122,11 +137,23 @@ proc stub {name y} {
     }
 }
 
-# res_high_po with its centre at (x, y), upright or turned to lie along x.
+proc join_plates {layer a b} {
+    lassign [bottom $a] ax1 ay1 ax2 ay2
+    lassign [bottom $b] bx1 by1 bx2 by2
+    if {abs($ay1 - $by1) < 0.01} {
+        rect $layer $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+    } else {
+        rect $layer [expr {max($ax1, $bx1)}] $ay2 [expr {min($ax2, $bx2)}] $by1
+    }
+}
+
+# res_high_po (one segment of a split one) centred on (x, y), upright or
+# turned to lie along x.
 proc resistor {name key x y {turn 0}} {
     global resistors
-    place $name res_high_po_[param $key type] $x $y [list l [param $key l] guard 0] $turn
-    set resistors($name) [list $x $y [param $key l] $turn]
+    set l [expr {double([param $key l]) / [param $key split 1]}]
+    place $name res_high_po_[param $key type] $x $y [list l $l guard 0] $turn
+    set resistors($name) [list $x $y $l $turn]
 }
 
 # End pad of a resistor on metal1, widened for vias: end 0 is the bottom
@@ -135,41 +162,34 @@ proc pad {name end {width 0.8}} {
     global resistors
     lassign $resistors($name) x y l turn
     set sign [expr {$end ? 1 : -1}]
-    set near [expr {$l / 2.0 - 0.055}]
-    set far  [expr {$l / 2.0 + 2.05}]
-    set a [expr {$sign * $near}]
-    set b [expr {$sign * $far}]
-    set half [expr {$width / 2.0}]
+    set a [expr {$sign * ($l / 2.0 - 0.055)}]
+    set b [expr {$sign * ($l / 2.0 + 2.05)}]
+    set h [expr {$width / 2.0}]
     if {$turn} {
-        set box [list [expr {$x + min($a, $b)}] [expr {$y - $half}] \
-            [expr {$x + max($a, $b)}] [expr {$y + $half}]]
+        set box [list [expr {$x + min($a, $b)}] [expr {$y - $h}] [expr {$x + max($a, $b)}] [expr {$y + $h}]]
     } else {
-        set box [list [expr {$x - $half}] [expr {$y + min($a, $b)}] \
-            [expr {$x + $half}] [expr {$y + max($a, $b)}]]
+        set box [list [expr {$x - $h}] [expr {$y + min($a, $b)}] [expr {$x + $h}] [expr {$y + max($a, $b)}]]
     }
     rect metal1 {*}$box
     return $box
 }
 
-# nfet stripe k and finger j positions from the device centre.
+# Stripe k of an nfet from its centre, and the device's reach to the
+# outer edge of a side bar and half width over its stripes.
 proc stripe_x {x nf k} {
     if {$nf == 1} {return [expr {$x + ($k == 0 ? -0.22 : 0.22)}]}
     return [expr {$x + ($k - $nf / 2.0) * 0.48}]
 }
-
-proc finger_x {x nf j} {
-    if {$nf == 1} {return $x}
-    return [expr {$x + ($j - ($nf - 1) / 2.0) * 0.48}]
-}
+proc reach {nf} {return [expr {$nf * 0.24 + 0.94}]}
+proc half {nf} {return [expr {$nf * 0.24 + 0.115}]}
 
 # Via from a source or drain stripe to a metal2 rail between y1 and y2.
 proc stripe_via {x y1 y2} {
     rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+    cut via1 $x [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
 }
 
-# Gate buses on metal1 over the top and bottom poly contacts of a
-# multi-finger device, from x1 to x2.
+# Gate buses on metal1 over the top and bottom poly contacts, x1 to x2.
 proc gate_buses {y w x1 x2} {
     set top [expr {$y + $w / 2.0 + 0.16}]
     set bottom [expr {$y - $w / 2.0 - 0.16}]
@@ -177,30 +197,35 @@ proc gate_buses {y w x1 x2} {
     rect metal1 $x1 $bottom $x2 [expr {$bottom - 0.7}]
 }
 
-# p-tap ring on local interconnect, outer corners (x1, y1) and (x2, y2).
-proc tap_ring {x1 y1 x2 y2} {
-    set width 0.6
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-            $x1 [expr {$y2 - $width}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + $width}] $y2 \
-            [expr {$x2 - $width}] $y1 $x2 $y2] {
-        rect psd $a $b $c $d
-        rect locali $a $b $c $d
+# Multi-finger device with even stripes on the lower rail and odd ones on
+# the upper, gate buses over both contact rows and a side bar at each end.
+proc finger_row {name key x y lower upper} {
+    set nf [param $key nf]
+    set w  [param $key w]
+    place $name nfet_01v8 $x $y [list w $w l [param $key l] nf $nf guard 0]
+    for {set k 0} {$k <= $nf} {incr k} {
+        stripe_via [stripe_x $x $nf $k] {*}[expr {$k % 2 ? $upper : $lower}]
     }
-    set inset 0.215
-    foreach {a b c d} [list [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y1 + $width - $inset}] \
-            [expr {$x1 + $inset}] [expr {$y2 - $width + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}] \
-            [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x1 + $width - $inset}] [expr {$y2 - $inset}] \
-            [expr {$x2 - $width + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]] {
-        rect psc $a $b $c $d
+    set reach [reach $nf]
+    gate_buses $y $w [expr {$x - $reach}] [expr {$x + $reach}]
+    foreach side {-1 1} {
+        rect metal1 [expr {$x + $side * ($reach - 0.5)}] [expr {$y - $w / 2.0 - 0.86}] \
+            [expr {$x + $side * $reach}] [expr {$y + $w / 2.0 + 0.86}]
     }
 }
 
-# Tie from a metal2 vss strap down to the tap ring.
+# p-tap ring on local interconnect, outer corners (x1, y1) and (x2, y2).
+proc tap_ring {x1 y1 x2 y2} {
+    set w 0.6
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}]  $x1 [expr {$y2 - $w}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $w}] $y2  [expr {$x2 - $w}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect locali $a $b $c $d
+        rect psc [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
+    }
+}
+
+# Tie from a metal2 vss strap down to a tap ring.
 proc ring_tie {x1 y1 x2 y2} {
     rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
     rect mcon $x1 $y1 $x2 $y2
@@ -215,21 +240,32 @@ set unit_pitch 1.6
 set array_x    6.0
 set array_y    32.0
 set casc_y     [expr {$array_y + 6.92}]
+set switch_y   [expr {$array_y - 6.12}]
 set unit_w     [param m1 w]
 set units      [expr {[param m1 units] + [param m3 units]}]
-set last       [expr {$units + 1}]
+set mb_i       [expr {$units + 2}]
+set last       [expr {$units + 3}]
+
+proc unit_x {i} {
+    global array_x unit_pitch
+    return [expr {$array_x + $i * $unit_pitch}]
+}
 
 # ------------------------------------------------------------ input array ---
 # Units of two fingers share their drain. A and B are M1 and M3 in ABBA
-# order, and the end units are dummies tied to vss.
-set d_rail   [list [expr {$array_y + 0.75}] [expr {$array_y + 1.9}]]
-set s1_rail  [list [expr {$array_y - 0.55}] [expr {$array_y + 0.55}]]
-set vss_rail [list [expr {$array_y - 1.9}] [expr {$array_y - 0.75}]]
+# order. Mb is the unit past the end dummy, with one more dummy beyond it,
+# so its fingers see the array's surroundings. The outer dummies are tied
+# to vss, the inner one to s3.
+set d_rail  [list [expr {$array_y + 0.75}] [expr {$array_y + 1.9}]]
+set s1_rail [list [expr {$array_y - 0.55}] [expr {$array_y + 0.55}]]
+set s3_rail [list [expr {$array_y - 1.9}] [expr {$array_y - 0.75}]]
 
 for {set i 0} {$i <= $last} {incr i} {
-    set x [expr {$array_x + $i * $unit_pitch}]
-    if {$i == 0 || $i == $last} {
+    set x [unit_x $i]
+    if {$i == 0 || $i == $units + 1 || $i == $last} {
         set kind dummy
+    } elseif {$i == $mb_i} {
+        set kind mb
     } elseif {(($i - 1) % 4) in {0 3}} {
         set kind m1
     } else {
@@ -238,16 +274,26 @@ for {set i 0} {$i <= $last} {incr i} {
     set name [expr {$kind eq "dummy" ? "xdummy$i" : "x${kind}_$i"}]
     place $name nfet_01v8 $x $array_y \
         [list w $unit_w l [param m1 l] nf 2 guard 0]
-    set left  [stripe_x $x 2 0]
-    set right [stripe_x $x 2 2]
+    set left   [stripe_x $x 2 0]
+    set right  [stripe_x $x 2 2]
+    set top    [expr {$array_y + $unit_w / 2.0}]
+    set bottom [expr {$array_y - $unit_w / 2.0}]
     switch $kind {
         dummy {
-            foreach k {0 1 2} {stripe_via [stripe_x $x 2 $k] {*}$vss_rail}
-            set top [expr {$array_y + $unit_w / 2.0}]
+            foreach k {0 1 2} {stripe_via [stripe_x $x 2 $k] {*}$s3_rail}
             rect metal1 [expr {$x - 0.595}] [expr {$top - 0.1}] \
                 [expr {$x + 0.595}] [expr {$top + 0.39}]
-            rect metal1 [expr {$x - 0.595}] [expr {$array_y - $unit_w / 2.0 + 0.1}] \
-                [expr {$x + 0.595}] [expr {$array_y - $unit_w / 2.0 - 0.39}]
+            rect metal1 [expr {$x - 0.595}] [expr {$bottom + 0.1}] \
+                [expr {$x + 0.595}] [expr {$bottom - 0.39}]
+        }
+        mb {
+            stripe_via $x {*}$d_rail
+            stripe_via $left [expr {[lindex $s3_rail 0] + 0.15}] [lindex $s3_rail 1]
+            stripe_via $right [expr {[lindex $s3_rail 0] + 0.15}] [lindex $s3_rail 1]
+            rect metal1 [expr {$x - 0.115}] [expr {$top - 0.1}] \
+                [expr {$x + 0.2}] [expr {$top + 0.39}]
+            rect metal1 [expr {$x - 0.2}] [expr {$bottom + 0.1}] \
+                [expr {$x + 0.115}] [expr {$bottom - 0.39}]
         }
         m1 {
             stripe_via $x {*}$d_rail
@@ -256,17 +302,18 @@ for {set i 0} {$i <= $last} {incr i} {
         }
         m3 {
             stripe_via $x {*}$d_rail
-            stripe_via $left {*}$vss_rail
-            stripe_via $right {*}$vss_rail
+            stripe_via $left {*}$s3_rail
+            stripe_via $right {*}$s3_rail
         }
     }
 }
 
-set first_x [expr {$array_x + $unit_pitch}]
-set last_x  [expr {$array_x + $units * $unit_pitch}]
-set end_x   [expr {$array_x + $last * $unit_pitch}]
+set first_x [unit_x 1]
+set last_x  [unit_x $units]
+set mb_x    [unit_x $mb_i]
+set end_x   [unit_x $last]
 
-# gate buses with end jumpers around the dummies
+# gate buses with end jumpers around the dummies and Mb
 gate_buses $array_y $unit_w [expr {$first_x - 0.385}] [expr {$last_x + 0.385}]
 set bus_top    [expr {$array_y + $unit_w / 2.0 + 0.86}]
 set bus_bottom [expr {$array_y - $unit_w / 2.0 - 0.86}]
@@ -277,40 +324,39 @@ rect metal1 $last_x [expr {$bus_bottom + 0.3}] [expr {$end_x + 1.4}] $bus_bottom
 rect metal1 [expr {$array_x - 1.4}] $bus_bottom [expr {$array_x - 0.9}] $bus_top
 rect metal1 [expr {$end_x + 0.9}] $bus_bottom [expr {$end_x + 1.4}] $bus_top
 
-# ------------------------------------------------------------ mirror --------
-set mb_x [expr {$end_x + 2.3}]
-set mb_w [param mb w]
-place xmb nfet_01v8 $mb_x $array_y [list w $mb_w l [param mb l] nf 1 guard 0]
-stripe_via [stripe_x $mb_x 1 0] {*}$vss_rail
-rect metal1 [expr {$mb_x + 0.04}] [expr {$array_y + $mb_w / 2.0 - 0.1}] \
-    [expr {$mb_x + 0.335}] [expr {$array_y + $mb_w / 2.0 + 0.39}]
-rect metal1 [expr {$mb_x - 0.145}] [expr {$array_y - $mb_w / 2.0 - 0.16}] \
-    [expr {$mb_x + 0.145}] [expr {$array_y - $mb_w / 2.0 - 0.6}]
+# ------------------------------------------------------------ switch row ----
+# xmsw3 and Mb's source switch xmref under the array, sources on one vss
+# rail. xmsw3's drains take s3 and xmref's take mbs, so Mb's source sits in
+# the same surroundings as M3's.
+set sw_w   [param msw3 w]
+set sw_s3  [list [expr {$switch_y + 0.2}] [expr {$switch_y + 1.9}]]
+set sw_vss [list [expr {$switch_y - 1.9}] [expr {$switch_y - 0.2}]]
+set sw3_x  [expr {$first_x - 1.4 + [reach [param msw3 nf]]}]
+set mref_x [expr {$sw3_x + [reach [param msw3 nf]] + 3.8 + [reach [param mref nf]]}]
+finger_row xmsw3 msw3 $sw3_x $switch_y $sw_vss $sw_s3
+finger_row xmref mref $mref_x $switch_y $sw_vss $sw_s3
+
+# boost and en land on a side bar each
+set sw_bus_bottom [expr {$switch_y - $sw_w / 2.0 - 0.86}]
+set boost_x [expr {$sw3_x - [reach [param msw3 nf]] + 0.25}]
+set en_x    [expr {$mref_x + [reach [param mref nf]] - 0.25}]
+foreach x [list $boost_x $en_x] {
+    stack 1 3 [expr {$x - 0.19}] [expr {$sw_bus_bottom + 0.06}] [expr {$x + 0.19}] [expr {$sw_bus_bottom + 0.56}]
+}
 
 # ------------------------------------------------------------ cascode -------
 # M2 and M4 share the d rail below them. Even stripes are their sources on
 # d, odd stripes their drains on out and vdd.
-proc reach {nf} {return [expr {$nf * 0.24 + 0.94}]}
 set m2_x [expr {$array_x + 12.0}]
 set m4_x [expr {$m2_x + [reach [param m2 nf]] + 0.64 + [reach [param m4 nf]]}]
-set m4_half [expr {[param m4 nf] * 0.24 + 0.115}]
-set casc_w [param m2 w]
+set m4_half [half [param m4 nf]]
 set dc_rail  [list [expr {$casc_y - 1.9}] [expr {$casc_y - 0.2}]]
 set top_rail [list [expr {$casc_y + 0.2}] [expr {$casc_y + 1.9}]]
 
 foreach {name x} [list xm2 $m2_x xm4 $m4_x] {
-    set nf [param [string range $name 1 end] nf]
-    place $name nfet_01v8 $x $casc_y [list w $casc_w l [param m2 l] nf $nf guard 0]
-    for {set k 0} {$k <= $nf} {incr k} {
-        stripe_via [stripe_x $x $nf $k] {*}[expr {$k % 2 ? $top_rail : $dc_rail}]
-    }
-    set half [expr {$nf * 0.24 + 0.115}]
-    set reach [reach $nf]
-    gate_buses $casc_y $casc_w [expr {$x - $reach}] [expr {$x + $reach}]
-    foreach side {-1 1} {
-        rect metal1 [expr {$x + $side * ($reach - 0.5)}] [expr {$casc_y - $casc_w / 2.0 - 0.86}] \
-            [expr {$x + $side * $reach}] [expr {$casc_y + $casc_w / 2.0 + 0.86}]
-    }
+    set key [string range $name 1 end]
+    finger_row $name $key $x $casc_y $dc_rail $top_rail
+    set half [half [param $key nf]]
     rect metal2 [expr {$x - $half - 0.1}] [lindex $top_rail 0] [expr {$x + $half + 0.1}] [lindex $top_rail 1]
 }
 set dc_end [expr {$m4_x + $m4_half + 0.1}]
@@ -322,45 +368,67 @@ for {set x 13.0} {$x < $dc_end - 0.5} {set x [expr {$x + 4.0}]} {
 }
 
 # ------------------------------------------------------------ rails ---------
+set ring_x1 [expr {$array_x - 3.0}]
+set ring_x2 [expr {$end_x + 3.0}]
+set ring_y1 [expr {$switch_y - 4.46}]
+set ring_y2 [expr {$casc_y + 4.46}]
+
 rect metal2 [expr {$first_x - 0.8}] [lindex $d_rail 0] [expr {$last_x + 0.8}] [lindex $d_rail 1]
 rect metal2 [expr {$array_x - 2.4}] [lindex $s1_rail 0] [expr {$last_x + 0.8}] [lindex $s1_rail 1]
-rect metal2 [expr {$array_x - 2.9}] [lindex $vss_rail 0] [expr {$mb_x + 1.9}] [lindex $vss_rail 1]
+
+# s3 sheet from the array's source rail down over xmsw3's drains
+set end_dummy [unit_x [expr {$units + 1}]]
+set sw3_half  [half [param msw3 nf]]
+rect metal2 [expr {$first_x - 0.67}] [lindex $s3_rail 0] [expr {$end_dummy + 0.67}] [lindex $s3_rail 1]
+rect metal2 [expr {$sw3_x - $sw3_half - 0.1}] [lindex $sw_s3 0] [expr {$sw3_x + $sw3_half + 0.1}] [lindex $s3_rail 1]
+
+# mbs from Mb's sources down and along over xmref's drains
+rect metal2 [expr {$mb_x - 0.67}] [lindex $s3_rail 0] [expr {$mb_x + 0.67}] [lindex $s3_rail 1]
+rect metal2 [expr {$mb_x - 0.67}] [lindex $sw_s3 0] [expr {$mb_x - 0.07}] [lindex $s3_rail 0]
+rect metal2 [expr {$mref_x - [half [param mref nf]] - 0.1}] [lindex $sw_s3 0] [expr {$mb_x - 0.07}] [lindex $sw_s3 1]
+
+# vss under the outer dummies and along the switch row
+rect metal2 [expr {$ring_x1 + 0.1}] [lindex $s3_rail 0] [expr {$array_x + 0.67}] [lindex $s3_rail 1]
+rect metal2 [expr {$end_x - 0.67}] [lindex $s3_rail 0] [expr {$ring_x2 - 0.1}] [lindex $s3_rail 1]
+rect metal2 [expr {$ring_x1 + 0.1}] [lindex $sw_vss 0] [expr {$ring_x2 - 0.1}] [lindex $sw_vss 1]
 
 # ------------------------------------------------------------ ring ----------
-set ring_x1 [expr {$array_x - 3.0}]
-set ring_x2 [expr {$mb_x + 0.365 + 1.6}]
-set ring_y1 [expr {$array_y - 4.46}]
-set ring_y2 [expr {$casc_y + 4.46}]
 tap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
 foreach x [list [expr {$ring_x1 + 0.3}] [expr {$ring_x2 - 0.3}]] {
-    ring_tie [expr {$x - 0.15}] [expr {[lindex $vss_rail 0] + 0.1}] \
-        [expr {$x + 0.15}] [expr {[lindex $vss_rail 1] - 0.1}]
+    foreach rail [list $s3_rail $sw_vss] {
+        ring_tie [expr {$x - 0.15}] [expr {[lindex $rail 0] + 0.1}] \
+            [expr {$x + 0.15}] [expr {[lindex $rail 1] - 0.1}]
+    }
 }
 
 # ------------------------------------------------------------ g caps --------
-# Row below the array, tops aligned. The metal4 g bar above them is fed by
-# metal1 fingers from the array's lower gate bus.
-set row0_top 22.6
-set gap      2.0
-cap xca  ca  0.0 $row0_top
-set x [expr {[lindex [bottom xca] 2] + $gap}]
-cap xcb0 cb0 $x $row0_top
-set x [expr {max([lindex [bottom xcb0] 2] + $gap, 28.0)}]
-cap xci1 ci $x $row0_top
-cap xci2 ci [expr {[lindex [bottom xci1] 2] + $gap}] $row0_top
-cap xcb1 cb1 [expr {[lindex [bottom xci2] 2] + $gap}] $row0_top
-
-set gbar_y1 23.6
-set gbar_y2 25.6
-rect metal4 [lindex [plate xca] 0] $gbar_y1 [lindex [plate xcb1] 2] $gbar_y2
-foreach name {xca xcb0 xci1 xci2 xcb1} {
-    stub $name [expr {$gbar_y1 + 0.1}]
+# Row below the ring, tops aligned. The metal4 g bar above them feeds the
+# array's lower gate bus through metal3 fingers that cross the switch.
+# name, size and the least x of each cell, left to right
+set row0 {
+    xca  ca  0.0
+    xcb0 cb0 0.0
+    xci1 ci  28.0
+    xci2 ci  0.0
+    xcb1 cb1 0.0
 }
+set row0_top [expr {$ring_y1 - 4.94}]
+set gbar_y1  [expr {$row0_top + 1.0}]
+set gbar_y2  [expr {$gbar_y1 + 2.0}]
+set x 0.0
+foreach {name key least} $row0 {
+    cap $name $key [expr {max($x, $least)}] $row0_top
+    stub $name [expr {$gbar_y1 + 0.1}]
+    set x [expr {[lindex [bottom $name] 2] + 2.0}]
+}
+rect metal4 [lindex [plate xca] 0] $gbar_y1 [lindex [plate xcb1] 2] $gbar_y2
 set cb0_x [expr {([lindex [bottom xcb0] 0] + [lindex [bottom xcb0] 2]) / 2.0}]
 foreach x {10.0 14.0 18.0 22.0 26.0 30.0 34.0 38.0 42.0} {
+    unpaint metal2 [expr {$x - 0.56}] [expr {$bus_bottom - 0.2}] [expr {$x + 0.56}] [expr {$bus_bottom + 0.9}]
     if {abs($x - $cb0_x) < 2.0} continue
-    rect metal1 [expr {$x - 0.5}] [expr {$gbar_y1 + 0.2}] [expr {$x + 0.5}] [expr {$bus_bottom + 0.3}]
-    stack 1 4 [expr {$x - 0.44}] [expr {$gbar_y1 + 0.26}] [expr {$x + 0.44}] [expr {$gbar_y2 - 0.26}]
+    rect metal3 [expr {$x - 0.5}] [expr {$gbar_y1 + 0.2}] [expr {$x + 0.5}] [expr {$bus_bottom + 0.7}]
+    stack 3 4 [expr {$x - 0.44}] [expr {$gbar_y1 + 0.26}] [expr {$x + 0.44}] [expr {$gbar_y2 - 0.26}]
+    stack 1 3 [expr {$x - 0.3}] [expr {$bus_bottom + 0.06}] [expr {$x + 0.3}] [expr {$bus_bottom + 0.64}]
 }
 
 # s1 down the left side to the Ca bottom plate
@@ -385,7 +453,7 @@ ring_tie [expr {$x - 0.75}] [expr {$ring_y1 + 0.15}] [expr {$x + 0.75}] [expr {$
 # Co's, so the vss plates are joined in the gaps into one metal3 sheet.
 set row2 {xcl cl xco1 co xco2 co xcn1 cn xccas1 ccas xccas2 ccas}
 set row3 {xcd1 cd xcd2 cd xcd3 cd xcn2 cn xcd4 cd xcd5 cd}
-set widest 0.0
+set widest  0.0
 set tallest 0.0
 foreach key {cl co cn ccas cd} {
     set widest [expr {max($widest, [param $key w])}]
@@ -394,24 +462,11 @@ foreach key {cl co cn ccas cd} {
 set pitch  [expr {$widest + 1.86 + 2.0}]
 set row2_y 49.0
 set row3_y [expr {$row2_y + $tallest + 0.4 + 4.0}]
-set column 0
-foreach {name key} $row2 {
-    cap $name $key [expr {$column * $pitch}] $row2_y bottom
-    incr column
-}
-set column 0
-foreach {name key} $row3 {
-    cap $name $key [expr {$column * $pitch}] $row3_y bottom
-    incr column
-}
-
-proc join_plates {layer a b} {
-    lassign [bottom $a] ax1 ay1 ax2 ay2
-    lassign [bottom $b] bx1 by1 bx2 by2
-    if {abs($ay1 - $by1) < 0.01} {
-        rect $layer $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
-    } else {
-        rect $layer [expr {max($ax1, $bx1)}] $ay2 [expr {min($ax2, $bx2)}] $by1
+foreach {y row} [list $row2_y $row2 $row3_y $row3] {
+    set column 0
+    foreach {name key} $row {
+        cap $name $key [expr {$column * $pitch}] $y bottom
+        incr column
     }
 }
 
@@ -443,7 +498,8 @@ foreach x [list [expr {$m2_x - 4.5}] $m2_x [expr {$m2_x + 4.5}]] {
 
 # ------------------------------------------------------------ vdd -----------
 # Decoupling tops join in a metal4 bar along the top edge. metal5 takes vdd
-# down to a metal2 bar above the ring, which feeds M4 and both resistors.
+# down to a metal2 bar above the ring, which feeds M4 and the pull-downs'
+# gates in the control ring.
 set vbar_y1 [expr {$row3_y + $tallest + 0.4 + 0.8}]
 set vbar_y2 [expr {$vbar_y1 + 1.8}]
 rect metal4 [lindex [plate xcd1] 0] $vbar_y1 [lindex [plate xcd5] 2] $vbar_y2
@@ -462,20 +518,18 @@ stack 4 5 [expr {$vdd_x - 0.8}] [expr {$vbar_y1 + 0.2}] [expr {$vdd_x + 0.8}] [e
 rect metal5 [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] $vbar_y2
 
 # ------------------------------------------------------------ bias ----------
-# Rb1 takes iref from Mb to the filtered node, Rb2 feeds it to the g bar.
-set rb1_x 53.0
-set rb2_x 56.0
-set rb2_l [param rb2 l]
-resistor xrb1 rb1 $rb1_x 35.0
-resistor xrb2 rb2 $rb2_x [expr {$gbar_y2 + 0.35 + $rb2_l / 2.0 + 2.05}]
-rect metal1 [expr {$mb_x + 0.105}] 32.5 [expr {$rb1_x + 0.4}] 33.3
-pad xrb1 0
-lassign [pad xrb2 1] x1 y1 x2 y2
-set bridge_y [expr {$y1 - 0.05}]
+# Rb1 takes iref to the filtered node, Rb2 feeds it to the g bar. Rb1's
+# lower end sits on the iref run at the d rail's height.
+set rb1_x [expr {$ring_x2 + 1.4}]
+set rb2_x [expr {$rb1_x + 2.4}]
+resistor xrb1 rb1 $rb1_x [expr {[lindex $d_rail 0] - 0.3 + [param rb1 l] / 2.0 + 2.05}]
+resistor xrb2 rb2 $rb2_x [expr {$gbar_y2 + 0.35 + [param rb2 l] / 2.0 + 2.05}]
+lassign [pad xrb1 0] x1 y1 x2 y2
+rect via1 [expr {$x1 + 0.1}] [expr {[lindex $d_rail 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $d_rail 1] - 0.1}]
 lassign [pad xrb1 1] x1 y1 x2 y2
-rect metal1 $x1 $y1 $x2 [expr {$bridge_y + 1.8}]
-lassign [pad xrb2 1] x1 y1 x2 y2
-rect metal1 [expr {$rb1_x - 0.4}] $bridge_y $x2 [expr {$bridge_y + 1.8}]
+lassign [pad xrb2 1] bx1 by1 bx2 by2
+rect metal1 $x1 [expr {$y2 - 0.8}] $bx2 $y2
+rect metal1 $bx1 $by1 $bx2 $y2
 lassign [pad xrb2 0] x1 y1 x2 y2
 rect metal1 $x1 [expr {$gbar_y1 + 0.2}] $x2 $y2
 stack 1 4 [expr {$x1 + 0.06}] [expr {$gbar_y1 + 0.26}] [expr {$x2 - 0.06}] [expr {$gbar_y2 - 0.26}]
@@ -491,22 +545,24 @@ lassign [plate xcn1] x1 y1 x2 y2
 rect metal4 $x1 [expr {$y2 - 0.2}] $x2 [lindex [plate xcn2] 1]
 stack 4 5 [expr {$bias_x - 0.8}] [expr {$gap2_y - 1.2}] [expr {$bias_x + 0.8}] [expr {$gap2_y + 1.0}]
 
+# iref from Mb's drain along the d rail's height to Rb1
+rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$rb1_x + 0.4}] [lindex $d_rail 1]
+
 # ------------------------------------------------------------ cascode gate --
 # vcas runs on metal3 from M2's gate past rcas, then on metal5 up to the
 # Ccas plates, which join in the gap under the decoupling row.
-set rcas_x 59.0
-resistor xrcas rcas $rcas_x 41.5
+set rcas_x  59.0
 set vcas_y1 42.4
 set vcas_y2 43.2
 set vcas_x  [expr {4 * $pitch - 1.0}]
+resistor xrcas rcas $rcas_x [expr {38.9 + [param rcas l] / 2.0 + 2.05}]
 pad xrcas 0
 stack 1 3 [expr {$rcas_x - 0.3}] 39.0 [expr {$rcas_x + 0.3}] 39.9
 rect metal3 [expr {$rcas_x - 0.4}] 38.9 [expr {$rcas_x + 0.4}] $vcas_y2
 lassign [pad xrcas 1] x1 y1 x2 y2
-rect metal1 $x1 $y1 $x2 $vdd_y2
-rect via1 [expr {$x1 + 0.06}] [expr {$vdd_y1 + 0.1}] [expr {$x2 - 0.06}] [expr {$vdd_y2 - 0.1}]
+set rcas_top [expr {$y1 + 0.1}]
 
-set casc_bus [expr {$casc_y + $casc_w / 2.0 + 0.16}]
+set casc_bus [expr {$casc_y + [param m2 w] / 2.0 + 0.16}]
 set vx1 [expr {$m2_x - 3.0}]
 set vx2 [expr {$m2_x - 1.5}]
 stack 1 3 $vx1 [expr {$casc_bus + 0.1}] $vx2 [expr {$casc_bus + 0.6}]
@@ -520,36 +576,163 @@ stub xccas2 [expr {$gap2_y - 1.1}]
 stack 4 5 [expr {$vcas_x - 0.7}] [expr {$gap2_y - 1.0}] [expr {$vcas_x + 0.7}] [expr {$gap2_y + 1.0}]
 
 # ------------------------------------------------------------ steer ---------
-# A metal4 run from M4's gate crosses the Cst plate. The feed resistor lies
-# along x under it, and the switch block below takes steer on metal4.
+# A metal4 run from M4's gate crosses the Cst plate. The switch block below
+# takes steer from the plate, and the feed comes up to the run from the
+# resistor band.
 set steer_y1 40.0
 set steer_y2 41.0
 set jumper_x [expr {$m4_x + [reach [param m4 nf]] - 0.25}]
 stack 1 4 [expr {$jumper_x - 0.19}] [expr {$steer_y1 + 0.1}] [expr {$jumper_x + 0.19}] [expr {$steer_y2 - 0.1}]
-resistor xrst rst 84.5 31.0 1
-set rst_end [lindex [pad xrst 1] 2]
-set cst_x [expr {max($rst_end + 1.5, $vcas_x + 2.5)}]
+
+# ------------------------------------------------------------ feeds ---------
+# The 80 kohm feeds from en lie along x under the control ring, each as two
+# segments in series: the upper one from the en strap at the left, the
+# lower one back from the right end to its output at the left. The strap
+# also takes Rcas's top end.
+set feed_x  61.2
+set feed_dy 2.1
+set feeds {
+    xrst rst 31.0
+    xrbo rbo 26.8
+}
+foreach {name key y} $feeds {
+    set l [expr {double([param $key l]) / [param $key split]}]
+    set x [expr {$feed_x + $l / 2.0 + 2.05}]
+    resistor ${name}_a $key $x $y 1
+    resistor ${name}_b $key [expr {$x + 2.6}] [expr {$y - $feed_dy}] 1
+    lassign [pad ${name}_a 0] x1 y1 x2 y2
+    rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
+    lassign [pad ${name}_a 1] x1 y1 x2 y2
+    lassign [pad ${name}_b 1] bx1 by1 bx2 by2
+    rect metal1 [expr {$x2 - 0.8}] $by1 [expr {$bx1 + 0.8}] $y2
+    set out($name) [pad ${name}_b 0]
+}
+rect metal2 61.5 $y1 62.5 [expr {$rcas_top + 0.8}]
+rect metal1 $rcas_x $rcas_top 62.5 [expr {$rcas_top + 0.7}]
+rect via1 61.6 [expr {$rcas_top + 0.1}] 62.4 [expr {$rcas_top + 0.6}]
+
+set cst_x [expr {max([lindex [pad xrst_a 1] 2] + 1.5, $vcas_x + 2.5)}]
 cap xcst cst $cst_x 27.0 bottom
 rect metal4 [expr {$jumper_x - 0.27}] $steer_y1 [expr {[lindex [plate xcst] 2] - 1.0}] $steer_y2
 
-lassign [pad xrst 0] x1 y1 x2 y2
-rect metal2 61.5 $y1 62.5 $vdd_y2
-rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
-lassign [pad xrst 1] x1 y1 x2 y2
-stack 1 4 [expr {$x2 - 1.5}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-rect metal4 [expr {$x2 - 1.56}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] $steer_y2
+# steer straight up to the run, boost up into the control ring
+lassign $out(xrst) x1 y1 x2 y2
+stack 1 4 [expr {$x1 + 0.5}] [expr {$y1 + 0.1}] [expr {$x1 + 1.5}] [expr {$y2 - 0.1}]
+rect metal4 [expr {$x1 + 0.44}] [expr {$y1 + 0.04}] [expr {$x1 + 1.56}] $steer_y2
+set boost_up [expr {$x1 + 2.4}]
+lassign $out(xrbo) x1 y1 x2 y2
+rect metal1 $x2 $y1 [expr {$boost_up + 0.4}] $y2
+cut via1 $boost_up [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
+
+# ------------------------------------------------------------ mode control --
+# The pin pull-downs, the boost inverter's nfet and the steer pull-down share
+# a tap ring over the feeds. Its vss rail is metal1 over the ring's lower
+# side, tied to the Cst plate. en and boost leave westward on metal3 tracks
+# below the metal2 tracks that carry the gate nets inside.
+set ctrl_y    35.4
+set en_track  {37.9 38.3}
+set hg_track  {38.5 38.9}
+set lp_track  {39.1 39.5}
+set vdd_track {39.7 40.1}
+set en_y      {31.9 32.5}
+set boost_y   {32.9 33.5}
+set cx1 63.0
+set cy1 32.2
+set cy2 41.0
+set rail_top [expr {$cy1 + 0.6}]
+
+# Gate contact on top only, so sources drop straight onto the rail. The
+# kit cell then sits 0.155 um above its diffusion's centre.
+proc logic_fet {name key x} {
+    global ctrl_y
+    place $name nfet_01v8 $x [expr {$ctrl_y + 0.155}] [list w [param $key w] l [param $key l] nf 1 guard 0 botc 0]
+}
+
+proc to_rail {x y} {rect metal1 [expr {$x - 0.115}] [expr {$::rail_top - 0.05}] [expr {$x + 0.115}] $y}
+proc track_via {x track} {cut via1 $x [expr {[lindex $track 0] + 0.07}] [expr {[lindex $track 1] - 0.07}]}
+
+# boost inverter and steer pull-down: gate strap up to its track
+foreach {name key x track} {xmbl mbl 68.0 lp xmpd mpd 69.6 hg} {
+    logic_fet $name $key $x
+    to_rail [expr {$x - 0.22}] $ctrl_y
+    set y [expr {$ctrl_y + [param $key w] / 2.0 + 0.16}]
+    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [lindex [set ${track}_track] 1]
+    track_via $x [set ${track}_track]
+    set fet($name) $x
+}
+
+# boost from xmbl's drain to its feed strap and track
+set x [expr {$fet(xmbl) + 0.22}]
+set y0 [lindex $boost_y 0]
+rect metal1 [expr {$x - 0.115}] [expr {$y0 + 0.05}] [expr {$x + 0.25}] $ctrl_y
+rect via1 [expr {$x - 0.0625}] [expr {$y0 + 0.1}] [expr {$x + 0.1975}] [expr {$y0 + 0.36}]
+rect metal2 [expr {$boost_up - 0.2}] $y0 [expr {$x + 0.25}] [lindex $boost_y 1]
+rect metal2 [expr {$boost_up - 0.2}] [lindex $out(xrbo) 1] [expr {$boost_up + 0.2}] [lindex $boost_y 1]
+cut via2 $boost_up [expr {$y0 + 0.06}] [expr {[lindex $boost_y 1] - 0.06}]
+
+# steer from xmpd's drain up to the run, raised clear of the vdd track
+set x [expr {$fet(xmpd) + 0.22}]
+rect metal1 [expr {$x - 0.115}] [expr {$ctrl_y - 0.5}] [expr {$x + 0.68}] [expr {$ctrl_y + 0.5}]
+rect metal1 [expr {$x + 0.18}] [expr {$ctrl_y - 0.5}] [expr {$x + 0.68}] [expr {$steer_y2 + 0.56}]
+rect metal4 [expr {$x + 0.12}] $steer_y1 [expr {$x + 0.74}] [expr {$steer_y2 + 0.56}]
+stack 1 4 [expr {$x + 0.24}] [expr {$steer_y2 - 0.24}] [expr {$x + 0.62}] [expr {$steer_y2 + 0.5}]
+
+# pin pull-downs, gates on vdd, drains out right and up to their pin tracks
+set pd_w [param pin_pd w]
+set pd_half [expr {[param pin_pd l] / 2.0 + 0.145}]
+set pd_first [expr {$fet(xmpd) + 1.3 + $pd_half}]
+set pd_pitch [expr {2.0 * $pd_half + 1.5}]
+set column 0
+foreach {name track} {xpden en xpdlp lp xpdhg hg} {
+    set x [expr {$pd_first + $column * $pd_pitch}]
+    incr column
+    logic_fet $name pin_pd $x
+    set y1 [expr {$ctrl_y - $pd_w / 2.0}]
+    set y2 [expr {$ctrl_y + $pd_w / 2.0}]
+    to_rail [expr {$x - $pd_half}] $y2
+    set dx [expr {$x + $pd_half}]
+    rect metal1 [expr {$dx - 0.115}] $y1 [expr {$dx + 0.6}] $y2
+    rect metal1 [expr {$dx + 0.3}] $y1 [expr {$dx + 0.6}] [lindex [set ${track}_track] 1]
+    track_via [expr {$dx + 0.45}] [set ${track}_track]
+    set drain($track) [expr {$dx + 0.45}]
+    rect metal1 [expr {$x - 0.3}] [expr {$y2 + 0.16}] [expr {$x + 0.3}] [lindex $vdd_track 1]
+    track_via $x $vdd_track
+}
+set cx2 [expr {$dx + 2.2}]
+
+# tap ring with its vss rail, tied east to the Cst plate
+tap_ring $cx1 $cy1 $cx2 $cy2
+rect metal1 $cx1 $cy1 $cx2 $rail_top
+rect metal1 [expr {$cx2 - 0.6}] $cy1 $cx2 $cy2
+for {set x [expr {$cx1 + 1.0}]} {$x < $cx2} {set x [expr {$x + 4.0}]} {
+    rect mcon [expr {$x - 0.3}] [expr {$cy1 + 0.215}] [expr {$x + 0.3}] [expr {$cy1 + 0.385}]
+}
+stack 1 3 [expr {$cx2 - 0.5}] 36.7 [expr {$cx2 - 0.1}] 37.3
+rect metal3 [expr {$cx2 - 0.56}] 36.64 [expr {$cst_x + 0.5}] 37.36
+
+# metal2 tracks, en from its strap and vdd from the bar above
+rect metal2 61.5 [lindex $en_track 0] [expr {$drain(en) + 0.2}] [lindex $en_track 1]
+rect metal2 [expr {$fet(xmpd) - 0.2}] [lindex $hg_track 0] [expr {$drain(hg) + 0.2}] [lindex $hg_track 1]
+rect metal2 [expr {$fet(xmbl) - 0.2}] [lindex $lp_track 0] [expr {$drain(lp) + 0.2}] [lindex $lp_track 1]
+rect metal2 63.2 [lindex $vdd_track 0] [expr {$pd_first + 2 * $pd_pitch + 0.3}] [lindex $vdd_track 1]
+rect metal2 63.2 [lindex $vdd_track 0] 63.8 $vdd_y2
+
+# ------------------------------------------------------------ westward tracks
+# boost down to xmsw3's side bar, en from its strap down to xmref's.
+rect metal3 [expr {$boost_x - 0.25}] [lindex $boost_y 0] [expr {$boost_up + 0.2}] [lindex $boost_y 1]
+rect metal3 [expr {$boost_x - 0.25}] $sw_bus_bottom [expr {$boost_x + 0.25}] [lindex $boost_y 1]
+rect metal3 [expr {$en_x - 0.25}] [lindex $en_y 0] 62.5 [lindex $en_y 1]
+rect metal3 [expr {$en_x - 0.25}] $sw_bus_bottom [expr {$en_x + 0.25}] [lindex $en_y 1]
+cut via2 62.0 [expr {[lindex $en_y 0] + 0.06}] [expr {[lindex $en_y 1] - 0.06}]
 
 # ------------------------------------------------------------ switch block --
-# Cb1's damping resistor, its switch and the steer pull-down sit right of
-# Cb1, the switch and pull-down in a tap ring of their own.
+# Cb1's damping resistor and its switch sit right of Cb1, the switch in a
+# tap ring of its own.
 set rdamp_x [expr {max([lindex [bottom xcb1] 2] + 3.2, $cst_x - 5.5)}]
 set msw_x   [expr {$rdamp_x + 9.2}]
-set mpd_x   [expr {$msw_x - 3.8}]
 set msw_y   9.0
-set mpd_y   8.0
 set msw_nf  [param msw nf]
 set msw_w   [param msw w]
-set mpd_w   [param mpd w]
 
 resistor xrdamp rdamp $rdamp_x [expr {$msw_y + 3.0}]
 lassign [pad xrdamp 1 5.69] x1 y1 x2 y2
@@ -565,7 +748,7 @@ for {set k 0} {$k <= $msw_nf} {incr k} {
     stripe_via [stripe_x $msw_x $msw_nf $k] {*}[expr {$k % 2 ? $bbank : $bvss}]
 }
 set msw_reach [reach $msw_nf]
-set msw_half [expr {$msw_nf * 0.24 + 0.115}]
+set msw_half [half $msw_nf]
 gate_buses $msw_y $msw_w [expr {$msw_x - $msw_reach}] [expr {$msw_x + $msw_half}]
 set jtop [expr {$msw_y + $msw_w / 2.0 + 2.0}]
 set jx [expr {$msw_x - $msw_reach + 0.25}]
@@ -573,21 +756,11 @@ rect metal1 [expr {$jx - 0.25}] [expr {$msw_y - $msw_w / 2.0 - 0.86}] [expr {$jx
 stack 1 4 [expr {$jx - 0.19}] [expr {$jtop - 0.7}] [expr {$jx + 0.19}] [expr {$jtop - 0.06}]
 rect metal2 [expr {$x1 + 0.1}] {*}[lindex $bbank 0] [expr {$msw_x + $msw_half}] [lindex $bbank 1]
 
-place xmpd nfet_01v8 $mpd_x $mpd_y [list w $mpd_w l [param mpd l] nf 1 guard 0]
-set mpd_top [expr {$mpd_y + $mpd_w / 2.0}]
-set mpd_bottom [expr {$mpd_y - $mpd_w / 2.0}]
-rect metal1 [stripe_x $mpd_x 1 1] [expr {$mpd_y - 0.3}] $jx [expr {$mpd_y + 0.3}]
-rect metal1 [expr {$mpd_x - 0.145}] [expr {$mpd_top + 0.16}] [expr {$mpd_x + 0.145}] [expr {$mpd_top + 2.5}]
-rect metal1 [expr {$mpd_x - 0.145}] [expr {$mpd_bottom - 0.16}] [expr {$mpd_x + 0.145}] [expr {$mpd_bottom - 0.7}]
-set left [stripe_x $mpd_x 1 0]
-rect metal1 [expr {$left - 0.15}] [expr {$mpd_bottom + 0.05}] [expr {$left + 0.15}] [expr {$mpd_top - 0.05}]
-rect via1 [expr {$left - 0.13}] [expr {$mpd_bottom + 0.1}] [expr {$left + 0.13}] [expr {$mpd_top - 0.1}]
-
-set ring_b [list [expr {$mpd_x - 1.6}] [expr {$msw_y - 4.4}] \
+set ring_b [list [expr {$jx - 1.6}] [expr {$msw_y - 4.4}] \
     [expr {$msw_x + $msw_half + 1.4}] [expr {$msw_y + 5.6}]]
 tap_ring {*}$ring_b
 set rx2 [lindex $ring_b 2]
-rect metal2 [expr {$left - 0.2}] [lindex $bvss 0] [expr {$rx2 - 0.1}] [lindex $bvss 1]
+rect metal2 [expr {[stripe_x $msw_x $msw_nf 0] - 0.2}] [lindex $bvss 0] [expr {$rx2 - 0.1}] [lindex $bvss 1]
 ring_tie [expr {$rx2 - 0.45}] [expr {[lindex $bvss 0] + 0.1}] [expr {$rx2 - 0.15}] [expr {[lindex $bvss 1] - 0.1}]
 
 # steer down from the Cst plate to the switch gate
@@ -615,28 +788,39 @@ rect metal3 [expr {$vx - 0.56}] [expr {$ry2 + 0.04}] [expr {$vx + 1.5}] [expr {[
 join_plates metal3 xcst xccas1
 
 # ------------------------------------------------------------ labels --------
-pin g     metal1 10 [expr {$bus_bottom}] 11 [expr {$bus_bottom + 0.7}]
-pin rfin  metal3 {*}[lrange [bottom xci1] 0 1] [expr {[lindex [bottom xci1] 0] + 1}] [expr {[lindex [bottom xci1] 1] + 1}]
-pin d     metal2 20 [lindex $d_rail 0] 21 [lindex $d_rail 1]
-pin s1    metal2 10 [lindex $s1_rail 0] 11 [lindex $s1_rail 1]
-pin vss   metal2 10 [lindex $vss_rail 0] 11 [lindex $vss_rail 1]
-pin out   metal2 [expr {$m2_x - 1}] [lindex $top_rail 0] [expr {$m2_x + 1}] [lindex $top_rail 1]
-pin rfout metal3 {*}[lrange [bottom xco1] 0 1] [expr {[lindex [bottom xco1] 0] + 1}] [expr {[lindex [bottom xco1] 1] + 1}]
-pin vdd   metal2 [expr {$m4_x - 1}] [lindex $top_rail 0] [expr {$m4_x + 1}] [lindex $top_rail 1]
-pin iref  metal1 51.0 32.6 51.5 33.2
-pin hg    metal1 [expr {$mpd_x - 0.1}] [expr {$mpd_top + 0.8}] [expr {$mpd_x + 0.1}] [expr {$mpd_top + 1.3}]
+lassign [bottom xci1] x1 y1
+lassign [bottom xco1] ox1 oy1
+set labels [list \
+    rfin  metal3 $x1 $y1 [expr {$x1 + 1}] [expr {$y1 + 1}] \
+    s1    metal2 10 [lindex $s1_rail 0] 11 [lindex $s1_rail 1] \
+    out   metal2 [expr {$m2_x - 1}] [lindex $top_rail 0] [expr {$m2_x + 1}] [lindex $top_rail 1] \
+    rfout metal3 $ox1 $oy1 [expr {$ox1 + 1}] [expr {$oy1 + 1}] \
+    en    metal2 [expr {$drain(en) - 1.2}] [lindex $en_track 0] [expr {$drain(en) - 0.4}] [lindex $en_track 1] \
+    lp    metal2 [expr {$drain(lp) - 1.2}] [lindex $lp_track 0] [expr {$drain(lp) - 0.4}] [lindex $lp_track 1] \
+    hg    metal2 [expr {$drain(hg) - 1.2}] [lindex $hg_track 0] [expr {$drain(hg) - 0.4}] [lindex $hg_track 1] \
+    iref  metal2 [expr {$rb1_x - 2.0}] [lindex $d_rail 0] [expr {$rb1_x - 1.0}] [lindex $d_rail 1] \
+    vdd   metal2 [expr {$m4_x - 1}] [lindex $top_rail 0] [expr {$m4_x + 1}] [lindex $top_rail 1] \
+    vss   metal2 10 [lindex $sw_vss 0] 11 [lindex $sw_vss 1] \
+    g     metal1 10 $bus_bottom 11 [expr {$bus_bottom + 0.7}] \
+    d     metal2 20 [lindex $d_rail 0] 21 [lindex $d_rail 1]]
+foreach {net layer x1 y1 x2 y2} $labels {
+    pin $net $layer $x1 $y1 $x2 $y2
+}
 
 # ------------------------------------------------------------ output --------
+# The abstract hides everything but the ports. Magic's full rules follow
+# for the log: the DRC style loads a CIF style of its own, so the GDS is
+# written before it.
 select top cell
 gds write $out_dir/gamma_boost_core.gds
+lef write $out_dir/gamma_boost_core.lef -hide
 
-# Magic's full rules, printed for the log. The DRC style loads a CIF style
-# of its own, so the GDS is written before it.
 drc style drc(full)
 drc check
 drc catchup
 puts "DRC errors: [drc list count total]"
 foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] [lrange $boxes 0 1]"
+    set places [lmap box [lrange $boxes 0 2] {lmap value $box {format %.2f [expr {$value / 200.0}]}}]
+    puts "  $why: [llength $boxes] $places"
 }
 quit -noprompt
