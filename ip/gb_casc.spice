@@ -24,10 +24,11 @@ xm2 out vcas d vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24
 xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=52 nf=13
 + ad=8.12 as=8.12 pd=60.06 ps=60.06
 
-* steer feed, 80 kohm and 0.5 pF, about 40 ns to settle, and 22 uA from the
-* en driver while the pull-down is on. It is taken from en beside xrcas,
-* not from vcas, so the pull-down current never flows in xrcas.
-xrst en steer vss sky130_fd_pr__res_high_po_0p35 l=85
+* steer feed, 40 kohm and 0.5 pF, and 45 uA from the en driver while the
+* pull-down is on. At 80 kohm the high-linearity edge took 280 ns to settle
+* at ss_hot. It is taken from en beside xrcas, not from vcas, so the
+* pull-down current never flows in xrcas.
+xrst en steer vss sky130_fd_pr__res_high_po_0p35 l=42.5
 xcst steer vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * steer pull-down, on in high gain whatever level drives hg
