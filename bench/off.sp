@@ -42,7 +42,7 @@ xdut  rfin s1 out rfout en lp hg iref vdd 0 gamma_boost_core
 xmix  rfout lop 0 bbp bbm 0   gb_mixer
 
 * Eight cases: the reference left on or off, lp and hg each low and high.
-* Each writes off_REF_LP_HG.raw.
+* Each writes off_REF_LP_HG.raw. A ninth leaves every control pin open.
 .control
 set num_threads=1
 set filetype=binary
@@ -60,5 +60,15 @@ foreach ref 1 0
     end
   end
 end
+
+* every control pin left open, reference on
+alterparam ref_level = 1
+reset
+alter ren r = 1e12
+alter rlp r = 1e12
+alter rhg r = 1e12
+tran 2n 2u
+linearize i(vsup) i(vref)
+write off_open.raw i(vsup) i(vref)
 .endc
 .end

@@ -40,8 +40,17 @@ set window {1.8e-6 2.0e-6}
             }
         }
     }
+
+    # every control pin open, reference on, printed beside the rows
+    set plot [::meas::find_plot \
+        [::meas::read_raw [file join $folder off_open.raw]] "Transient Analysis (linearized)"]
+    set time [::meas::real_vector $plot time]
+    set open [expr {-[::meas::average $time [::meas::real_vector $plot i(vsup)] {*}$window]}]
+    lappend lines [format "pins open, reference on: vdd %.4g uA" [expr {$open * 1e6}]]
+
     puts [join $lines \n]
     list \
         off_vdd_ua [expr {1e6 * [tcl::mathfunc::max {*}[dict get $worst vdd]]}] \
-        off_ref_ua [expr {1e6 * [tcl::mathfunc::max {*}[dict get $worst ref]]}]
+        off_ref_ua [expr {1e6 * [tcl::mathfunc::max {*}[dict get $worst ref]]}] \
+        off_open_ua [expr {1e6 * abs($open)}]
 }

@@ -1,4 +1,4 @@
-off_R_L_H.raw for meas.test, made by tests/cases/off_case.cir
+off_R_L_H.raw and off_open.raw for meas.test, made by tests/cases/off_case.cir
 * ----------------------------------------------------------------------------
 * off_case.cir  known supply and reference currents for post_off.tcl
 * ----------------------------------------------------------------------------
@@ -38,6 +38,13 @@ foreach ref 1 0
     end
   end
 end
+
+* every pin open: 0.25 uA
+alterparam rv = 7.2e6
+reset
+tran 2n 2u
+linearize i(vsup) i(vref)
+write off_open.raw i(vsup) i(vref)
 .endc
 
 .end
