@@ -37,6 +37,8 @@ set size {
     rbo    {l 85   type 0p35 split 2}
     rhold  {l 20.6 type 0p35}
     rdamp  {l 2    type 5p73}
+    rsn    {l 2    type 5p73}
+    csn    {w 4    l 4}
 }
 
 # Ports in the schematic's order. Other labels (g, d) are probes only.
@@ -495,6 +497,24 @@ foreach x [list [expr {$m2_x - 4.5}] $m2_x [expr {$m2_x + 4.5}]] {
     rect metal2 [expr {$x - 0.75}] [lindex $top_rail 0] [expr {$x + 0.75}] [expr {$obar_y2 - 0.1}]
     stack 2 4 [expr {$x - 0.69}] [expr {$obar_y1 + 0.26}] [expr {$x + 0.69}] [expr {$obar_y2 - 0.26}]
 }
+
+# ------------------------------------------------------------ snubber -------
+# Rsn lies along x inside the ring, left of M2, with its east end on M2's
+# drain rail. Csn covers the east half with its metal3 plate on vss, which
+# joins the vss sheet at the ring's top.
+set rsn_x 7.4
+set rsn_y 38.9
+resistor xrsn rsn $rsn_x $rsn_y 1
+lassign [pad xrsn 1 1.6] x1 y1 x2 y2
+rect via1 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+rect metal2 $x1 $y1 $x2 $y2
+rect metal2 $x1 [lindex $top_rail 0] [expr {$m2_x - [half [param m2 nf]]}] $y2
+
+cap xcsn csn 6.5 42.5
+lassign [pad xrsn 0 1.6] x1 y1 x2 y2
+stack 1 4 [expr {$x1 + 0.15}] [expr {$y1 + 0.4}] [expr {$x1 + 0.95}] [expr {$y2 - 0.4}]
+rect metal4 [expr {$x1 + 0.09}] [expr {$y1 + 0.34}] [expr {[lindex [plate xcsn] 0] + 0.1}] [expr {$y2 - 0.34}]
+rect metal3 [expr {$ring_x1 + 0.3}] 41.9 [expr {[lindex [bottom xcsn] 0] + 0.5}] [expr {$ring_y2 - 0.6}]
 
 # ------------------------------------------------------------ vdd -----------
 # Decoupling tops join in a metal4 bar along the top edge. metal5 takes vdd
