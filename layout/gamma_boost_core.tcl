@@ -33,7 +33,7 @@ set size {
     rb1    {l 1.17 type 0p35}
     rb2    {l 10   type 0p35}
     rcas   {l 1.2  type 0p35}
-    rst    {l 85   type 0p35 split 2}
+    rst    {l 42.5 type 0p35}
     rbo    {l 85   type 0p35 split 2}
     rhold  {l 20.6 type 0p35}
     rdamp  {l 2    type 5p73}
@@ -605,10 +605,11 @@ set jumper_x [expr {$m4_x + [reach [param m4 nf]] - 0.25}]
 stack 1 4 [expr {$jumper_x - 0.19}] [expr {$steer_y1 + 0.1}] [expr {$jumper_x + 0.19}] [expr {$steer_y2 - 0.1}]
 
 # ------------------------------------------------------------ feeds ---------
-# The 80 kohm feeds from en lie along x under the control ring, each as two
-# segments in series: the upper one from the en strap at the left, the
-# lower one back from the right end to its output at the left. The strap
-# also takes Rcas's top end.
+# The feeds from en lie along x under the control ring, each from the en
+# strap at the left, which also takes Rcas's top end. The 80 kohm boost
+# feed is two segments in series, the lower one back from the right end to
+# its output at the left. The steer feed is one segment, its output at the
+# right end beside Cst.
 set feed_x  61.2
 set feed_dy 2.1
 set feeds {
@@ -616,12 +617,17 @@ set feeds {
     xrbo rbo 26.8
 }
 foreach {name key y} $feeds {
-    set l [expr {double([param $key l]) / [param $key split]}]
+    set split [param $key split 1]
+    set l [expr {double([param $key l]) / $split}]
     set x [expr {$feed_x + $l / 2.0 + 2.05}]
-    resistor ${name}_a $key $x $y 1
-    resistor ${name}_b $key [expr {$x + 2.6}] [expr {$y - $feed_dy}] 1
-    lassign [pad ${name}_a 0] x1 y1 x2 y2
+    set first [expr {$split == 1 ? $name : "${name}_a"}]
+    resistor $first $key $x $y 1
+    lassign [pad $first 0] x1 y1 x2 y2
     rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
+    set out($name) [pad $first 1]
+    if {$split == 1} continue
+
+    resistor ${name}_b $key [expr {$x + 2.6}] [expr {$y - $feed_dy}] 1
     lassign [pad ${name}_a 1] x1 y1 x2 y2
     lassign [pad ${name}_b 1] bx1 by1 bx2 by2
     rect metal1 [expr {$x2 - 0.8}] $by1 [expr {$bx1 + 0.8}] $y2
@@ -631,7 +637,7 @@ rect metal2 61.5 $y1 62.5 [expr {$rcas_top + 0.8}]
 rect metal1 $rcas_x $rcas_top 62.5 [expr {$rcas_top + 0.7}]
 rect via1 61.6 [expr {$rcas_top + 0.1}] 62.4 [expr {$rcas_top + 0.6}]
 
-set cst_x [expr {max([lindex [pad xrst_a 1] 2] + 1.5, $vcas_x + 2.5)}]
+set cst_x [expr {max([lindex $out(xrst) 2] + 1.5, $vcas_x + 2.5)}]
 cap xcst cst $cst_x 27.0 bottom
 rect metal4 [expr {$jumper_x - 0.27}] $steer_y1 [expr {[lindex [plate xcst] 2] - 1.0}] $steer_y2
 
@@ -639,8 +645,8 @@ rect metal4 [expr {$jumper_x - 0.27}] $steer_y1 [expr {[lindex [plate xcst] 2] -
 lassign $out(xrst) x1 y1 x2 y2
 stack 1 4 [expr {$x1 + 0.5}] [expr {$y1 + 0.1}] [expr {$x1 + 1.5}] [expr {$y2 - 0.1}]
 rect metal4 [expr {$x1 + 0.44}] [expr {$y1 + 0.04}] [expr {$x1 + 1.56}] $steer_y2
-set boost_up [expr {$x1 + 2.4}]
 lassign $out(xrbo) x1 y1 x2 y2
+set boost_up [expr {$x1 + 2.4}]
 rect metal1 $x2 $y1 [expr {$boost_up + 0.4}] $y2
 cut via1 $boost_up [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
 
