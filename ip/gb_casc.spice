@@ -19,10 +19,11 @@ xccas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xm2 out vcas d vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24
 + ad=13.92 as=15.08 pd=102.96 ps=111.54
 
-* M4 steering device, 13 x 4 um, W4/W2 of 0.54 for about 3.8 dB of split,
-* the rest of the step comes from the damped Cb1 branch
-xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=52 nf=13
-+ ad=8.12 as=8.12 pd=60.06 ps=60.06
+* M4 steering device, 17 x 4 um, W4/W2 of 0.71 for about 4.7 dB of split,
+* the rest of the step comes from the damped Cb1 branch. The width ratio
+* carries most of the step because it moves less over the corners.
+xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=68 nf=17
++ ad=10.44 as=10.44 pd=77.22 ps=77.22
 
 * steer feed, 40 kohm and 0.5 pF, and 45 uA from the en driver while the
 * pull-down is on. At 80 kohm the high-linearity edge took 280 ns to settle

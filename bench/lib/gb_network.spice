@@ -4,9 +4,9 @@
 
 * ------------------------------------------------------------ values --------
 .param freq_rf = 2.45e9
-.param lg_h    = 6.45e-9
+.param lg_h    = 5.3e-9
 .param lp_h    = 1.0e-9
-.param ls_h    = 3.0e-9
+.param ls_h    = 2.8e-9
 .param ld_h    = 4.0e-9
 .param cpad_f  = 100e-15
 .param q_wire  = 30
