@@ -10,9 +10,9 @@
 .subckt gb_bias iref g en vss
 
 * ------------------------------------------------------------ mirror --------
-* Mc, one 4.7 um finger, at M2's current density for 240 uA, so Mb's drain
-* sits within about 30 mV of d
-xmc iref en drep vss sky130_fd_pr__nfet_01v8 l=0.15 w=4.7 nf=1
+* Mc, one 4.7 um finger at M2's length, at M2's current density for 240 uA,
+* so Mb's drain sits within about 30 mV of d
+xmc iref en drep vss sky130_fd_pr__nfet_01v8 l=0.18 w=4.7 nf=1
 + ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * Mb two 4 um fingers against 48 in M1 and M3, ratio 1:24, drawn inside

@@ -15,15 +15,17 @@ xrcas en vcas vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xccas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xccas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* M2 cascode, 24 x 4 um, wide for low vgs so d keeps headroom at ss_hot
-xm2 out vcas d vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24
+* M2 cascode, 24 x 4 um, wide for low vgs so d keeps headroom at ss_hot.
+* L is 0.18 um because the tank's impedance reaches d through M2's output
+* resistance. At 0.15 um it raised d's impedance in high gain by an amount
+* that followed the corner, which spread the gain step by 0.8 dB.
+xm2 out vcas d vss sky130_fd_pr__nfet_01v8 l=0.18 w=96 nf=24
 + ad=13.92 as=15.08 pd=102.96 ps=111.54
 
-* M4 steering device, 17 x 4 um, W4/W2 of 0.71 for about 4.7 dB of split,
-* the rest of the step comes from the damped Cb1 branch. The width ratio
-* carries most of the step because it moves less over the corners.
-xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.15 w=68 nf=17
-+ ad=10.44 as=10.44 pd=77.22 ps=77.22
+* M4 steering device, 18 x 4 um at M2's length, W4/W2 of 0.75 for about
+* 4.9 dB of split, the rest of the step comes from the damped Cb1 branch
+xm4 vdd steer d vss sky130_fd_pr__nfet_01v8 l=0.18 w=72 nf=18
++ ad=10.44 as=11.6 pd=77.22 ps=85.8
 
 * steer feed, 40 kohm and 0.5 pF, and 45 uA from the en driver while the
 * pull-down is on. At 80 kohm the high-linearity edge took 280 ns to settle

@@ -11,14 +11,13 @@
 * larger Cb0 cut the high-gain real part at g and with it the match.
 xcb0 g vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* Cb1 switched, 0.53 pF in series with 186 ohm of poly and the switch, so
+* Cb1 switched, 0.82 pF in series with 186 ohm of poly and the switch, so
 * the branch takes part of the input power in high linearity and lowers
-* the gate swing, which lifts that mode's IIP3 by about 3 dB. Its 220 ohm
-* is near 1.8 times the MIM's 122 ohm of reactance, where the branch's
-* conductance barely moves when the poly and MIM corners move together
-* (within 4 %, against 15 % for a 1.6 pF branch). Its susceptance is that
-* of about 125 fF.
-xcb1   g    damp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* the gate swing, which lifts that mode's IIP3 by about 3.5 dB. Its 220
+* ohm against the MIM's 80 ohm of reactance keeps the branch's conductance
+* within about 8 % when the poly and MIM corners move together, against
+* 15 % for the earlier 1.6 pF. Its susceptance is that of about 100 fF.
+xcb1   g    damp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrdamp damp bank vss sky130_fd_pr__res_high_po_5p73 l=2
 
 * switch, 6 x 4 um, about 33 ohm, small beside the resistor so the loss
