@@ -26,13 +26,14 @@ xmref mbs en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=12
 + ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * ------------------------------------------------------------ loop ----------
-* Divider from the pin to Mb's gate, about 22 and 54 kohm. It holds the
+* Divider from the pin to Mb's gate, about 15 and 36 kohm. It holds the
 * pin 0.3 to 0.4 V above the gate, which keeps Mc in saturation at ff_cold
-* and the pin 0.3 V below vdd at 1.62 V. Its 16 uA leaves the pin beside
-* Mb, and its spread moves the ratio by under 2 %. Larger resistors slow
-* the charging of g through xrls in power-down.
-xrls iref ref vss sky130_fd_pr__res_high_po_0p35 l=24
-xrdiv ref mbs vss sky130_fd_pr__res_high_po_0p35 l=57
+* and the pin 0.3 V below vdd at 1.62 V. Its 24 uA leaves the pin beside
+* Mb, and its spread moves the ratio by under 3 %. In power-down g and the
+* 4.7 pF of Ci charge to the pin's level through xrls, so a larger divider
+* leaves a charging current in the off bench's window.
+xrls iref ref vss sky130_fd_pr__res_high_po_0p35 l=16
+xrdiv ref mbs vss sky130_fd_pr__res_high_po_0p35 l=38
 
 * 0.25 pF on the pin, which sets the loop's crossover near 60 MHz
 xcpin iref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
