@@ -39,12 +39,15 @@ xrdiv ref mbs vss sky130_fd_pr__res_high_po_0p35 l=38
 xcpin iref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * ------------------------------------------------------------ filter --------
-* noise filter, 2 kohm and 2 pF, corner near 40 MHz
+* noise filter, 2 kohm and 2 pF after the divider's 10 kohm, corner near
+* 7 MHz
 xrb1 ref bias vss sky130_fd_pr__res_high_po_0p35 l=1.17
 xcn1 bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn2 bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* Rb2 to g, 10 kohm, keeps its noise and the load on g small
-xrb2 bias g vss sky130_fd_pr__res_high_po_0p35 l=10
+* Rb2 to g, 7 kohm. Ci's 4.7 pF charges through it and the divider, and at
+* 10 kohm the bias at ss_hot was still moving 1 % in the tran bench's
+* settling check. 7 kohm costs 0.03 dB of noise figure at ss_hot.
+xrb2 bias g vss sky130_fd_pr__res_high_po_0p35 l=6.5
 
 .ends gb_bias
