@@ -9,8 +9,8 @@ foreach library {raw post rf tone iip3 fit netlist} {
 }
 
 # ------------------------------------------------------------ options -------
-# --terms plain drops M1's body terms and both output conductances, to show
-# what they are worth. --levels adds high-gain two-tone runs at more input
+# --terms plain drops the body terms and output conductances of both halves,
+# to show what they are worth. --levels adds high-gain two-tone runs at more input
 # powers per tone for the datasheet's curve.
 set options [dict create terms full levels {} twotone yes]
 foreach {key value} $argv {
@@ -36,10 +36,17 @@ set baseLevel  -30.0
 set sourceOhms 50.0
 set omega      [expr {2.0 * acos(-1) * $frequency}]
 
-# Sweep sizes, which pair.sp must match: g and s1 over +-120 mV in 20 mV
-# steps, d over +-50 mV in 10 mV steps.
+# Levels of the hg and lp pins in each mode. The two-tone runs HG and HL.
+set modes    {hg hl lp}
+set pinLevel {hg {1 0} hl {0 0} lp {1 1}}
+
+# A half below this share of the pair's current is modelled by its
+# capacitances alone (M3 in LP, with its source switch open).
+set idleShare 0.01
+
+# Grid size, which pair.sp must match: g and both sources over +-120 mV in
+# 20 mV steps.
 set gridSteps 13
-set drainSteps 11
 
 # ------------------------------------------------------------ helpers -------
 proc environment {name} {
@@ -113,9 +120,11 @@ proc printed {log names} {
     return $result
 }
 
-proc setup_lines {header netlist parameters {nodes {}}} {
-    set lines [list "* setup.spice  written by bench/model.tcl" \
-        ".include $header" ".include $netlist"]
+proc setup_lines {header netlists parameters {nodes {}}} {
+    set lines [list "* setup.spice  written by bench/model.tcl" ".include $header"]
+    foreach netlist $netlists {
+        lappend lines ".include $netlist"
+    }
     dict for {node value} $nodes {
         lappend lines ".nodeset v($node)=$value"
     }
@@ -166,6 +175,117 @@ proc two_tone_record {path} {
     return $result
 }
 
+# Parameters of the gain and two-tone decks in one mode.
+proc mode_parameters {mode {extra {}}} {
+    lassign [dict get $::pinLevel $mode] hg lp
+    dict merge [dict create network 1 mode_hg $hg mode_lp $lp] $extra
+}
+
+# Polynomial terms of one half. Its current and first derivatives are the
+# device's own at the point (op and AC real parts), so the model's gain
+# rests on them, and the grid with d held gives the higher orders. On the
+# grid vds moves with the source exactly as vbs does, so the body slope
+# there is gmb + gds.
+proc fit_half {rows sourceColumn currentColumn vg0 vs0 i0 gm gmb gds} {
+    set vList {}; set uList {}; set iList {}
+    foreach row $rows {
+        set vg [lindex $row 1]
+        set vs [lindex $row $sourceColumn]
+        lappend vList [expr {($vg - $vs) - ($vg0 - $vs0)}]
+        lappend uList [expr {$vs0 - $vs}]
+        lappend iList [lindex $row $currentColumn]
+    }
+    set fit [::meas::derivatives2 $vList $uList $iList 5 \
+        [dict create {0 0} $i0 {1 0} $gm {0 1} [expr {$gmb + $gds}]]]
+    dict create \
+        i0    $i0 \
+        gm    $gm \
+        gm2   [dict get $fit {2 0}] \
+        gm3   [dict get $fit {3 0}] \
+        gmb   $gmb \
+        gmb2  [dict get $fit {0 2}] \
+        gmb3  [dict get $fit {0 3}] \
+        gmx   [dict get $fit {1 1}] \
+        gmx21 [dict get $fit {2 1}] \
+        gmx12 [dict get $fit {1 2}] \
+        gds   $gds
+}
+
+# Sweeps of the pair about one mode's operating point and the model's
+# coefficients there. Returns the coefficients and the drain currents read
+# at the point.
+proc fit_mode {folder header pairPath mode op} {
+    set log [run_deck [file join $folder pair_$mode] pair.sp \
+        [setup_lines $header [list $pairPath] [dict create \
+            vg0 [dict get $op g] vs1_0 [dict get $op s1] \
+            vs3_0 [dict get $op s3] vd0 [dict get $op d]]]]
+    set names {i1_op i3_op}
+    foreach half {1 3} {
+        foreach name {gg sg dg gs ss ds gd sd dd} {
+            lappend names y${half}_$name
+        }
+        lappend names g${half}_dg g${half}_ds g${half}_dd
+    }
+    set printedValues [dict create]
+    foreach name $names value [printed $log $names] {
+        dict set printedValues $name $value
+    }
+    set currents [dict create m1 [dict get $printedValues i1_op] \
+        m3 [dict get $printedValues i3_op]]
+    set dcRows [::meas::read_table [file join $folder pair_$mode pair_dc.txt] 6 \
+        [expr {$::gridSteps * $::gridSteps}]]
+
+    # The polynomial of a half that carries almost nothing is the error of a
+    # fit to an exponential, so its value and slope at the point are noise.
+    # With M3's switch open that noise alone would set s3, so such a half
+    # keeps its capacitances and drops its current.
+    set idle [::meas::idle_halves $currents $::idleShare]
+    set coefficients [dict create vg0 [dict get $op g] vs1_0 [dict get $op s1] \
+        vs3_0 [dict get $op s3] vd0 [dict get $op d]]
+    foreach half {m1 m3} index {1 3} sourceColumn {2 3} currentColumn {4 5} {
+        # gm from the gate column, gds from the drain's, and the source
+        # column holds -(gm + gmb + gds)
+        set gm  [dict get $printedValues g${index}_dg]
+        set gds [dict get $printedValues g${index}_dd]
+        set gmb [expr {-[dict get $printedValues g${index}_ds] - $gm - $gds}]
+        set terms [fit_half $dcRows $sourceColumn $currentColumn [dict get $op g] \
+            [dict get $op [expr {$half eq "m1" ? "s1" : "s3"}]] \
+            [dict get $currents $half] $gm $gmb $gds]
+        dict for {name value} $terms {
+            if {$half in $idle} {
+                set value 0.0
+            }
+            dict set coefficients ${name}_$half $value
+        }
+    }
+
+    if {[dict get $::options terms] eq "plain"} {
+        foreach half {m1 m3} {
+            foreach name {gmb gmb2 gmb3 gmx gmx21 gmx12 gds} {
+                dict set coefficients ${name}_$half 0.0
+            }
+        }
+    }
+
+    # Capacitance matrix of each half, y_xy being the current at x for a
+    # volt at y. The kit's charge model is not reciprocal (in saturation the
+    # drain sees about -30 fF from the source, the source nothing from the
+    # drain), and no set of two-terminal capacitors gives both couplings.
+    foreach half {1 3} {
+        foreach name {gg gs gd sg ss sd dg ds dd} {
+            dict set coefficients c${half}_$name \
+                [expr {[dict get $printedValues y${half}_$name] / $::omega}]
+        }
+        foreach terminal {g s d} {
+            set value [dict get $coefficients c${half}_$terminal$terminal]
+            if {!($value > 0)} {
+                error "$mode: M$half's own capacitance at $terminal reads [format %.3g $value] F"
+            }
+        }
+    }
+    dict create coefficients $coefficients currents $currents idle $idle
+}
+
 ::meas::report model {
     set folder  [file normalize [environment SIGNOFF_DIR]]
     set header  [file normalize [environment SIGNOFF_HEADER]]
@@ -180,121 +300,26 @@ proc two_tone_record {path} {
 
     # ------------------------------------------------------------ split -----
     set core  [::meas::read_subckt $netlist $coreName]
-    set split [::meas::split_pair $core]
+    set source3 [::meas::find_net \
+        [::meas::subckt_nets [dict get $core head] [dict get $core body]] s3]
+    set split [::meas::split_pair $core g s1 $source3 vss]
     set pairPath [file join $folder pair.spice]
     write_file $pairPath [join [list \
         "* pair.spice  M1 and M3 of the extracted core, written by bench/model.tcl" \
         [::meas::pair_subckt gb_pair_m1 [dict get $split m1]] \
         [::meas::pair_subckt gb_pair_m3 [dict get $split m3]]] \n]
 
-    # ------------------------------------------------------------ transistors
-    foreach mode {hg hl} level {1 0} {
-        set log [run_deck [file join $folder transistor_$mode] gain.sp \
-            [setup_lines $header $netlist [dict create network 1 mode_hg $level]]]
-        lassign [printed $log {op_g op_s1 op_d gain_db}] \
-            opG($mode) opS($mode) opD($mode) transistorGain($mode)
-    }
-
-    # ------------------------------------------------------------ sweeps ----
-    set log [run_deck [file join $folder pair] pair.sp \
-        [setup_lines $header $pairPath [dict create \
-            vg0 $opG(hg) vs0 $opS(hg) vd0 $opD(hg)]]]
-    set names {y1_gg y1_sg y1_dg y3_gg y3_dg y1_gs y1_ss y1_ds
-        y1_gd y1_sd y1_dd y3_gd y3_dd g1_dg g3_dg}
-    set admittance [dict create]
-    foreach name $names value [printed $log $names] {
-        dict set admittance $name $value
-    }
-    set dcRows [::meas::read_table [file join $folder pair pair_dc.txt] 5 \
-        [expr {$gridSteps * $gridSteps}]]
-    set drainRows [::meas::read_table [file join $folder pair pair_gds.txt] 4 $drainSteps]
-
-    # ------------------------------------------------------------ fit -------
-    # M1 in vgs and vbs from the grid with d held. There vds moves with s1
-    # exactly as vbs does, so the fitted body slope holds gds as well.
-    set vgsOp [expr {$opG(hg) - $opS(hg)}]
-    set vList {}; set uList {}; set wList {}; set i1List {}; set i3List {}
-    foreach row $dcRows {
-        lassign $row scale vg vs i1 i3
-        lappend vList  [expr {$vg - $vs - $vgsOp}]
-        lappend uList  [expr {$opS(hg) - $vs}]
-        lappend wList  [expr {$vg - $opG(hg)}]
-        lappend i1List $i1
-        lappend i3List $i3
-    }
-    set m1 [::meas::derivatives2 $vList $uList $i1List 5]
-    set m3 [::meas::derivatives $wList $i3List 5]
-
-    set xList {}; set d1List {}; set d3List {}
-    foreach row $drainRows {
-        lassign $row scale vd i1 i3
-        lappend xList [expr {$vd - $opD(hg)}]
-        lappend d1List $i1
-        lappend d3List $i3
-    }
-    set gds1 [lindex [::meas::derivatives $xList $d1List 2] 1]
-    set gds3 [lindex [::meas::derivatives $xList $d3List 2] 1]
-
-    set coefficients [dict create \
-        vg0 $opG(hg) vs0 $opS(hg) vd0 $opD(hg) \
-        i0_m1    [dict get $m1 {0 0}] \
-        gm_m1    [dict get $m1 {1 0}] \
-        gm2_m1   [dict get $m1 {2 0}] \
-        gm3_m1   [dict get $m1 {3 0}] \
-        gmb_m1   [expr {[dict get $m1 {0 1}] - $gds1}] \
-        gmb2_m1  [dict get $m1 {0 2}] \
-        gmb3_m1  [dict get $m1 {0 3}] \
-        gmx_m1   [dict get $m1 {1 1}] \
-        gmx21_m1 [dict get $m1 {2 1}] \
-        gmx12_m1 [dict get $m1 {1 2}] \
-        gds_m1   $gds1 \
-        i0_m3    [lindex $m3 0] \
-        gm_m3    [lindex $m3 1] \
-        gm2_m3   [lindex $m3 2] \
-        gm3_m3   [lindex $m3 3] \
-        gds_m3   $gds3]
-
-    if {[dict get $options terms] eq "plain"} {
-        foreach name {gmb_m1 gmb2_m1 gmb3_m1 gmx_m1 gmx21_m1 gmx12_m1 gds_m1 gds_m3} {
-            dict set coefficients $name 0.0
-        }
-    }
-
-    # Capacitances from the imaginary admittances, each branch read from the
-    # row of its first terminal.
-    dict with admittance {
-        set cgs1 [expr {-$y1_gs / $omega}]
-        set cgd1 [expr {-$y1_gd / $omega}]
-        set cgb1 [expr {$y1_gg / $omega - $cgs1 - $cgd1}]
-        set cds1 [expr {-$y1_sd / $omega}]
-        set csb1 [expr {$y1_ss / $omega + $y1_sg / $omega - $cds1}]
-        set cdb1 [expr {($y1_dd + $y1_dg + $y1_ds) / $omega}]
-        set cgd3 [expr {-$y3_gd / $omega}]
-        set cgb3 [expr {$y3_gg / $omega - $cgd3}]
-        set cdb3 [expr {($y3_dd + $y3_dg) / $omega}]
-    }
-    foreach {name value} [list cgs_m1 $cgs1 cgd_m1 $cgd1 cgd_m3 $cgd3 \
-            csb_m1 $csb1 cds_m1 $cds1 cgs_m3 [expr {$cgb1 + $cgb3}] \
-            cdb [expr {$cdb1 + $cdb3}]] {
-        # A coupling a thousand times below Cgs can read just below zero,
-        # because the kit's charge model is not reciprocal.
-        if {$value < 0 && $value > -1e-15} {
-            set value 0.0
-        }
-        if {$value < 0} {
-            error "capacitance $name reads [format %.3g $value] F"
-        }
-        dict set coefficients $name $value
-    }
-
     # ------------------------------------------------------------ model core -
     # The model stands in for the pair with both halves on one drain, the net
-    # d. The other devices are the extracted ones, with their fingers merged.
+    # d, and each on its own source. The other devices are the extracted
+    # ones, with their fingers merged. Each mode's card is written beside it.
     set drain d
-    dict for {half nets} [dict get $split drains] {
-        foreach net $nets {
-            if {$net ne $drain} {
-                puts stderr "model: [string toupper $half] devices drain on $net, modelled on $drain"
+    foreach {key half expected} [list drains m1 $drain drains m3 $drain \
+            sources m1 s1 sources m3 $source3] {
+        foreach net [dict get $split $key $half] {
+            if {$net ne $expected} {
+                set terminal [string range $key 0 end-1]
+                puts stderr "model: [string toupper $half] devices $terminal on $net, modelled on $expected"
             }
         }
     }
@@ -302,52 +327,88 @@ proc two_tone_record {path} {
     set lines [list "* model_core.spice  extracted core with the pair model, written by bench/model.tcl" \
         [dict get $core head]]
     lappend lines {*}$rest
-    lappend lines "npair $drain g s1 vss gb_pair_model" ".ends $coreName"
-    set card ".model gb_pair_model gb_gm"
-    dict for {name value} $coefficients {
-        append card "\n+ $name=[format %.9g $value]"
-    }
-    lappend lines $card
+    lappend lines "npair $drain g s1 $source3 vss gb_pair_model" ".ends $coreName"
     set modelPath [file join $folder model_core.spice]
     write_file $modelPath [join $lines \n]
+    set modelNets [::meas::subckt_nets [dict get $core head] $rest]
 
-    # ------------------------------------------------------------ agreement -
+    # ------------------------------------------------------------ transistors
     # A cubic has more than one operating point, and source stepping does not
     # scale its I0, so the model's runs start Newton from the transistors'
     # own node voltages.
-    set modelNets [::meas::subckt_nets [dict get $core head] $rest]
-    foreach mode {hg hl} {
+    foreach mode $modes {
+        set log [run_deck [file join $folder transistor_$mode] gain.sp \
+            [setup_lines $header [list $netlist] [mode_parameters $mode]]]
+        lassign [printed $log {op_g op_s1 op_d gain_db}] g s1 d transistorGain($mode)
         set guess($mode) [node_voltages \
             [file join $folder transistor_$mode op.raw] $modelNets]
+        if {![dict exists $guess($mode) xdut.$source3]} {
+            error "transistor_$mode: no operating point of $source3"
+        }
+        set op($mode) [dict create g $g s1 $s1 d $d s3 [dict get $guess($mode) xdut.$source3]]
     }
 
-    foreach mode {hg hl} level {1 0} {
+    # ------------------------------------------------------------ fits ------
+    foreach mode $modes {
+        set fit($mode) [fit_mode $folder $header $pairPath $mode $op($mode)]
+        set card ".model gb_pair_model gb_gm"
+        dict for {name value} [dict get $fit($mode) coefficients] {
+            append card "\n+ $name=[format %.9g $value]"
+        }
+        set cardPath($mode) [file join $folder card_$mode.spice]
+        write_file $cardPath($mode) "* card_$mode.spice  pair model fitted in $mode\n$card"
+    }
+
+    # ------------------------------------------------------------ agreement -
+    foreach mode $modes {
         set log [run_deck [file join $folder model_$mode] gain.sp \
-            [setup_lines $header $modelPath [dict create network 1 mode_hg $level] \
-                 $guess($mode)] $osdi]
+            [setup_lines $header [list $modelPath $cardPath($mode)] \
+                [mode_parameters $mode] $guess($mode)] $osdi]
         lassign [printed $log {op_d gain_db}] modelD($mode) modelGain($mode)
         lappend figures gain_${mode}_transistor_db $transistorGain($mode) \
             gain_${mode}_model_db $modelGain($mode) \
             gain_err_${mode}_db [::meas::gain_error $modelGain($mode) $transistorGain($mode)]
     }
+
+    # Fit terms of HG under their first names, the other modes' with the
+    # mode in the name. Currents are those read at each mode's point.
+    set hg [dict get $fit(hg) coefficients]
     lappend figures \
-        gm_m1_ms     [expr {1e3 * [dict get $coefficients gm_m1]}] \
-        gm_m3_ms     [expr {1e3 * [dict get $coefficients gm_m3]}] \
-        gmb_m1_ms    [expr {1e3 * [dict get $coefficients gmb_m1]}] \
-        gds_m1_ms    [expr {1e3 * [dict get $coefficients gds_m1]}] \
-        id_m1_ma     [expr {1e3 * [dict get $coefficients i0_m1]}] \
-        id_m3_ma     [expr {1e3 * [dict get $coefficients i0_m3]}] \
-        cgs_m1_ff    [expr {1e15 * $cgs1}] \
-        csb_m1_ff    [expr {1e15 * $csb1}] \
-        op_d_error_mv [expr {1e3 * abs($modelD(hg) - $opD(hg))}]
+        gm_m1_ms      [expr {1e3 * [dict get $hg gm_m1]}] \
+        gm_m3_ms      [expr {1e3 * [dict get $hg gm_m3]}] \
+        gmb_m1_ms     [expr {1e3 * [dict get $hg gmb_m1]}] \
+        gmb_m3_ms     [expr {1e3 * [dict get $hg gmb_m3]}] \
+        gds_m1_ms     [expr {1e3 * [dict get $hg gds_m1]}] \
+        id_m1_ma      [expr {1e3 * [dict get $fit(hg) currents m1]}] \
+        id_m3_ma      [expr {1e3 * [dict get $fit(hg) currents m3]}] \
+        cgs_m1_ff     [expr {-1e15 * [dict get $hg c1_gs]}] \
+        csb_m1_ff     [expr {1e15 * ([dict get $hg c1_ss] + [dict get $hg c1_sg] + [dict get $hg c1_sd])}] \
+        op_d_error_mv [expr {1e3 * abs($modelD(hg) - [dict get $op(hg) d])}]
+    foreach mode {hl lp} {
+        set terms [dict get $fit($mode) coefficients]
+        lappend figures \
+            gm_m1_${mode}_ms      [expr {1e3 * [dict get $terms gm_m1]}] \
+            gm_m3_${mode}_ms      [expr {1e3 * [dict get $terms gm_m3]}] \
+            id_m1_${mode}_ma      [expr {1e3 * [dict get $fit($mode) currents m1]}] \
+            cgs_m3_${mode}_ff     [expr {-1e15 * [dict get $terms c3_gs]}] \
+            op_d_error_${mode}_mv [expr {1e3 * abs($modelD($mode) - [dict get $op($mode) d])}]
+    }
+    lappend figures \
+        id_m3_hl_ma [expr {1e3 * [dict get $fit(hl) currents m3]}] \
+        id_m3_lp_ua [expr {1e6 * [dict get $fit(lp) currents m3]}]
+    foreach mode $modes {
+        if {[llength [dict get $fit($mode) idle]]} {
+            puts stderr "model: $mode: [string toupper [join [dict get $fit($mode) idle] {, }]] modelled by capacitances alone"
+        }
+    }
 
     # ------------------------------------------------------------ two-tone --
     if {[dict get $options twotone] eq "yes"} {
-        foreach mode {hg hl} level {1 0} {
+        foreach mode {hg hl} {
             set run [file join $folder twotone_$mode]
             set started [clock milliseconds]
-            run_deck $run twotone.sp [setup_lines $header $modelPath \
-                [dict create network 1 mode_hg $level tone_dbm $baseLevel] \
+            run_deck $run twotone.sp [setup_lines $header [list $modelPath $cardPath($mode)] \
+                [mode_parameters $mode [dict create tone_dbm $baseLevel]] \
                 $guess($mode)] $osdi
             set record($mode) [two_tone_record [file join $run twotone.raw]]
             set timing($mode) [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -369,8 +430,8 @@ proc two_tone_record {path} {
         set curve [list $record(hg)]
         foreach level [dict get $options levels] {
             set run [file join $folder twotone_hg_level_$level]
-            run_deck $run twotone.sp [setup_lines $header $modelPath \
-                [dict create network 1 mode_hg 1 tone_dbm $level] \
+            run_deck $run twotone.sp [setup_lines $header [list $modelPath $cardPath(hg)] \
+                [mode_parameters hg [dict create tone_dbm $level]] \
                 $guess(hg)] $osdi
             lappend curve [two_tone_record [file join $run twotone.raw]]
         }

@@ -140,18 +140,41 @@ proc ::meas::derivatives {xs ys degree} {
 
 # Partial derivatives at (0, 0) of a polynomial in two variables of the given
 # total degree fitted to z(x, y), as a dict keyed by the orders {i j} of the
-# derivative in x and in y.
-proc ::meas::derivatives2 {xs ys zs degree} {
+# derivative in x and in y. Derivatives known beforehand are given in fixed,
+# keyed the same way. They are taken out of z and returned as given, and the
+# other orders are fitted to what is left.
+proc ::meas::derivatives2 {xs ys zs degree {fixed {}}} {
     set spanX [Span $xs]
     set spanY [Span $ys]
+    dict for {order value} $fixed {
+        lassign $order i j
+        if {![string is integer -strict $i] || ![string is integer -strict $j]
+                || $i < 0 || $j < 0 || $i + $j > $degree} {
+            error "order \"$order\" is not one of degree $degree"
+        }
+        if {![string is double -strict $value] || $value != $value} {
+            error "fixed derivative $order \"$value\" is not a number"
+        }
+    }
     set orders {}
     for {set total 0} {$total <= $degree} {incr total} {
         for {set j 0} {$j <= $total} {incr j} {
-            lappend orders [list [expr {$total - $j}] $j]
+            set order [list [expr {$total - $j}] $j]
+            if {![dict exists $fixed $order]} {
+                lappend orders $order
+            }
         }
     }
+
     set rows {}
-    foreach x $xs y $ys {
+    set targets {}
+    foreach x $xs y $ys z $zs {
+        dict for {order value} $fixed {
+            lassign $order i j
+            set z [expr {$z - $value * $x ** $i * $y ** $j
+                / ([Factorial $i] * [Factorial $j])}]
+        }
+        lappend targets $z
         set t [expr {$x / $spanX}]
         set s [expr {$y / $spanY}]
         set row {}
@@ -161,8 +184,9 @@ proc ::meas::derivatives2 {xs ys zs degree} {
         }
         lappend rows $row
     }
-    set result [dict create]
-    foreach order $orders c [least_squares $rows $zs] {
+
+    set result $fixed
+    foreach order $orders c [least_squares $rows $targets] {
         lassign $order i j
         dict set result $order [expr {$c * [Factorial $i] * [Factorial $j]
             / ($spanX ** $i * $spanY ** $j)}]
@@ -204,6 +228,33 @@ proc ::meas::read_table {path columns count} {
         error "$path: [llength $rows] points where $count are expected"
     }
     return $rows
+}
+
+# ----------------------------------------------------------------------------
+# Idle halves
+# ----------------------------------------------------------------------------
+
+# Halves of the pair whose drain current at the operating point is below
+# share of the pair's current, from a dict of half and current. Such a half
+# (M3 with its source switch open) is modelled by its capacitances alone.
+proc ::meas::idle_halves {currents {share 0.01}} {
+    set total 0.0
+    dict for {half current} $currents {
+        if {![string is double -strict $current] || $current != $current} {
+            error "$half current \"$current\" is not a number"
+        }
+        set total [expr {$total + abs($current)}]
+    }
+    if {$total == 0.0} {
+        error "the pair carries no current"
+    }
+    set idle {}
+    dict for {half current} $currents {
+        if {abs($current) < $share * $total} {
+            lappend idle $half
+        }
+    }
+    return $idle
 }
 
 # ----------------------------------------------------------------------------

@@ -104,26 +104,31 @@ proc ::meas::nfet_line {name drain gate source bulk parameters} {
 }
 
 # Splits the core into its input pair and the rest. Every nfet with its gate
-# on the net gate belongs to the pair: M3 where one diffusion is on the net
-# ground, else M1 where one is on the net source1. The result holds m1 and m3
-# (devices turned so that their source is that net), the drain nets of each
-# half, and rest (the other element lines). One half may be empty.
-proc ::meas::split_pair {subckt {gate g} {source1 s1} {ground vss}} {
+# on the net gate belongs to the pair. The result holds m1 and m3 (devices
+# turned so that their source is the net that classed them), the drain and
+# source nets of each half, and rest (the other element lines). One half may
+# be empty.
+#
+# A device that touches ground or source3 is M3, else one that touches
+# source1 is M1. M3 decides first because a correct M1 finger touches only
+# source1 and d, so a device across s1 and vss (or s1 and s3) is a slip.
+# Classed as M3, the model puts it on d beside M3 and the agreement row shows
+# the slip, whichever diffusion the extraction wrote first.
+proc ::meas::split_pair {subckt {gate g} {source1 s1} {source3 s3} {ground vss}} {
     set m1 {}
     set m3 {}
     set rest {}
-    set drains [dict create m1 {} m3 {}]
+    set drains  [dict create m1 {} m3 {}]
+    set sources [dict create m1 {} m3 {}]
     foreach line [dict get $subckt body] {
         set device [parse_nfet $line]
         if {![dict size $device] || [dict get $device gate] ne $gate} {
             lappend rest $line
             continue
         }
-        # vss decides before s1, because s1 sits above ground, so a device
-        # across both has its source on vss whichever diffusion the
-        # extraction wrote first
+
         set half ""
-        foreach {net name} [list $ground m3 $source1 m1] {
+        foreach {net name} [list $ground m3 $source3 m3 $source1 m1] {
             if {[dict get $device source] eq $net} {
                 set half $name
             } elseif {[dict get $device drain] eq $net} {
@@ -135,17 +140,36 @@ proc ::meas::split_pair {subckt {gate g} {source1 s1} {ground vss}} {
             }
         }
         if {$half eq ""} {
-            error "pair device [dict get $device name] has no source on $source1 or $ground"
+            error "pair device [dict get $device name] has no source on $source1, $source3 or $ground"
         }
+
         lappend $half $device
-        if {[dict get $device drain] ni [dict get $drains $half]} {
-            dict lappend drains $half [dict get $device drain]
+        foreach {key terminal} {drains drain sources source} {
+            set net [dict get $device $terminal]
+            if {$net ni [dict get [set $key] $half]} {
+                dict lappend $key $half $net
+            }
         }
     }
     if {![llength $m1] && ![llength $m3]} {
         error "the core holds no device with its gate on $gate"
     }
-    dict create m1 $m1 m3 $m3 drains $drains rest $rest
+    dict create m1 $m1 m3 $m3 drains $drains sources $sources rest $rest
+}
+
+# The net of a subcircuit called name: the net itself, or the one net that a
+# block instance owns under that name (xgm_s3 for s3), as the extraction
+# names a net that is not labelled in the top cell.
+proc ::meas::find_net {nets name} {
+    if {$name in $nets} {
+        return $name
+    }
+    set found [lsearch -all -inline -glob $nets "x*_$name"]
+    switch -- [llength $found] {
+        0       { error "no net $name" }
+        1       { return [lindex $found 0] }
+        default { error "more than one net $name: [join $found {, }]" }
+    }
 }
 
 # One subcircuit of pair devices with ports d, g, s and b.

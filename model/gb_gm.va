@@ -2,19 +2,21 @@
 // gb_gm.va  polynomial model of the input pair M1 and M3
 // ----------------------------------------------------------------------------
 // The coefficients are derivatives of the drain currents at the operating
-// point (vg0, vs0, vd0), fitted from DC sweeps of the extracted core, and the
-// capacitances come from its AC admittances at 2.45 GHz.
+// point (vg0, vs1_0, vs3_0, vd0) of one mode, fitted from DC sweeps of the
+// extracted pair, and the capacitances come from its AC admittances at
+// 2.45 GHz. M1's source is s1 (on Ls) and M3's is s3 (on its switch).
 
 `include "disciplines.vams"
 
-module gb_gm(d, g, s1, b);
-    inout d, g, s1, b;
-    electrical d, g, s1, b;
+module gb_gm(d, g, s1, s3, b);
+    inout d, g, s1, s3, b;
+    electrical d, g, s1, s3, b;
 
-    // operating point
-    parameter real vg0 = 0.85;
-    parameter real vs0 = 0.0;
-    parameter real vd0 = 0.8;
+    // operating point, node voltages against b
+    parameter real vg0   = 0.85;
+    parameter real vs1_0 = 0.0;
+    parameter real vs3_0 = 0.0;
+    parameter real vd0   = 0.8;
 
     // M1, degenerated half: current in vgs and vbs
     parameter real i0_m1    = 0.0;
@@ -29,49 +31,70 @@ module gb_gm(d, g, s1, b);
     parameter real gmx12_m1 = 0.0;
     parameter real gds_m1   = 0.0;
 
-    // M3, boost half: current in vgs, source on b
-    parameter real i0_m3  = 0.0;
-    parameter real gm_m3  = 0.0;
-    parameter real gm2_m3 = 0.0;
-    parameter real gm3_m3 = 0.0;
-    parameter real gds_m3 = 0.0;
+    // M3, boost half: the same terms about its own source
+    parameter real i0_m3    = 0.0;
+    parameter real gm_m3    = 0.0;
+    parameter real gm2_m3   = 0.0;
+    parameter real gm3_m3   = 0.0;
+    parameter real gmb_m3   = 0.0;
+    parameter real gmb2_m3  = 0.0;
+    parameter real gmb3_m3  = 0.0;
+    parameter real gmx_m3   = 0.0;
+    parameter real gmx21_m3 = 0.0;
+    parameter real gmx12_m3 = 0.0;
+    parameter real gds_m3   = 0.0;
 
-    // capacitances
-    parameter real cgs_m1 = 0.0;
-    parameter real cgd_m1 = 0.0;
-    parameter real csb_m1 = 0.0;
-    parameter real cds_m1 = 0.0;
-    parameter real cgs_m3 = 0.0;
-    parameter real cgd_m3 = 0.0;
-    parameter real cdb    = 0.0;
+    // capacitance matrix of each half against b: c1_xy is the charge at
+    // terminal x per volt at terminal y, so the couplings are negative
+    parameter real c1_gg = 0.0;
+    parameter real c1_gs = 0.0;
+    parameter real c1_gd = 0.0;
+    parameter real c1_sg = 0.0;
+    parameter real c1_ss = 0.0;
+    parameter real c1_sd = 0.0;
+    parameter real c1_dg = 0.0;
+    parameter real c1_ds = 0.0;
+    parameter real c1_dd = 0.0;
+    parameter real c3_gg = 0.0;
+    parameter real c3_gs = 0.0;
+    parameter real c3_gd = 0.0;
+    parameter real c3_sg = 0.0;
+    parameter real c3_ss = 0.0;
+    parameter real c3_sd = 0.0;
+    parameter real c3_dg = 0.0;
+    parameter real c3_ds = 0.0;
+    parameter real c3_dd = 0.0;
 
-    real v, u, w, x, y, i1, i3;
+    real v1, u1, y1, v3, u3, y3, i1, i3;
 
     analog begin
         // deviations from the operating point
-        v = V(g, s1) - (vg0 - vs0);
-        u = V(b, s1) + vs0;
-        w = V(g, b) - vg0;
-        x = V(d, b) - vd0;
-        y = V(d, s1) - (vd0 - vs0);
+        v1 = V(g, s1) - (vg0 - vs1_0);
+        u1 = V(b, s1) + vs1_0;
+        y1 = V(d, s1) - (vd0 - vs1_0);
+        v3 = V(g, s3) - (vg0 - vs3_0);
+        u3 = V(b, s3) + vs3_0;
+        y3 = V(d, s3) - (vd0 - vs3_0);
 
-        // i1 = I0 + gm v + gm' v^2/2 + gm'' v^3/6, with the body terms in u
-        i1 = i0_m1 + gm_m1 * v + gm2_m1 * v * v / 2 + gm3_m1 * v * v * v / 6
-           + gmb_m1 * u + gmb2_m1 * u * u / 2 + gmb3_m1 * u * u * u / 6
-           + gmx_m1 * v * u + gmx21_m1 * v * v * u / 2 + gmx12_m1 * v * u * u / 2
-           + gds_m1 * y;
+        // i = I0 + gm v + gm' v^2/2 + gm'' v^3/6, with the body terms in u
+        i1 = i0_m1 + gm_m1 * v1 + gm2_m1 * v1 * v1 / 2 + gm3_m1 * v1 * v1 * v1 / 6
+           + gmb_m1 * u1 + gmb2_m1 * u1 * u1 / 2 + gmb3_m1 * u1 * u1 * u1 / 6
+           + gmx_m1 * v1 * u1 + gmx21_m1 * v1 * v1 * u1 / 2 + gmx12_m1 * v1 * u1 * u1 / 2
+           + gds_m1 * y1;
 
-        i3 = i0_m3 + gm_m3 * w + gm2_m3 * w * w / 2 + gm3_m3 * w * w * w / 6
-           + gds_m3 * x;
+        i3 = i0_m3 + gm_m3 * v3 + gm2_m3 * v3 * v3 / 2 + gm3_m3 * v3 * v3 * v3 / 6
+           + gmb_m3 * u3 + gmb2_m3 * u3 * u3 / 2 + gmb3_m3 * u3 * u3 * u3 / 6
+           + gmx_m3 * v3 * u3 + gmx21_m3 * v3 * v3 * u3 / 2 + gmx12_m3 * v3 * u3 * u3 / 2
+           + gds_m3 * y3;
 
         I(d, s1) <+ i1;
-        I(d, b)  <+ i3;
+        I(d, s3) <+ i3;
 
-        I(g, s1) <+ cgs_m1 * ddt(V(g, s1));
-        I(g, d)  <+ (cgd_m1 + cgd_m3) * ddt(V(g, d));
-        I(s1, b) <+ csb_m1 * ddt(V(s1, b));
-        I(d, s1) <+ cds_m1 * ddt(V(d, s1));
-        I(g, b)  <+ cgs_m3 * ddt(V(g, b));
-        I(d, b)  <+ cdb * ddt(V(d, b));
+        I(g, b)  <+ ddt(c1_gg * V(g, b) + c1_gs * V(s1, b) + c1_gd * V(d, b));
+        I(s1, b) <+ ddt(c1_sg * V(g, b) + c1_ss * V(s1, b) + c1_sd * V(d, b));
+        I(d, b)  <+ ddt(c1_dg * V(g, b) + c1_ds * V(s1, b) + c1_dd * V(d, b));
+        I(g, b)  <+ ddt(c3_gg * V(g, b) + c3_gs * V(s3, b) + c3_gd * V(d, b));
+        I(s3, b) <+ ddt(c3_sg * V(g, b) + c3_ss * V(s3, b) + c3_sd * V(d, b));
+        I(d, b)  <+ ddt(c3_dg * V(g, b) + c3_ds * V(s3, b) + c3_dd * V(d, b));
     end
 endmodule

@@ -137,8 +137,8 @@ proc deviceNames {devices} {
 }
 
 # half of a split that holds the named device, or the error of the split
-proc halfOf {subckt name} {
-    if {[catch {::meas::split_pair $subckt} split]} {
+proc halfOf {subckt name {source3 xgm_s3}} {
+    if {[catch {::meas::split_pair $subckt g s1 $source3 vss} split]} {
         return "error: $split"
     }
     foreach half {m1 m3} {
@@ -150,7 +150,7 @@ proc halfOf {subckt name} {
 }
 
 set nfet sky130_fd_pr__nfet_01v8
-set header ".subckt gamma_boost_core rfin s1 out rfout hg iref vdd vss"
+set header ".subckt gamma_boost_core rfin s1 out rfout en lp hg iref vdd vss"
 
 # ----------------------------------------------------------------------------
 # Gain agreement
@@ -304,6 +304,70 @@ test poly-2.5 {u held at zero fails} -body {
     ::meas::derivatives2 $vs [lrepeat 13 0.0] [lmap v $vs {taylor $centred $v}] 2
 } -returnCodes error -result {every point sits at the operating point}
 
+# The value and first derivatives known, as the bench takes them from the
+# operating point and the AC real parts.
+set known [dict create {0 0} 3e-3 {1 0} 30e-3 {0 1} 4e-3]
+
+test poly-2.6 {value and slopes fixed, the other orders fitted} -body {
+    lassign [grid [points -0.12 0.02 13] [points -0.12 0.02 13]] xs ys zs
+    dictValues [::meas::derivatives2 $xs $ys $zs 5 $known] $orders
+} -match relative -result [dictValues $surface $orders]
+
+# gm given 10 % high comes back as given and is not fitted again
+test poly-2.7 {fixed derivative returned as given} -body {
+    lassign [grid [points -0.12 0.02 13] [points -0.12 0.02 13]] xs ys zs
+    set result [::meas::derivatives2 $xs $ys $zs 3 [dict create {1 0} 33e-3]]
+    list [dict size $result] [dict get $result {1 0}]
+} -match close -result {tolerance 1e-15 10 33e-3}
+
+test poly-2.8 {fixed order above the degree fails} -body {
+    lassign [grid [points -0.12 0.02 13] [points -0.12 0.02 13]] xs ys zs
+    ::meas::derivatives2 $xs $ys $zs 3 [dict create {4 0} 1.0]
+} -returnCodes error -result {order "4 0" is not one of degree 3}
+
+test poly-2.9 {fixed derivative with its unit attached fails} -body {
+    lassign [grid [points -0.12 0.02 13] [points -0.12 0.02 13]] xs ys zs
+    ::meas::derivatives2 $xs $ys $zs 5 [dict create {1 0} 30mS]
+} -returnCodes error -result {fixed derivative 1 0 "30mS" is not a number}
+
+# ----------------------------------------------------------------------------
+# Idle halves
+# ----------------------------------------------------------------------------
+
+# M3 with its switch open carries a few hundred pA beside 2.4 mA in M1.
+
+test idle-1.1 {M3 near zero is idle} -body {
+    ::meas::idle_halves {m1 2.4e-3 m3 3e-10}
+} -result m3
+
+test idle-1.2 {M1 near zero is idle, the halves the other way round} -body {
+    ::meas::idle_halves {m1 3e-10 m3 2.4e-3}
+} -result m1
+
+test idle-1.3 {both halves carrying current, none idle} -body {
+    ::meas::idle_halves {m1 2.4e-3 m3 2.6e-3}
+} -result {}
+
+test idle-1.4 {just below and just above 1 % of the pair} -body {
+    list [::meas::idle_halves {m1 1e-3 m3 1.0e-5}] [::meas::idle_halves {m1 1e-3 m3 1.2e-5}]
+} -result {m3 {}}
+
+test idle-1.5 {small negative leakage counts by its magnitude} -body {
+    ::meas::idle_halves {m1 2.4e-3 m3 -2e-10}
+} -result m3
+
+test idle-1.6 {pair with no current fails} -body {
+    ::meas::idle_halves {m1 0 m3 0.0}
+} -returnCodes error -result {the pair carries no current}
+
+test idle-1.7 {current with its unit attached fails} -body {
+    ::meas::idle_halves {m1 2.4mA m3 3e-10}
+} -returnCodes error -result {m1 current "2.4mA" is not a number}
+
+test idle-1.8 {NaN current fails} -body {
+    ::meas::idle_halves {m1 2.4e-3 m3 nan}
+} -returnCodes error -result {m3 current "nan" is not a number}
+
 # ----------------------------------------------------------------------------
 # Least squares
 # ----------------------------------------------------------------------------
@@ -385,7 +449,7 @@ catch {::meas::read_subckt [file join $cases core_small.spice] gamma_boost_core}
 
 test subckt-1.1 {head and element names of the core} -body {
     list [dict get $core head] [names [dict get $core body]]
-} -result [list $header {X0 X1 X2 X3 X4 X5 X6 X9 X17 X19 X20 X21 X34 X35 X37 C0 C1 C2}]
+} -result [list $header {X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X17 X19 X20 X21 X34 X35 X36 X37 X40 X41 C0 C1 C2 C3}]
 
 test subckt-1.2 {continuation line joined to its device} -body {
     set line [lsearch -inline -index 0 [dict get $core body] X21]
@@ -406,16 +470,16 @@ test subckt-1.4 {subcircuit without .ends fails} -body {
 # Input pair split
 # ----------------------------------------------------------------------------
 
-catch {::meas::split_pair $core} split
+catch {::meas::split_pair $core g s1 xgm_s3 vss} split
 
 test split-1.1 {three M1 and two M3 devices} -body {
     list [deviceNames [dict get $split m1]] [deviceNames [dict get $split m3]]
 } -result {{X6 X19 X21} {X4 X5}}
 
-test split-1.2 {sources on s1 in M1 and on vss in M3} -body {
+test split-1.2 {sources on s1 in M1 and on s3 in M3} -body {
     list [lsort -unique [lmap device [dict get $split m1] {dict get $device source}]] \
         [lsort -unique [lmap device [dict get $split m3] {dict get $device source}]]
-} -result {s1 vss}
+} -result {s1 xgm_s3}
 
 test split-1.3 {flipped M3 device has its areas turned round} -body {
     set device [lsearch -inline -index 1 [dict get $split m3] X5]
@@ -423,7 +487,7 @@ test split-1.3 {flipped M3 device has its areas turned round} -body {
     list [dict get $device drain] [dict get $device source] \
         [dict get $parameters ad] [dict get $parameters as] \
         [dict get $parameters pd] [dict get $parameters ps]
-} -result {d vss 0.66 1.24 4.33 8.62}
+} -result {d xgm_s3 0.66 1.24 4.33 8.62}
 
 test split-1.4 {flipped M1 device has its areas turned round} -body {
     set device [lsearch -inline -index 1 [dict get $split m1] X6]
@@ -432,19 +496,19 @@ test split-1.4 {flipped M1 device has its areas turned round} -body {
         [dict get $parameters ad] [dict get $parameters as]
 } -result {d s1 0.66 1.24}
 
-test split-1.5 {drain nets of each half} -body {
-    dict get $split drains
-} -result {m1 d m3 d}
+test split-1.5 {drain and source nets of each half} -body {
+    list [dict get $split drains] [dict get $split sources]
+} -result {{m1 d m3 d} {m1 s1 m3 xgm_s3}}
 
-test split-1.6 {rest holds every other element and no pair device} -body {
+test split-1.6 {rest holds the switch, every other element and no pair device} -body {
     names [dict get $split rest]
-} -result {X0 X1 X2 X3 X9 X17 X20 X34 X35 X37 C0 C1 C2}
+} -result {X0 X1 X2 X3 X7 X8 X9 X17 X20 X34 X35 X36 X37 X40 X41 C0 C1 C2 C3}
 
 test split-1.7 {core without M3 gives an empty M3 half} -body {
     set alone [::meas::split_pair [dict create head $header body [list \
         "X6 s1 g d vss $nfet ad=1.24 pd=8.62 as=0.66 ps=4.33 w=4 l=0.15" \
         "X19 d g s1 vss $nfet ad=0.66 pd=4.33 as=1.24 ps=8.62 w=4 l=0.15" \
-        "C0 g vss 1.2e-14"]]]
+        "C0 g vss 1.2e-14"]] g s1 xgm_s3 vss]
     list [llength [dict get $alone m1]] [llength [dict get $alone m3]] [dict get $alone drains]
 } -result {2 0 {m1 d m3 {}}}
 
@@ -453,30 +517,86 @@ test split-1.7.1 {core without any gate device fails} -body {
         "X1 d xcasc_vcas out vss $nfet w=4 l=0.15" "C0 g vss 1.2e-14"]]
 } -returnCodes error -result {the core holds no device with its gate on g}
 
-test split-1.8 {gate device with no diffusion on s1 or vss fails} -body {
+test split-1.8 {gate device with no diffusion on s1, s3 or vss fails} -body {
     ::meas::split_pair [dict create head $header body [list \
-        "X4 d g vss vss $nfet ad=0.66 pd=4.33 as=1.24 ps=8.62 w=4 l=0.15" \
+        "X4 d g xgm_s3 vss $nfet ad=0.66 pd=4.33 as=1.24 ps=8.62 w=4 l=0.15" \
         "X8 d g out vss $nfet ad=0.66 pd=4.33 as=1.24 ps=8.62 w=4 l=0.15" \
-        "X19 d g s1 vss $nfet ad=0.66 pd=4.33 as=1.24 ps=8.62 w=4 l=0.15"]]
-} -returnCodes error -result {pair device X8 has no source on s1 or vss}
+        "X19 d g s1 vss $nfet ad=0.66 pd=4.33 as=1.24 ps=8.62 w=4 l=0.15"]] g s1 xgm_s3 vss
+} -returnCodes error -result {pair device X8 has no source on s1, xgm_s3 or vss}
 
 test split-1.9 {unreadable parameter word fails} -body {
     ::meas::split_pair [dict create head $header body [list \
-        "X4 d g vss vss $nfet ad=0.66 pd 4.33 w=4 l=0.15" \
+        "X4 d g xgm_s3 vss $nfet ad=0.66 pd 4.33 w=4 l=0.15" \
         "X19 d g s1 vss $nfet ad=0.66 pd=4.33 as=1.24 ps=8.62 w=4 l=0.15"]]
 } -returnCodes error -match glob -result {*cannot read "pd"}
 
 # Magic writes either diffusion first, so a device across s1 and vss must
-# be classed the same whichever way round its line reads.
+# be classed the same whichever way round its line reads, and M3 is the half
+# that shows the slip in the model.
 test split-1.10 {device between s1 and vss lands in M3 either way round} -body {
     set halves {}
     foreach line [list "X7 s1 g vss vss $nfet w=4 l=0.15" "X7 vss g s1 vss $nfet w=4 l=0.15"] {
         lappend halves [halfOf [dict create head $header body [list \
-            "X4 d g vss vss $nfet w=4 l=0.15" \
+            "X4 d g xgm_s3 vss $nfet w=4 l=0.15" \
             "X19 d g s1 vss $nfet w=4 l=0.15" $line]] X7]
     }
     set halves
 } -result {m3 m3}
+
+# M3's drain on s1 with its source on s3, the planted slip on the new array
+test split-1.11 {device between s1 and s3 lands in M3 with its drain on s1} -body {
+    set result {}
+    foreach line [list "X7 s1 g xgm_s3 vss $nfet w=4 l=0.15" "X7 xgm_s3 g s1 vss $nfet w=4 l=0.15"] {
+        set slipped [::meas::split_pair [dict create head $header body [list \
+            "X19 d g s1 vss $nfet w=4 l=0.15" $line]] g s1 xgm_s3 vss]
+        lappend result [deviceNames [dict get $slipped m3]] [dict get $slipped drains m3]
+    }
+    set result
+} -result {X7 s1 X7 s1}
+
+test split-1.12 {device between s3 and vss is M3 with its source on vss} -body {
+    set result {}
+    foreach line [list "X7 xgm_s3 g vss vss $nfet w=4 l=0.15" "X7 vss g xgm_s3 vss $nfet w=4 l=0.15"] {
+        set slipped [::meas::split_pair [dict create head $header body [list \
+            "X19 d g s1 vss $nfet w=4 l=0.15" $line]] g s1 xgm_s3 vss]
+        lappend result [dict get $slipped sources m3] [dict get $slipped drains m3]
+    }
+    set result
+} -result {vss xgm_s3 vss xgm_s3}
+
+# A core drawn before the switch has M3 on vss and no s3 net at all.
+test split-1.13 {M3 on vss in a core without s3} -body {
+    set early [::meas::split_pair [dict create head $header body [list \
+        "X4 d g vss vss $nfet w=4 l=0.15" "X5 vss g d vss $nfet w=4 l=0.15" \
+        "X19 d g s1 vss $nfet w=4 l=0.15"]]]
+    list [deviceNames [dict get $early m3]] [dict get $early sources]
+} -result {{X4 X5} {m1 s1 m3 vss}}
+
+# ----------------------------------------------------------------------------
+# Net names
+# ----------------------------------------------------------------------------
+
+set coreNets {rfin s1 out rfout en lp hg iref vdd vss g d xgm_s3 xcb_lpcap boost}
+
+test net-1.1 {net labelled in the top cell} -body {
+    ::meas::find_net [linsert $coreNets end s3] s3
+} -result s3
+
+test net-1.2 {net named by its block} -body {
+    ::meas::find_net $coreNets s3
+} -result xgm_s3
+
+test net-1.3 {net found in the core case} -body {
+    ::meas::find_net [::meas::subckt_nets [dict get $core head] [dict get $core body]] s3
+} -result xgm_s3
+
+test net-1.4 {missing net fails} -body {
+    ::meas::find_net {rfin s1 g d xgms3 xgm_s33} s3
+} -returnCodes error -result {no net s3}
+
+test net-1.5 {two blocks with a net of that name fail} -body {
+    ::meas::find_net {g d xgm_s3 xcb_s3} s3
+} -returnCodes error -result {more than one net s3: xgm_s3, xcb_s3}
 
 # ----------------------------------------------------------------------------
 # Finger merge and nets
@@ -488,24 +608,28 @@ test merge-1.1 {cascode fingers become one device with mean areas} -body {
     lsearch -inline -index 0 $merged X1
 } -result "X1 d xcasc_vcas out vss $nfet w=4 l=0.15 ad=0.853333 as=0.66 pd=5.76 ps=4.33 m=3"
 
-test merge-1.2 {single devices keep m=1, turned with drain first by name} -body {
-    list [lsearch -inline -index 0 $merged X2] [lsearch -inline -index 0 $merged X35]
+test merge-1.2 {switch fingers written either way round become one device} -body {
+    lsearch -inline -index 0 $merged X7
+} -result "X7 vss boost xgm_s3 vss $nfet w=4 l=0.15 ad=0.6 as=0.58 pd=4.46 ps=4.29 m=2"
+
+test merge-1.3 {single devices keep m=1, turned with drain first by name} -body {
+    list [lsearch -inline -index 0 $merged X2] [lsearch -inline -index 0 $merged X36]
 } -result [list \
     "X2 d steer vdd vss $nfet w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33 m=1" \
-    "X35 iref iref vss vss $nfet w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1"]
+    "X36 iref en xbias_ref vss $nfet w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1"]
 
-test merge-1.3 {dummy dropped, other lines first and unchanged} -body {
+test merge-1.4 {dummy dropped, other lines first and unchanged} -body {
     set others [lsearch -all -inline -not [dict get $split rest] "* $nfet *"]
-    list [names $merged] [expr {[lrange $merged 0 end-3] eq $others}]
-} -result {{X0 X9 X34 X37 C0 C1 C2 X1 X2 X35} 1}
+    list [names $merged] [expr {[lrange $merged 0 end-6] eq $others}]
+} -result {{X0 X9 X34 X37 X40 C0 C1 C2 C3 X1 X2 X7 X35 X36 X41} 1}
 
-test merge-1.4 {finger that already has a multiplier fails} -body {
+test merge-1.5 {finger that already has a multiplier fails} -body {
     ::meas::merge_fingers [list "X1 d xcasc_vcas out vss $nfet w=4 l=0.15 m=2"]
 } -returnCodes error -result {X1: already has a multiplier}
 
 test nets-1.1 {ports then internal nets of the merged core} -body {
     ::meas::subckt_nets [dict get $core head] $merged
-} -result {rfin s1 out rfout hg iref vdd vss g xbias_bias d xcasc_vcas steer}
+} -result {rfin s1 out rfout en lp hg iref vdd vss g xbias_bias xcb_lpcap d xcasc_vcas xgm_s3 steer boost xbias_ref}
 
 test nets-1.2 {element of an unknown kind fails} -body {
     ::meas::subckt_nets $header [list "V1 vdd vss 1.8"]

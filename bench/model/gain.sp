@@ -4,7 +4,7 @@ gamma-boost model agreement gain bench
 * ----------------------------------------------------------------------------
 
 * setup.spice holds the models, the core (extracted transistors or model),
-* the testbench network and the parameter mode_hg.
+* the testbench network and the parameters mode_hg and mode_lp.
 .include setup.spice
 
 
@@ -16,7 +16,8 @@ vhg  hgsrc 0 {mode_hg * vdd}
 rhg  hgsrc hg 1k
 ven  ensrc 0 {vdd}
 ren  ensrc en 1k
-rlp  lp 0 1k
+vlp  lpsrc 0 {mode_lp * vdd}
+rlp  lpsrc lp 1k
 rlop vdd lop 1k
 
 * ac 2 behind 50 ohm, so v(rfout) is the gain

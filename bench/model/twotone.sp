@@ -4,8 +4,8 @@ gamma-boost model two-tone bench
 * ----------------------------------------------------------------------------
 
 * setup.spice holds the models, the core with the pair model, the testbench
-* network and the parameters mode_hg and tone_dbm (available power of each
-* tone from the 50 ohm source).
+* network and the parameters mode_hg, mode_lp and tone_dbm (available power
+* of each tone from the 50 ohm source).
 .include setup.spice
 
 .param f_low   = 2.449e9
@@ -20,7 +20,8 @@ vhg  hgsrc 0 {mode_hg * vdd}
 rhg  hgsrc hg 1k
 ven  ensrc 0 {vdd}
 ren  ensrc en 1k
-rlp  lp 0 1k
+vlp  lpsrc 0 {mode_lp * vdd}
+rlp  lpsrc lp 1k
 rlop vdd lop 1k
 
 * two tones in series behind 50 ohm, both from zero phase at t = 0
