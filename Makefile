@@ -117,8 +117,8 @@ iip3-transistor: layout
 	cat $(IIP3_LOG)/run.log
 
 # ------------------------------------------------------------ model terms ---
-# The model bench at ss_hot with and without M1's body terms and the output
-# conductances, outside CI, for runs/model_terms.md.
+# The model bench at ss_hot with and without the body terms and output
+# conductances of both halves, outside CI, for runs/model_terms.md.
 TERMS_CONFIG = sweeps/model_terms.toml
 TERMS_LOG    = build/model_terms
 

@@ -69,33 +69,74 @@ proc read_file {path} {
     return $text
 }
 
-# One ngspice run of a deck in bench/model in its own folder, with the
-# setup lines written beside it. Returns the log.
-proc run_deck {folder deck setup {osdi ""}} {
-    file delete -force $folder
-    file mkdir $folder
-    set init [list "set ngbehavior=hsa" "set ng_nomodcheck"]
-    if {$osdi ne ""} {
-        lappend init "osdi $osdi"
-    }
-    write_file [file join $folder .spiceinit] [join $init \n]
-    write_file [file join $folder setup.spice] [join $setup \n]
-    file copy [file join $::root bench model $deck] [file join $folder $deck]
-
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck -o run.log 2>@1} message]
-    cd $here
-    set log [read_file [file join $folder run.log]]
-    if {$failed} {
-        error "ngspice failed on $folder/$deck: $message"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\b|simulation interrupted|timestep too small} $line]} {
-            error "ngspice on $folder/$deck: $line"
+# ngspice runs of decks in bench/model at once, each in its own folder with
+# its setup lines written beside it. Each run is a list of folder, deck,
+# setup lines and the compiled model, if any. Returns the log and the wall
+# time in seconds of each run, in the order given.
+proc run_decks {runs} {
+    global decksRunning
+    set started [clock milliseconds]
+    set channels {}
+    foreach run $runs {
+        lassign $run folder deck setup osdi
+        file delete -force $folder
+        file mkdir $folder
+        set init [list "set ngbehavior=hsa" "set ng_nomodcheck"]
+        if {$osdi ne ""} {
+            lappend init "osdi $osdi"
         }
+        write_file [file join $folder .spiceinit] [join $init \n]
+        write_file [file join $folder setup.spice] [join $setup \n]
+        file copy [file join $::root bench model $deck] [file join $folder $deck]
+
+        set here [pwd]
+        cd $folder
+        set channel [open "|ngspice -b $deck 2>@1" r]
+        cd $here
+        set ::deckLog($channel) ""
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list deck_output $channel]
+        lappend channels $channel
     }
-    return $log
+    set decksRunning [llength $channels]
+    while {$decksRunning > 0} {
+        vwait decksRunning
+    }
+
+    set results {}
+    foreach run $runs channel $channels {
+        lassign $run folder deck
+        set log $::deckLog($channel)
+        write_file [file join $folder run.log] $log
+        if {$::deckStatus($channel)} {
+            error "ngspice failed on $folder/$deck: $::deckMessage($channel)"
+        }
+        foreach line [split $log \n] {
+            if {[regexp -nocase {^\s*error\b|simulation interrupted|timestep too small} $line]} {
+                error "ngspice on $folder/$deck: $line"
+            }
+        }
+        lappend results [list $log [expr {($::deckEnded($channel) - $started) / 1000.0}]]
+    }
+    return $results
+}
+
+# The log comes through the pipe, so its end is the end of the run.
+proc deck_output {channel} {
+    append ::deckLog($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fileevent $channel readable {}
+    set ::deckEnded($channel) [clock milliseconds]
+    fconfigure $channel -blocking 1
+    set ::deckStatus($channel) [catch {close $channel} ::deckMessage($channel)]
+    incr ::decksRunning -1
+}
+
+# One run, as above. Returns the log.
+proc run_deck {folder deck setup {osdi ""}} {
+    lindex [run_decks [list [list $folder $deck $setup $osdi]]] 0 0
 }
 
 # Values that a deck printed as "name = value".
@@ -403,15 +444,19 @@ proc fit_mode {folder header pairPath mode op} {
     }
 
     # ------------------------------------------------------------ two-tone --
+    # HG and HL run at once, one ngspice each, to halve the bench's wall
+    # time. The time of each is its own run's.
     if {[dict get $options twotone] eq "yes"} {
+        set runs {}
         foreach mode {hg hl} {
-            set run [file join $folder twotone_$mode]
-            set started [clock milliseconds]
-            run_deck $run twotone.sp [setup_lines $header [list $modelPath $cardPath($mode)] \
-                [mode_parameters $mode [dict create tone_dbm $baseLevel]] \
-                $guess($mode)] $osdi
-            set record($mode) [two_tone_record [file join $run twotone.raw]]
-            set timing($mode) [expr {([clock milliseconds] - $started) / 1000.0}]
+            lappend runs [list [file join $folder twotone_$mode] twotone.sp \
+                [setup_lines $header [list $modelPath $cardPath($mode)] \
+                    [mode_parameters $mode [dict create tone_dbm $baseLevel]] \
+                    $guess($mode)] $osdi]
+        }
+        foreach mode {hg hl} result [run_decks $runs] {
+            set record($mode) [two_tone_record [file join $folder twotone_$mode twotone.raw]]
+            set timing($mode) [lindex $result 1]
         }
         set iip3Hg [dict get $record(hg) iip3_dbm]
         set iip3Hl [dict get $record(hl) iip3_dbm]
@@ -428,12 +473,19 @@ proc fit_mode {folder header pairPath mode op} {
             error "--levels needs the base two-tone runs"
         }
         set curve [list $record(hg)]
-        foreach level [dict get $options levels] {
-            set run [file join $folder twotone_hg_level_$level]
-            run_deck $run twotone.sp [setup_lines $header [list $modelPath $cardPath(hg)] \
-                [mode_parameters hg [dict create tone_dbm $level]] \
-                $guess(hg)] $osdi
-            lappend curve [two_tone_record [file join $run twotone.raw]]
+        set levels [dict get $options levels]
+        for {set first 0} {$first < [llength $levels]} {incr first 2} {
+            set runs {}
+            foreach level [lrange $levels $first [expr {$first + 1}]] {
+                lappend runs [list [file join $folder twotone_hg_level_$level] twotone.sp \
+                    [setup_lines $header [list $modelPath $cardPath(hg)] \
+                        [mode_parameters hg [dict create tone_dbm $level]] \
+                        $guess(hg)] $osdi]
+            }
+            run_decks $runs
+            foreach run $runs {
+                lappend curve [two_tone_record [file join [lindex $run 0] twotone.raw]]
+            }
         }
         set rows {}
         foreach result $curve {

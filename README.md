@@ -141,8 +141,8 @@ and `make iip3-transistor` runs the transistor two-tone in both modes at tt
 (about 40 minutes on the extracted core). Both write their records in
 `runs/`, and neither is part of CI. `make iip3-transistor` also runs the
 model bench at tt and records both run times. `make model-terms` runs the
-model at ss_hot with and without M1's body terms and the output
-conductances (recorded in `runs/`). `make datasheet` runs the plot bench and
+model at ss_hot with and without the body terms and the output
+conductances of both halves (recorded in `runs/`). `make datasheet` runs the plot bench and
 the model's two-tone at five levels at tt, and redraws the pictures of
 `doc/datasheet.rst` in `doc/plot/`, also outside CI. `make model` compiles
 the Verilog-A model alone. `.ci/run` runs everything that CI runs.
