@@ -341,8 +341,7 @@ proc fit_mode {folder header pairPath mode op} {
 
     # ------------------------------------------------------------ split -----
     set core  [::meas::read_subckt $netlist $coreName]
-    set source3 [::meas::find_net \
-        [::meas::subckt_nets [dict get $core head] [dict get $core body]] s3]
+    set source3 [::meas::find_source3 $core]
     set split [::meas::split_pair $core g s1 $source3 vss]
     set pairPath [file join $folder pair.spice]
     write_file $pairPath [join [list \

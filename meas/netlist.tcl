@@ -172,6 +172,35 @@ proc ::meas::find_net {nets name} {
     }
 }
 
+# M3's source net: the net called name (as find_net reads it), or else the
+# one net besides drain, source1 and ground that a pair device touches. The
+# extraction names an unlabelled net by its position when the layout does
+# not match the schematic, as under a planted layout fault.
+proc ::meas::find_source3 {subckt {name s3} {gate g} {drain d} {source1 s1} {ground vss}} {
+    set nets [subckt_nets [dict get $subckt head] [dict get $subckt body]]
+    if {![catch {find_net $nets $name} net]} {
+        return $net
+    }
+    set others {}
+    foreach line [dict get $subckt body] {
+        set device [parse_nfet $line]
+        if {![dict size $device] || [dict get $device gate] ne $gate} {
+            continue
+        }
+        foreach terminal {drain source} {
+            set net [dict get $device $terminal]
+            if {$net ni [list $drain $source1 $ground] && $net ni $others} {
+                lappend others $net
+            }
+        }
+    }
+    switch -- [llength $others] {
+        0       { error "no net $name, and no pair device off $drain, $source1 and $ground" }
+        1       { return [lindex $others 0] }
+        default { error "no net $name, and pair devices on [join $others {, }]" }
+    }
+}
+
 # One subcircuit of pair devices with ports d, g, s and b.
 proc ::meas::pair_subckt {name devices} {
     set lines [list ".subckt $name d g s b"]

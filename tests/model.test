@@ -598,6 +598,38 @@ test net-1.5 {two blocks with a net of that name fail} -body {
     ::meas::find_net {g d xgm_s3 xcb_s3} s3
 } -returnCodes error -result {more than one net s3: xgm_s3, xcb_s3}
 
+# The core case with s3 unlabelled, as an extraction that does not match
+# the schematic names it
+proc positional {body} {
+    dict create head $::header body [lmap line $body {string map {xgm_s3 net_7_455_23_88} $line}]
+}
+
+test net-2.1 {M3 source found by name} -body {
+    ::meas::find_source3 $core
+} -result xgm_s3
+
+test net-2.2 {M3 source found by the pair's nets when it has no name} -body {
+    ::meas::find_source3 [positional [dict get $core body]]
+} -result net_7_455_23_88
+
+test net-2.3 {M3 source found under the planted slip of its drain on s1} -body {
+    ::meas::find_source3 [positional [list \
+        "X4 s1 g xgm_s3 vss $nfet w=4 l=0.15" "X5 xgm_s3 g s1 vss $nfet w=4 l=0.15" \
+        "X19 d g s1 vss $nfet w=4 l=0.15" "X7 xgm_s3 boost vss vss $nfet w=4 l=0.15"]]
+} -result net_7_455_23_88
+
+test net-2.4 {pair only on d, s1 and vss fails} -body {
+    ::meas::find_source3 [dict create head $header body [list \
+        "X4 d g vss vss $nfet w=4 l=0.15" "X19 d g s1 vss $nfet w=4 l=0.15"]]
+} -returnCodes error -result {no net s3, and no pair device off d, s1 and vss}
+
+test net-2.5 {pair on two unnamed nets fails} -body {
+    ::meas::find_source3 [dict create head $header body [list \
+        "X4 d g net_7_455_23_88 vss $nfet w=4 l=0.15" \
+        "X5 net_9_120_4_5 g d vss $nfet w=4 l=0.15" \
+        "X19 d g s1 vss $nfet w=4 l=0.15"]]
+} -returnCodes error -result {no net s3, and pair devices on net_7_455_23_88, net_9_120_4_5}
+
 # ----------------------------------------------------------------------------
 # Finger merge and nets
 # ----------------------------------------------------------------------------
