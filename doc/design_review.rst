@@ -322,8 +322,12 @@ and 4.80 dB at ff_cold.
      - vss decides first, because s1 sits above ground, so such a device
        has its source on vss and is M3 whichever way it is written. The
        model, which keeps both halves on d, then reads 6.1 dB above the
-       transistors under the slip.
-     - tcltest case split-1.10; ``signoff run`` fault m3_drain_on_s1
+       transistors under the slip. Since M3's source moved to s3, a device
+       on vss or s3 is M3 and one on s1 alone is M1, and the slip (now
+       from s1 to s3) reads 5.40 dB above the transistors at tt on commit
+       c1d3044.
+     - tcltest cases split-1.10 and split-1.11; ``signoff run`` fault
+       m3_drain_on_s1
    * - 24
      - The least-squares solver treated a fit as singular only at a pivot of
        exactly zero, so a sweep of repeated points gave coefficients with
@@ -332,4 +336,12 @@ and 4.80 dB at ff_cold.
      - A pivot below 1e-13 of the largest diagonal term is singular, and a
        fit needs more distinct points than its degree.
      - tcltest cases solve-1.6 and poly-1.7
+   * - 25
+     - In low power M3's source floats and it carries about 1 nA, so its
+       polynomial fitted over the grid is the residual of an exponential,
+       with slopes of the wrong sign, and alone would set s3 in the model.
+     - wrong figures in low power
+     - A half below 1 % of the pair's current at its point is modelled by
+       its capacitances alone (note on the model's operating point).
+     - tcltest cases idle-1.1 to idle-1.8; ``model`` at every corner
 
