@@ -9,9 +9,9 @@ foreach library {raw post rf tone iip3 fit netlist} {
 }
 
 # ------------------------------------------------------------ options -------
-# --terms plain drops the body terms and output conductances of both halves,
-# to show what they are worth. --levels adds high-gain two-tone runs at more input
-# powers per tone for the datasheet's curve.
+# --terms plain drops the body terms and output conductances of both
+# halves, to show what they are worth. --levels adds high-gain two-tone runs
+# at more input powers per tone for the datasheet's curve.
 set options [dict create terms full levels {} twotone yes]
 foreach {key value} $argv {
     switch -- $key {
@@ -276,10 +276,11 @@ proc fit_mode {folder header pairPath mode op} {
     set dcRows [::meas::read_table [file join $folder pair_$mode pair_dc.txt] 6 \
         [expr {$::gridSteps * $::gridSteps}]]
 
-    # The polynomial of a half that carries almost nothing is the error of a
-    # fit to an exponential, so its value and slope at the point are noise.
-    # With M3's switch open that noise alone would set s3, so such a half
-    # keeps its capacitances and drops its current.
+    # A half that carries almost nothing has higher orders that are the
+    # residual of a fit to an exponential, and slopes of a fraction of a
+    # microsiemens, some of the wrong sign. With M3's switch open those terms
+    # alone would set s3, so such a half keeps its capacitances and drops
+    # its current.
     set idle [::meas::idle_halves $currents $::idleShare]
     set coefficients [dict create vg0 [dict get $op g] vs1_0 [dict get $op s1] \
         vs3_0 [dict get $op s3] vd0 [dict get $op d]]
@@ -309,9 +310,9 @@ proc fit_mode {folder header pairPath mode op} {
     }
 
     # Capacitance matrix of each half, y_xy being the current at x for a
-    # volt at y. The kit's charge model is not reciprocal (in saturation the
-    # drain sees about -30 fF from the source, the source nothing from the
-    # drain), and no set of two-terminal capacitors gives both couplings.
+    # volt at y. The kit's charge model is not reciprocal. In saturation the
+    # drain's entry for the source is about +30 fF, where a capacitor gives a
+    # negative one, and the source's entry for the drain is near zero.
     foreach half {1 3} {
         foreach name {gg gs gd sg ss sd dg ds dd} {
             dict set coefficients c${half}_$name \
