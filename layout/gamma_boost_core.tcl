@@ -15,6 +15,7 @@ set size {
     m2     {w 4    l 0.15 nf 24}
     m4     {w 4    l 0.15 nf 13}
     mb     {w 4    l 0.15 nf 2}
+    mc     {w 4.7  l 0.15 nf 1}
     mref   {w 4    l 0.15 nf 12}
     msw    {w 4    l 0.15 nf 8}
     mpd    {w 1    l 0.15 nf 1}
@@ -36,9 +37,12 @@ set size {
     rst    {l 42.5 type 0p35}
     rbo    {l 85   type 0p35 split 2}
     rhold  {l 20.6 type 0p35}
+    rls    {l 24   type 0p35}
+    rdiv   {l 57   type 0p35 split 2}
     rdamp  {l 2    type 5p73}
     rsn    {l 2    type 5p73}
     csn    {w 4    l 4}
+    cpin   {w 11   l 11}
 }
 
 # Ports in the schematic's order. Other labels (g, d) are probes only.
@@ -292,10 +296,6 @@ for {set i 0} {$i <= $last} {incr i} {
             stripe_via $x {*}$d_rail
             stripe_via $left [expr {[lindex $s3_rail 0] + 0.15}] [lindex $s3_rail 1]
             stripe_via $right [expr {[lindex $s3_rail 0] + 0.15}] [lindex $s3_rail 1]
-            rect metal1 [expr {$x - 0.115}] [expr {$top - 0.1}] \
-                [expr {$x + 0.2}] [expr {$top + 0.39}]
-            rect metal1 [expr {$x - 0.2}] [expr {$bottom + 0.1}] \
-                [expr {$x + 0.115}] [expr {$bottom - 0.39}]
         }
         m1 {
             stripe_via $x {*}$d_rail
@@ -538,14 +538,11 @@ stack 4 5 [expr {$vdd_x - 0.8}] [expr {$vbar_y1 + 0.2}] [expr {$vdd_x + 0.8}] [e
 rect metal5 [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] $vbar_y2
 
 # ------------------------------------------------------------ bias ----------
-# Rb1 takes iref to the filtered node, Rb2 feeds it to the g bar. Rb1's
-# lower end sits on the iref run at the d rail's height.
+# Rb1 takes ref to the filtered node, Rb2 feeds it to the g bar.
 set rb1_x [expr {$ring_x2 + 1.4}]
 set rb2_x [expr {$rb1_x + 2.4}]
 resistor xrb1 rb1 $rb1_x [expr {[lindex $d_rail 0] - 0.3 + [param rb1 l] / 2.0 + 2.05}]
 resistor xrb2 rb2 $rb2_x [expr {$gbar_y2 + 0.35 + [param rb2 l] / 2.0 + 2.05}]
-lassign [pad xrb1 0] x1 y1 x2 y2
-rect via1 [expr {$x1 + 0.1}] [expr {[lindex $d_rail 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $d_rail 1] - 0.1}]
 lassign [pad xrb1 1] x1 y1 x2 y2
 lassign [pad xrb2 1] bx1 by1 bx2 by2
 rect metal1 $x1 [expr {$y2 - 0.8}] $bx2 $y2
@@ -564,9 +561,6 @@ rect metal5 [expr {$bias_x - 1.0}] [expr {$bias_y - 0.1}] [expr {$bias_x + 1.0}]
 lassign [plate xcn1] x1 y1 x2 y2
 rect metal4 $x1 [expr {$y2 - 0.2}] $x2 [lindex [plate xcn2] 1]
 stack 4 5 [expr {$bias_x - 0.8}] [expr {$gap2_y - 1.2}] [expr {$bias_x + 0.8}] [expr {$gap2_y + 1.0}]
-
-# iref from Mb's drain along the d rail's height to Rb1
-rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$rb1_x + 0.4}] [lindex $d_rail 1]
 
 # ------------------------------------------------------------ cascode gate --
 # vcas runs on metal3 from M2's gate past rcas, then on metal5 up to the
@@ -604,26 +598,32 @@ set steer_y2 41.0
 set jumper_x [expr {$m4_x + [reach [param m4 nf]] - 0.25}]
 stack 1 4 [expr {$jumper_x - 0.19}] [expr {$steer_y1 + 0.1}] [expr {$jumper_x + 0.19}] [expr {$steer_y2 - 0.1}]
 
-# ------------------------------------------------------------ feeds ---------
-# The feeds from en lie along x under the control ring, each from the en
-# strap at the left, which also takes Rcas's top end. The 80 kohm boost
-# feed is two segments in series, the lower one back from the right end to
-# its output at the left. The steer feed is one segment, its output at the
-# right end beside Cst.
+# ------------------------------------------------------------ band ----------
+# The feeds from en and the mirror's divider lie along x under the control
+# ring. The feeds start at the en strap on the left, which also takes Rcas's
+# top end. A split resistor is a pair of rows, the lower one back from the
+# right end to its output at the left. An unsplit one has its output at the
+# right end.
 set feed_x  61.2
 set feed_dy 2.1
-set feeds {
-    xrst rst 31.0
-    xrbo rbo 26.8
+set band {
+    xrst  rst  31.0 en
+    xrls  rls  28.9 -
+    xrbo  rbo  26.8 en
+    xrdiv rdiv 22.6 -
 }
-foreach {name key y} $feeds {
+foreach {name key y from} $band {
     set split [param $key split 1]
     set l [expr {double([param $key l]) / $split}]
     set x [expr {$feed_x + $l / 2.0 + 2.05}]
     set first [expr {$split == 1 ? $name : "${name}_a"}]
     resistor $first $key $x $y 1
-    lassign [pad $first 0] x1 y1 x2 y2
-    rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
+    set west($name) [pad $first 0]
+    lassign $west($name) x1 y1 x2 y2
+    if {$from eq "en"} {
+        rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
+        set strap_y $y1
+    }
     set out($name) [pad $first 1]
     if {$split == 1} continue
 
@@ -633,7 +633,7 @@ foreach {name key y} $feeds {
     rect metal1 [expr {$x2 - 0.8}] $by1 [expr {$bx1 + 0.8}] $y2
     set out($name) [pad ${name}_b 0]
 }
-rect metal2 61.5 $y1 62.5 [expr {$rcas_top + 0.8}]
+rect metal2 61.5 $strap_y 62.5 [expr {$rcas_top + 0.8}]
 rect metal1 $rcas_x $rcas_top 62.5 [expr {$rcas_top + 0.7}]
 rect via1 61.6 [expr {$rcas_top + 0.1}] 62.4 [expr {$rcas_top + 0.6}]
 
@@ -751,6 +751,78 @@ rect metal3 [expr {$en_x - 0.25}] [lindex $en_y 0] 62.5 [lindex $en_y 1]
 rect metal3 [expr {$en_x - 0.25}] $sw_bus_bottom [expr {$en_x + 0.25}] [lindex $en_y 1]
 cut via2 62.0 [expr {[lindex $en_y 0] + 0.06}] [expr {[lindex $en_y 1] - 0.06}]
 
+# ------------------------------------------------------------ mirror --------
+# Mc sits in the cascode row above Mb, as M2 sits over the array. Mb's
+# gate contacts, one at each end of the unit, come out on li stubs past the
+# gate jumpers and meet on metal4. ref runs from there past Rb1's lower end
+# to the divider in the band, and iref leaves Mc's drain on metal4 for Rls,
+# then on metal2 for Cpin right of Cst.
+set mc_x 50.0
+place xmc nfet_01v8 $mc_x $casc_y [list w [param mc w] l [param mc l] nf 1 guard 0]
+rect metal1 [expr {$mc_x - 0.3}] 41.43 [expr {$mc_x + 0.3}] 41.7
+
+# drep from Mb's drain up to Mc's source
+rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$mc_x + 0.05}] [lindex $d_rail 1]
+rect metal2 [expr {$mc_x - 0.5}] [lindex $d_rail 1] [expr {$mc_x + 0.05}] 37.5
+stripe_via [stripe_x $mc_x 1 0] 36.7 37.5
+
+# Mb's gates to ref, with metal1 over each contact for its minimum area
+set gate_top [expr {$array_y + $unit_w / 2.0 + 0.19}]
+set gate_low [expr {$array_y - $unit_w / 2.0 - 0.19}]
+foreach {x y1 y2 via contact} [list [expr {$mb_x + 0.24}] $gate_top 35.5 35.2 $gate_top \
+        [expr {$mb_x - 0.24}] 28.35 $gate_low 28.5 [expr {$gate_low - 0.17}]] {
+    rect locali [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
+    rect mcon [expr {$x - 0.085}] $via [expr {$x + 0.085}] [expr {$via + 0.17}]
+    rect metal1 [expr {$x - 0.38}] [expr {$contact - 0.03}] [expr {$x + 0.38}] [expr {$contact + 0.2}]
+}
+rect metal1 [expr {$mb_x - 0.5}] 28.35 [expr {$mb_x + 1.02}] 28.95
+rect metal1 [expr {$mb_x}] 35.02 52.5 35.5
+stack 1 4 [expr {$mb_x + 0.4}] 28.45 [expr {$mb_x + 0.9}] 28.85
+stack 1 4 [expr {$mb_x + 0.4}] 35.08 [expr {$mb_x + 0.9}] 35.44
+rect metal4 [expr {$mb_x + 0.34}] 28.39 [expr {$mb_x + 0.96}] 35.5
+
+# ref round Rb1's upper end to its lower one, then to Rls and Rdiv
+lassign [pad xrb1 0] x1 y1 x2 y2
+rect metal1 52.2 34.2 52.5 35.5
+rect metal1 52.2 34.2 [expr {$x1 + 0.1}] $y2
+lassign $west(xrls) rx1 ry1 rx2 ry2
+rect metal1 $x1 $ry1 [expr {$x1 + 0.4}] [expr {$y1 + 0.05}]
+rect metal1 $x1 $ry1 [expr {$rx1 + 0.1}] $ry2
+lassign $west(xrdiv) dx1 dy1 dx2 dy2
+rect metal1 [expr {$dx1 - 1.0}] $dy1 [expr {$dx1 - 0.6}] $ry2
+rect metal1 [expr {$dx1 - 1.0}] $dy1 [expr {$dx1 + 0.1}] $dy2
+
+# mbs east along the switch row and down to Rdiv's output
+lassign $out(xrdiv) x1 y1 x2 y2
+rect metal2 [expr {$mb_x - 0.2}] [lindex $sw_s3 0] [expr {$dx1 - 1.4}] [lindex $sw_s3 1]
+rect metal2 [expr {$dx1 - 2.0}] $y1 [expr {$dx1 - 1.4}] [lindex $sw_s3 1]
+rect metal2 [expr {$dx1 - 2.0}] $y1 [expr {$x2 - 0.2}] $y2
+rect via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.1}] [expr {$x2 - 0.2}] [expr {$y2 - 0.1}]
+
+# en down to Mc's lower gate contact
+set x [expr {$mc_x + 0.95}]
+rect metal1 [expr {$mc_x - 0.2}] 35.75 [expr {$x + 0.35}] 36.3
+stack 1 4 [expr {$x - 0.25}] 35.82 [expr {$x + 0.25}] 36.22
+stack 3 4 [expr {$x - 0.25}] [expr {[lindex $en_y 0] + 0.1}] [expr {$x + 0.25}] [expr {[lindex $en_y 1] - 0.1}]
+rect metal4 [expr {$x - 0.31}] [expr {[lindex $en_y 0] + 0.04}] [expr {$x + 0.31}] 36.28
+
+# iref from Mc's drain to Rls and Cpin
+stripe_via [stripe_x $mc_x 1 1] 38.3 39.3
+rect metal2 [expr {$mc_x + 0.07}] 38.3 [expr {$x + 0.37}] 39.3
+stack 2 4 [expr {$x - 0.19}] 38.4 [expr {$x + 0.25}] 39.2
+lassign $out(xrls) x1 y1 x2 y2
+rect metal4 [expr {$mc_x + 0.7}] 38.34 [expr {$x1 + 1.36}] 39.26
+stack 1 4 [expr {$x1 + 0.5}] [expr {$y1 + 0.1}] [expr {$x1 + 1.3}] [expr {$y2 - 0.1}]
+rect metal4 [expr {$x1 + 0.44}] [expr {$y1 + 0.04}] [expr {$x1 + 1.36}] 39.26
+set cpin_x [expr {[lindex [bottom xcst] 2] + 2.0}]
+cap xcpin cpin $cpin_x 27.0
+rect metal2 $x1 $y1 [expr {$cpin_x + 1.8}] $y2
+stack 2 4 [expr {$cpin_x + 0.7}] [expr {$y1 + 0.1}] [expr {$cpin_x + 1.7}] [expr {$y2 - 0.1}]
+stub xcpin [expr {$y2 - 0.04}]
+rect metal3 [expr {$cpin_x - 2.3}] 26.0 [expr {$cpin_x + 0.3}] 27.5
+set iref_x [expr {$x2 + 0.7}]
+set iref_y [list $y1 $y2]
+
 # ------------------------------------------------------------ switch block --
 # Cb1's damping resistor and its switch sit right of Cb1, the switch in a
 # tap ring of its own.
@@ -824,7 +896,7 @@ set labels [list \
     en    metal2 [expr {$drain(en) - 1.2}] [lindex $en_track 0] [expr {$drain(en) - 0.4}] [lindex $en_track 1] \
     lp    metal2 [expr {$drain(lp) - 1.2}] [lindex $lp_track 0] [expr {$drain(lp) - 0.4}] [lindex $lp_track 1] \
     hg    metal2 [expr {$drain(hg) - 1.2}] [lindex $hg_track 0] [expr {$drain(hg) - 0.4}] [lindex $hg_track 1] \
-    iref  metal2 [expr {$rb1_x - 2.0}] [lindex $d_rail 0] [expr {$rb1_x - 1.0}] [lindex $d_rail 1] \
+    iref  metal2 $iref_x [lindex $iref_y 0] [expr {$iref_x + 1}] [lindex $iref_y 1] \
     vdd   metal2 [expr {$m4_x - 1}] [lindex $top_rail 0] [expr {$m4_x + 1}] [lindex $top_rail 1] \
     vss   metal2 10 [lindex $sw_vss 0] 11 [lindex $sw_vss 1] \
     g     metal1 10 $bus_bottom 11 [expr {$bus_bottom + 0.7}] \
