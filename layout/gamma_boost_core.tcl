@@ -13,18 +13,18 @@ set size {
     m3     {w 4    l 0.15 units 12}
     msw3   {w 4    l 0.15 nf 50}
     m2     {w 4    l 0.15 nf 24}
-    m4     {w 4    l 0.15 nf 13}
+    m4     {w 4    l 0.15 nf 17}
     mb     {w 4    l 0.15 nf 2}
     mc     {w 4.7  l 0.15 nf 1}
     mref   {w 4    l 0.15 nf 12}
-    msw    {w 4    l 0.15 nf 8}
+    msw    {w 4    l 0.15 nf 6}
     mpd    {w 1    l 0.15 nf 1}
     mbl    {w 1    l 0.15 nf 1}
     pin_pd {w 0.42 l 8    nf 1}
-    ci     {w 22.2 l 22.2}
-    ca     {w 12.75 l 12.75}
+    ci     {w 28   l 28}
+    ca     {w 12.9 l 12.9}
     cb0    {w 3    l 3}
-    cb1    {w 28   l 28}
+    cb1    {w 16   l 16}
     cl     {w 20   l 20}
     co     {w 22.2 l 22.2}
     cd     {w 22.2 l 22.2}
@@ -36,7 +36,7 @@ set size {
     rcas   {l 1.2  type 0p35}
     rst    {l 42.5 type 0p35}
     rbo    {l 85   type 0p35 split 2}
-    rhold  {l 20.6 type 0p35}
+    rhold  {l 20.6 type 0p35 split 2}
     rls    {l 24   type 0p35}
     rdiv   {l 57   type 0p35 split 2}
     rdamp  {l 2    type 5p73}
@@ -410,8 +410,9 @@ foreach x [list [expr {$ring_x1 + 0.3}] [expr {$ring_x2 - 0.3}]] {
 set row0 {
     xca  ca  0.0
     xcb0 cb0 0.0
-    xci1 ci  28.0
+    xci1 ci  0.0
     xci2 ci  0.0
+    xci3 ci  0.0
     xcb1 cb1 0.0
 }
 set row0_top [expr {$ring_y1 - 4.94}]
@@ -439,8 +440,9 @@ stack 2 3 0.9 [expr {[lindex $s1_rail 0] + 0.1}] 2.3 [expr {[lindex $s1_rail 1] 
 rect metal3 0.8 [expr {$row0_top - 0.3}] 2.4 [lindex $s1_rail 1]
 
 # rfin plates joined
-lassign [bottom xci1] x1 y1 x2 y2
-rect metal3 $x2 $y1 [lindex [bottom xci2] 0] $y2
+foreach {a b} {xci1 xci2 xci2 xci3} {
+    join_plates metal3 $a $b
+}
 
 # Cb0 bottom plate up to the ring
 lassign [bottom xcb0] x1 y1 x2 y2
@@ -637,7 +639,7 @@ rect metal2 61.5 $strap_y 62.5 [expr {$rcas_top + 0.8}]
 rect metal1 $rcas_x $rcas_top 62.5 [expr {$rcas_top + 0.7}]
 rect via1 61.6 [expr {$rcas_top + 0.1}] 62.4 [expr {$rcas_top + 0.6}]
 
-set cst_x [expr {max([lindex $out(xrst) 2] + 1.5, $vcas_x + 2.5)}]
+set cst_x [expr {[lindex [bottom xccas2] 2] - [param cst w] - 1.86}]
 cap xcst cst $cst_x 27.0 bottom
 rect metal4 [expr {$jumper_x - 0.27}] $steer_y1 [expr {[lindex [plate xcst] 2] - 1.0}] $steer_y2
 
@@ -756,7 +758,8 @@ cut via2 62.0 [expr {[lindex $en_y 0] + 0.06}] [expr {[lindex $en_y 1] - 0.06}]
 # gate contacts, one at each end of the unit, come out on li stubs past the
 # gate jumpers and meet on metal4. ref runs from there past Rb1's lower end
 # to the divider in the band, and iref leaves Mc's drain on metal4 for Rls,
-# then on metal2 for Cpin right of Cst.
+# then on metal2 for Cpin past the band's end. Cpin's metal3 plate takes
+# vss from the control ring's tie to Cst.
 set mc_x 50.0
 place xmc nfet_01v8 $mc_x $casc_y [list w [param mc w] l [param mc l] nf 1 guard 0]
 rect metal1 [expr {$mc_x - 0.3}] 41.43 [expr {$mc_x + 0.3}] 41.7
@@ -814,18 +817,18 @@ lassign $out(xrls) x1 y1 x2 y2
 rect metal4 [expr {$mc_x + 0.7}] 38.34 [expr {$x1 + 1.36}] 39.26
 stack 1 4 [expr {$x1 + 0.5}] [expr {$y1 + 0.1}] [expr {$x1 + 1.3}] [expr {$y2 - 0.1}]
 rect metal4 [expr {$x1 + 0.44}] [expr {$y1 + 0.04}] [expr {$x1 + 1.36}] 39.26
-set cpin_x [expr {[lindex [bottom xcst] 2] + 2.0}]
-cap xcpin cpin $cpin_x 27.0
-rect metal2 $x1 $y1 [expr {$cpin_x + 1.8}] $y2
-stack 2 4 [expr {$cpin_x + 0.7}] [expr {$y1 + 0.1}] [expr {$cpin_x + 1.7}] [expr {$y2 - 0.1}]
-stub xcpin [expr {$y2 - 0.04}]
-rect metal3 [expr {$cpin_x - 2.3}] 26.0 [expr {$cpin_x + 0.3}] 27.5
+set cpin_x [expr {[lindex $out(xrst) 2] + 3.7}]
+cap xcpin cpin $cpin_x 27.0 bottom
+rect metal2 $x1 $y1 [expr {$cpin_x - 1.5}] $y2
+stack 2 4 [expr {$cpin_x - 2.4}] [expr {$y1 + 0.1}] [expr {$cpin_x - 1.6}] [expr {$y2 - 0.1}]
+rect metal4 [expr {$cpin_x - 2.46}] [expr {$y1 + 0.04}] [expr {[lindex [plate xcpin] 0] + 0.2}] [expr {$y2 - 0.04}]
 set iref_x [expr {$x2 + 0.7}]
 set iref_y [list $y1 $y2]
 
 # ------------------------------------------------------------ switch block --
-# Cb1's damping resistor and its switch sit right of Cb1, the switch in a
-# tap ring of its own.
+# Cb1's damping resistor and its switch sit right of Cb1 under Cst, which
+# is aligned with the rows' right edge. The switch has a tap ring of its
+# own.
 set rdamp_x [expr {max([lindex [bottom xcb1] 2] + 3.2, $cst_x - 5.5)}]
 set msw_x   [expr {$rdamp_x + 9.2}]
 set msw_y   9.0
@@ -864,16 +867,24 @@ ring_tie [expr {$rx2 - 0.45}] [expr {[lindex $bvss 0] + 0.1}] [expr {$rx2 - 0.15
 # steer down from the Cst plate to the switch gate
 rect metal4 [expr {$jx - 0.25}] [expr {$jtop - 0.76}] [expr {$jx + 0.25}] [expr {[lindex [plate xcst] 1] + 0.2}]
 
-# hold resistor under the block, bank end on the left
-resistor xrhold rhold [expr {$rdamp_x + 11.5}] 1.0 1
-lassign [pad xrhold 0] x1 y1 x2 y2
+# hold resistor in two rows below the block, bank end under Rdamp, vss end
+# back to the ring's lower left corner
+set hold_l [expr {double([param rhold l]) / [param rhold split]}]
+set x [expr {$rdamp_x - 0.85 + $hold_l / 2.0 + 2.05}]
+resistor xrhold_a rhold $x -1.4 1
+resistor xrhold_b rhold $x -3.5 1
+lassign [pad xrhold_a 1] x1 y1 x2 y2
+lassign [pad xrhold_b 1] bx1 by1 bx2 by2
+rect metal1 [expr {$x2 - 0.8}] $by1 $x2 $y2
+lassign [pad xrhold_a 0] x1 y1 x2 y2
 rect metal2 [expr {$x1 + 0.1}] [expr {$y1 - 0.05}] [expr {$x1 + 1.9}] [lindex $bbank 1]
 rect via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.1}] [expr {$x1 + 1.8}] [expr {$y2 - 0.1}]
-lassign [pad xrhold 1] x1 y1 x2 y2
-set ry1 [lindex $ring_b 1]
-rect metal1 [expr {$x2 - 1.5}] $y1 $x2 [expr {$ry1 + 0.6}]
-rect metal1 [expr {$rx2 - 0.6}] [expr {$ry1 + 0.0}] $x2 [expr {$ry1 + 0.6}]
-rect mcon [expr {$rx2 - 0.45}] [expr {$ry1 + 0.2}] [expr {$rx2 - 0.15}] [expr {$ry1 + 0.4}]
+lassign [pad xrhold_b 0] x1 y1 x2 y2
+lassign $ring_b rx1 ry1
+rect metal1 $x1 [expr {$y1 - 0.8}] $x2 $y2
+rect metal1 $x1 [expr {$y1 - 0.8}] [expr {$rx1 + 0.6}] [expr {$y1 - 0.2}]
+rect metal1 $rx1 [expr {$y1 - 0.8}] [expr {$rx1 + 0.6}] [expr {$ry1 + 0.6}]
+rect mcon [expr {$rx1 + 0.15}] [expr {$ry1 + 0.2}] [expr {$rx1 + 0.45}] [expr {$ry1 + 0.4}]
 
 # block vss up to the Cst plate, which joins the vss sheet
 set ry2 [lindex $ring_b 3]
@@ -883,7 +894,7 @@ rect mcon [expr {$vx - 0.5}] [expr {$ry2 - 0.45}] [expr {$vx + 0.5}] [expr {$ry2
 stack 1 3 [expr {$vx - 0.5}] [expr {$ry2 + 0.1}] [expr {$vx + 0.5}] [expr {$ry2 + 0.8}]
 rect metal1 [expr {$vx - 0.56}] [expr {$ry2 - 0.1}] [expr {$vx + 0.56}] [expr {$ry2 + 0.86}]
 rect metal3 [expr {$vx - 0.56}] [expr {$ry2 + 0.04}] [expr {$vx + 1.5}] [expr {[lindex [bottom xcst] 1] + 0.3}]
-join_plates metal3 xcst xccas1
+join_plates metal3 xcst xccas2
 
 # ------------------------------------------------------------ labels --------
 lassign [bottom xci1] x1 y1
