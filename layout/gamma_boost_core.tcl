@@ -12,10 +12,10 @@ set size {
     m1     {w 4    l 0.15 units 12}
     m3     {w 4    l 0.15 units 12}
     msw3   {w 4    l 0.15 nf 50}
-    m2     {w 4    l 0.15 nf 24}
-    m4     {w 4    l 0.15 nf 17}
+    m2     {w 4    l 0.18 nf 24}
+    m4     {w 4    l 0.18 nf 18}
     mb     {w 4    l 0.15 nf 2}
-    mc     {w 4.7  l 0.15 nf 1}
+    mc     {w 4.7  l 0.18 nf 1}
     mref   {w 4    l 0.15 nf 12}
     msw    {w 4    l 0.15 nf 6}
     mpd    {w 1    l 0.15 nf 1}
@@ -24,7 +24,7 @@ set size {
     ci     {w 28   l 28}
     ca     {w 12.9 l 12.9}
     cb0    {w 3    l 3}
-    cb1    {w 16   l 16}
+    cb1    {w 20   l 20}
     cl     {w 20   l 20}
     co     {w 22.2 l 22.2}
     cd     {w 22.2 l 22.2}
@@ -405,7 +405,10 @@ foreach x [list [expr {$ring_x1 + 0.3}] [expr {$ring_x2 - 0.3}]] {
 
 # ------------------------------------------------------------ g caps --------
 # Row below the ring, tops aligned. The metal4 g bar above them feeds the
-# array's lower gate bus through metal3 fingers that cross the switch.
+# array's lower gate bus through metal3 fingers that cross the switch. The
+# cells are 1.2 um apart, which keeps each MIM 1.4 um from its neighbour's
+# metal3 (capm.11 asks 1.34 um), because a cell's plate overhangs its MIM by
+# only 0.2 um on the west side.
 # name, size and the least x of each cell, left to right
 set row0 {
     xca  ca  0.0
@@ -422,7 +425,7 @@ set x 0.0
 foreach {name key least} $row0 {
     cap $name $key [expr {max($x, $least)}] $row0_top
     stub $name [expr {$gbar_y1 + 0.1}]
-    set x [expr {[lindex [bottom $name] 2] + 2.0}]
+    set x [expr {[lindex [bottom $name] 2] + 1.2}]
 }
 rect metal4 [lindex [plate xca] 0] $gbar_y1 [lindex [plate xcb1] 2] $gbar_y2
 set cb0_x [expr {([lindex [bottom xcb0] 0] + [lindex [bottom xcb0] 2]) / 2.0}]
@@ -761,13 +764,15 @@ cut via2 62.0 [expr {[lindex $en_y 0] + 0.06}] [expr {[lindex $en_y 1] - 0.06}]
 # then on metal2 for Cpin past the band's end. Cpin's metal3 plate takes
 # vss from the control ring's tie to Cst.
 set mc_x 50.0
+set mc_s [expr {$mc_x - [param mc l] / 2.0 - 0.145}]
+set mc_d [expr {$mc_x + [param mc l] / 2.0 + 0.145}]
 place xmc nfet_01v8 $mc_x $casc_y [list w [param mc w] l [param mc l] nf 1 guard 0]
 rect metal1 [expr {$mc_x - 0.3}] 41.43 [expr {$mc_x + 0.3}] 41.7
 
 # drep from Mb's drain up to Mc's source
 rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$mc_x + 0.05}] [lindex $d_rail 1]
 rect metal2 [expr {$mc_x - 0.5}] [lindex $d_rail 1] [expr {$mc_x + 0.05}] 37.5
-stripe_via [stripe_x $mc_x 1 0] 36.7 37.5
+stripe_via $mc_s 36.7 37.5
 
 # Mb's gates to ref, with metal1 over each contact for its minimum area
 set gate_top [expr {$array_y + $unit_w / 2.0 + 0.19}]
@@ -810,7 +815,7 @@ stack 3 4 [expr {$x - 0.25}] [expr {[lindex $en_y 0] + 0.1}] [expr {$x + 0.25}] 
 rect metal4 [expr {$x - 0.31}] [expr {[lindex $en_y 0] + 0.04}] [expr {$x + 0.31}] 36.28
 
 # iref from Mc's drain to Rls and Cpin
-stripe_via [stripe_x $mc_x 1 1] 38.3 39.3
+stripe_via $mc_d 38.3 39.3
 rect metal2 [expr {$mc_x + 0.07}] 38.3 [expr {$x + 0.37}] 39.3
 stack 2 4 [expr {$x - 0.19}] 38.4 [expr {$x + 0.25}] 39.2
 lassign $out(xrls) x1 y1 x2 y2
