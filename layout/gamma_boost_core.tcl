@@ -37,8 +37,8 @@ set size {
     rst    {l 42.5 type 0p35}
     rbo    {l 85   type 0p35 split 2}
     rhold  {l 20.6 type 0p35 split 2}
-    rls    {l 24   type 0p35}
-    rdiv   {l 57   type 0p35 split 2}
+    rls    {l 16   type 0p35}
+    rdiv   {l 38   type 0p35 split 2}
     rdamp  {l 2    type 5p73}
     rsn    {l 2    type 5p73}
     csn    {w 4    l 4}
