@@ -12,18 +12,19 @@ set size {
     m1     {w 4    l 0.15 units 12}
     m3     {w 4    l 0.15 units 12}
     msw3   {w 4    l 0.15 nf 50}
-    m2     {w 4    l 0.15 nf 24}
-    m4     {w 4    l 0.15 nf 13}
+    m2     {w 4    l 0.18 nf 24}
+    m4     {w 4    l 0.18 nf 18}
     mb     {w 4    l 0.15 nf 2}
+    mc     {w 4.7  l 0.18 nf 1}
     mref   {w 4    l 0.15 nf 12}
-    msw    {w 4    l 0.15 nf 8}
+    msw    {w 4    l 0.15 nf 6}
     mpd    {w 1    l 0.15 nf 1}
     mbl    {w 1    l 0.15 nf 1}
     pin_pd {w 0.42 l 8    nf 1}
-    ci     {w 22.2 l 22.2}
-    ca     {w 12.75 l 12.75}
+    ci     {w 28   l 28}
+    ca     {w 12.9 l 12.9}
     cb0    {w 3    l 3}
-    cb1    {w 28   l 28}
+    cb1    {w 20   l 20}
     cl     {w 20   l 20}
     co     {w 22.2 l 22.2}
     cd     {w 22.2 l 22.2}
@@ -35,10 +36,13 @@ set size {
     rcas   {l 1.2  type 0p35}
     rst    {l 42.5 type 0p35}
     rbo    {l 85   type 0p35 split 2}
-    rhold  {l 20.6 type 0p35}
+    rhold  {l 20.6 type 0p35 split 2}
+    rls    {l 16   type 0p35}
+    rdiv   {l 38   type 0p35 split 2}
     rdamp  {l 2    type 5p73}
     rsn    {l 2    type 5p73}
     csn    {w 4    l 4}
+    cpin   {w 11   l 11}
 }
 
 # Ports in the schematic's order. Other labels (g, d) are probes only.
@@ -292,10 +296,6 @@ for {set i 0} {$i <= $last} {incr i} {
             stripe_via $x {*}$d_rail
             stripe_via $left [expr {[lindex $s3_rail 0] + 0.15}] [lindex $s3_rail 1]
             stripe_via $right [expr {[lindex $s3_rail 0] + 0.15}] [lindex $s3_rail 1]
-            rect metal1 [expr {$x - 0.115}] [expr {$top - 0.1}] \
-                [expr {$x + 0.2}] [expr {$top + 0.39}]
-            rect metal1 [expr {$x - 0.2}] [expr {$bottom + 0.1}] \
-                [expr {$x + 0.115}] [expr {$bottom - 0.39}]
         }
         m1 {
             stripe_via $x {*}$d_rail
@@ -405,13 +405,17 @@ foreach x [list [expr {$ring_x1 + 0.3}] [expr {$ring_x2 - 0.3}]] {
 
 # ------------------------------------------------------------ g caps --------
 # Row below the ring, tops aligned. The metal4 g bar above them feeds the
-# array's lower gate bus through metal3 fingers that cross the switch.
+# array's lower gate bus through metal3 fingers that cross the switch. The
+# cells are 1.2 um apart, which keeps each MIM 1.4 um from its neighbour's
+# metal3 (capm.11 asks 1.34 um), because a cell's plate overhangs its MIM by
+# only 0.2 um on the west side.
 # name, size and the least x of each cell, left to right
 set row0 {
     xca  ca  0.0
     xcb0 cb0 0.0
-    xci1 ci  28.0
+    xci1 ci  0.0
     xci2 ci  0.0
+    xci3 ci  0.0
     xcb1 cb1 0.0
 }
 set row0_top [expr {$ring_y1 - 4.94}]
@@ -421,7 +425,7 @@ set x 0.0
 foreach {name key least} $row0 {
     cap $name $key [expr {max($x, $least)}] $row0_top
     stub $name [expr {$gbar_y1 + 0.1}]
-    set x [expr {[lindex [bottom $name] 2] + 2.0}]
+    set x [expr {[lindex [bottom $name] 2] + 1.2}]
 }
 rect metal4 [lindex [plate xca] 0] $gbar_y1 [lindex [plate xcb1] 2] $gbar_y2
 set cb0_x [expr {([lindex [bottom xcb0] 0] + [lindex [bottom xcb0] 2]) / 2.0}]
@@ -439,8 +443,9 @@ stack 2 3 0.9 [expr {[lindex $s1_rail 0] + 0.1}] 2.3 [expr {[lindex $s1_rail 1] 
 rect metal3 0.8 [expr {$row0_top - 0.3}] 2.4 [lindex $s1_rail 1]
 
 # rfin plates joined
-lassign [bottom xci1] x1 y1 x2 y2
-rect metal3 $x2 $y1 [lindex [bottom xci2] 0] $y2
+foreach {a b} {xci1 xci2 xci2 xci3} {
+    join_plates metal3 $a $b
+}
 
 # Cb0 bottom plate up to the ring
 lassign [bottom xcb0] x1 y1 x2 y2
@@ -538,14 +543,11 @@ stack 4 5 [expr {$vdd_x - 0.8}] [expr {$vbar_y1 + 0.2}] [expr {$vdd_x + 0.8}] [e
 rect metal5 [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] $vbar_y2
 
 # ------------------------------------------------------------ bias ----------
-# Rb1 takes iref to the filtered node, Rb2 feeds it to the g bar. Rb1's
-# lower end sits on the iref run at the d rail's height.
+# Rb1 takes ref to the filtered node, Rb2 feeds it to the g bar.
 set rb1_x [expr {$ring_x2 + 1.4}]
 set rb2_x [expr {$rb1_x + 2.4}]
 resistor xrb1 rb1 $rb1_x [expr {[lindex $d_rail 0] - 0.3 + [param rb1 l] / 2.0 + 2.05}]
 resistor xrb2 rb2 $rb2_x [expr {$gbar_y2 + 0.35 + [param rb2 l] / 2.0 + 2.05}]
-lassign [pad xrb1 0] x1 y1 x2 y2
-rect via1 [expr {$x1 + 0.1}] [expr {[lindex $d_rail 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $d_rail 1] - 0.1}]
 lassign [pad xrb1 1] x1 y1 x2 y2
 lassign [pad xrb2 1] bx1 by1 bx2 by2
 rect metal1 $x1 [expr {$y2 - 0.8}] $bx2 $y2
@@ -564,9 +566,6 @@ rect metal5 [expr {$bias_x - 1.0}] [expr {$bias_y - 0.1}] [expr {$bias_x + 1.0}]
 lassign [plate xcn1] x1 y1 x2 y2
 rect metal4 $x1 [expr {$y2 - 0.2}] $x2 [lindex [plate xcn2] 1]
 stack 4 5 [expr {$bias_x - 0.8}] [expr {$gap2_y - 1.2}] [expr {$bias_x + 0.8}] [expr {$gap2_y + 1.0}]
-
-# iref from Mb's drain along the d rail's height to Rb1
-rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$rb1_x + 0.4}] [lindex $d_rail 1]
 
 # ------------------------------------------------------------ cascode gate --
 # vcas runs on metal3 from M2's gate past rcas, then on metal5 up to the
@@ -604,26 +603,32 @@ set steer_y2 41.0
 set jumper_x [expr {$m4_x + [reach [param m4 nf]] - 0.25}]
 stack 1 4 [expr {$jumper_x - 0.19}] [expr {$steer_y1 + 0.1}] [expr {$jumper_x + 0.19}] [expr {$steer_y2 - 0.1}]
 
-# ------------------------------------------------------------ feeds ---------
-# The feeds from en lie along x under the control ring, each from the en
-# strap at the left, which also takes Rcas's top end. The 80 kohm boost
-# feed is two segments in series, the lower one back from the right end to
-# its output at the left. The steer feed is one segment, its output at the
-# right end beside Cst.
+# ------------------------------------------------------------ band ----------
+# The feeds from en and the mirror's divider lie along x under the control
+# ring. The feeds start at the en strap on the left, which also takes Rcas's
+# top end. A split resistor is a pair of rows, the lower one back from the
+# right end to its output at the left. An unsplit one has its output at the
+# right end.
 set feed_x  61.2
 set feed_dy 2.1
-set feeds {
-    xrst rst 31.0
-    xrbo rbo 26.8
+set band {
+    xrst  rst  31.0 en
+    xrls  rls  28.9 -
+    xrbo  rbo  26.8 en
+    xrdiv rdiv 22.6 -
 }
-foreach {name key y} $feeds {
+foreach {name key y from} $band {
     set split [param $key split 1]
     set l [expr {double([param $key l]) / $split}]
     set x [expr {$feed_x + $l / 2.0 + 2.05}]
     set first [expr {$split == 1 ? $name : "${name}_a"}]
     resistor $first $key $x $y 1
-    lassign [pad $first 0] x1 y1 x2 y2
-    rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
+    set west($name) [pad $first 0]
+    lassign $west($name) x1 y1 x2 y2
+    if {$from eq "en"} {
+        rect via1 61.6 [expr {$y1 + 0.1}] 62.4 [expr {$y2 - 0.1}]
+        set strap_y $y1
+    }
     set out($name) [pad $first 1]
     if {$split == 1} continue
 
@@ -633,11 +638,11 @@ foreach {name key y} $feeds {
     rect metal1 [expr {$x2 - 0.8}] $by1 [expr {$bx1 + 0.8}] $y2
     set out($name) [pad ${name}_b 0]
 }
-rect metal2 61.5 $y1 62.5 [expr {$rcas_top + 0.8}]
+rect metal2 61.5 $strap_y 62.5 [expr {$rcas_top + 0.8}]
 rect metal1 $rcas_x $rcas_top 62.5 [expr {$rcas_top + 0.7}]
 rect via1 61.6 [expr {$rcas_top + 0.1}] 62.4 [expr {$rcas_top + 0.6}]
 
-set cst_x [expr {max([lindex $out(xrst) 2] + 1.5, $vcas_x + 2.5)}]
+set cst_x [expr {[lindex [bottom xccas2] 2] - [param cst w] - 1.86}]
 cap xcst cst $cst_x 27.0 bottom
 rect metal4 [expr {$jumper_x - 0.27}] $steer_y1 [expr {[lindex [plate xcst] 2] - 1.0}] $steer_y2
 
@@ -751,9 +756,84 @@ rect metal3 [expr {$en_x - 0.25}] [lindex $en_y 0] 62.5 [lindex $en_y 1]
 rect metal3 [expr {$en_x - 0.25}] $sw_bus_bottom [expr {$en_x + 0.25}] [lindex $en_y 1]
 cut via2 62.0 [expr {[lindex $en_y 0] + 0.06}] [expr {[lindex $en_y 1] - 0.06}]
 
+# ------------------------------------------------------------ mirror --------
+# Mc sits in the cascode row above Mb, as M2 sits over the array. Mb's
+# gate contacts, one at each end of the unit, come out on li stubs past the
+# gate jumpers and meet on metal4. ref runs from there past Rb1's lower end
+# to the divider in the band, and iref leaves Mc's drain on metal4 for Rls,
+# then on metal2 for Cpin past the band's end. Cpin's metal3 plate takes
+# vss from the control ring's tie to Cst.
+set mc_x 50.0
+set mc_s [expr {$mc_x - [param mc l] / 2.0 - 0.145}]
+set mc_d [expr {$mc_x + [param mc l] / 2.0 + 0.145}]
+place xmc nfet_01v8 $mc_x $casc_y [list w [param mc w] l [param mc l] nf 1 guard 0]
+rect metal1 [expr {$mc_x - 0.3}] 41.43 [expr {$mc_x + 0.3}] 41.7
+
+# drep from Mb's drain up to Mc's source
+rect metal2 [expr {$mb_x - 0.3}] [lindex $d_rail 0] [expr {$mc_x + 0.05}] [lindex $d_rail 1]
+rect metal2 [expr {$mc_x - 0.5}] [lindex $d_rail 1] [expr {$mc_x + 0.05}] 37.5
+stripe_via $mc_s 36.7 37.5
+
+# Mb's gates to ref, with metal1 over each contact for its minimum area
+set gate_top [expr {$array_y + $unit_w / 2.0 + 0.19}]
+set gate_low [expr {$array_y - $unit_w / 2.0 - 0.19}]
+foreach {x y1 y2 via contact} [list [expr {$mb_x + 0.24}] $gate_top 35.5 35.2 $gate_top \
+        [expr {$mb_x - 0.24}] 28.35 $gate_low 28.5 [expr {$gate_low - 0.17}]] {
+    rect locali [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
+    rect mcon [expr {$x - 0.085}] $via [expr {$x + 0.085}] [expr {$via + 0.17}]
+    rect metal1 [expr {$x - 0.38}] [expr {$contact - 0.03}] [expr {$x + 0.38}] [expr {$contact + 0.2}]
+}
+rect metal1 [expr {$mb_x - 0.5}] 28.35 [expr {$mb_x + 1.02}] 28.95
+rect metal1 [expr {$mb_x}] 35.02 52.5 35.5
+stack 1 4 [expr {$mb_x + 0.4}] 28.45 [expr {$mb_x + 0.9}] 28.85
+stack 1 4 [expr {$mb_x + 0.4}] 35.08 [expr {$mb_x + 0.9}] 35.44
+rect metal4 [expr {$mb_x + 0.34}] 28.39 [expr {$mb_x + 0.96}] 35.5
+
+# ref round Rb1's upper end to its lower one, then to Rls and Rdiv
+lassign [pad xrb1 0] x1 y1 x2 y2
+rect metal1 52.2 34.2 52.5 35.5
+rect metal1 52.2 34.2 [expr {$x1 + 0.1}] $y2
+lassign $west(xrls) rx1 ry1 rx2 ry2
+rect metal1 $x1 $ry1 [expr {$x1 + 0.4}] [expr {$y1 + 0.05}]
+rect metal1 $x1 $ry1 [expr {$rx1 + 0.1}] $ry2
+lassign $west(xrdiv) dx1 dy1 dx2 dy2
+rect metal1 [expr {$dx1 - 1.0}] $dy1 [expr {$dx1 - 0.6}] $ry2
+rect metal1 [expr {$dx1 - 1.0}] $dy1 [expr {$dx1 + 0.1}] $dy2
+
+# mbs east along the switch row and down to Rdiv's output
+lassign $out(xrdiv) x1 y1 x2 y2
+rect metal2 [expr {$mb_x - 0.2}] [lindex $sw_s3 0] [expr {$dx1 - 1.4}] [lindex $sw_s3 1]
+rect metal2 [expr {$dx1 - 2.0}] $y1 [expr {$dx1 - 1.4}] [lindex $sw_s3 1]
+rect metal2 [expr {$dx1 - 2.0}] $y1 [expr {$x2 - 0.2}] $y2
+rect via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.1}] [expr {$x2 - 0.2}] [expr {$y2 - 0.1}]
+
+# en down to Mc's lower gate contact
+set x [expr {$mc_x + 0.95}]
+rect metal1 [expr {$mc_x - 0.2}] 35.75 [expr {$x + 0.35}] 36.3
+stack 1 4 [expr {$x - 0.25}] 35.82 [expr {$x + 0.25}] 36.22
+stack 3 4 [expr {$x - 0.25}] [expr {[lindex $en_y 0] + 0.1}] [expr {$x + 0.25}] [expr {[lindex $en_y 1] - 0.1}]
+rect metal4 [expr {$x - 0.31}] [expr {[lindex $en_y 0] + 0.04}] [expr {$x + 0.31}] 36.28
+
+# iref from Mc's drain to Rls and Cpin
+stripe_via $mc_d 38.3 39.3
+rect metal2 [expr {$mc_x + 0.07}] 38.3 [expr {$x + 0.37}] 39.3
+stack 2 4 [expr {$x - 0.19}] 38.4 [expr {$x + 0.25}] 39.2
+lassign $out(xrls) x1 y1 x2 y2
+rect metal4 [expr {$mc_x + 0.7}] 38.34 [expr {$x1 + 1.36}] 39.26
+stack 1 4 [expr {$x1 + 0.5}] [expr {$y1 + 0.1}] [expr {$x1 + 1.3}] [expr {$y2 - 0.1}]
+rect metal4 [expr {$x1 + 0.44}] [expr {$y1 + 0.04}] [expr {$x1 + 1.36}] 39.26
+set cpin_x [expr {[lindex $out(xrst) 2] + 3.7}]
+cap xcpin cpin $cpin_x 27.0 bottom
+rect metal2 $x1 $y1 [expr {$cpin_x - 1.5}] $y2
+stack 2 4 [expr {$cpin_x - 2.4}] [expr {$y1 + 0.1}] [expr {$cpin_x - 1.6}] [expr {$y2 - 0.1}]
+rect metal4 [expr {$cpin_x - 2.46}] [expr {$y1 + 0.04}] [expr {[lindex [plate xcpin] 0] + 0.2}] [expr {$y2 - 0.04}]
+set iref_x [expr {$x2 + 0.7}]
+set iref_y [list $y1 $y2]
+
 # ------------------------------------------------------------ switch block --
-# Cb1's damping resistor and its switch sit right of Cb1, the switch in a
-# tap ring of its own.
+# Cb1's damping resistor and its switch sit right of Cb1 under Cst, which
+# is aligned with the rows' right edge. The switch has a tap ring of its
+# own.
 set rdamp_x [expr {max([lindex [bottom xcb1] 2] + 3.2, $cst_x - 5.5)}]
 set msw_x   [expr {$rdamp_x + 9.2}]
 set msw_y   9.0
@@ -792,16 +872,24 @@ ring_tie [expr {$rx2 - 0.45}] [expr {[lindex $bvss 0] + 0.1}] [expr {$rx2 - 0.15
 # steer down from the Cst plate to the switch gate
 rect metal4 [expr {$jx - 0.25}] [expr {$jtop - 0.76}] [expr {$jx + 0.25}] [expr {[lindex [plate xcst] 1] + 0.2}]
 
-# hold resistor under the block, bank end on the left
-resistor xrhold rhold [expr {$rdamp_x + 11.5}] 1.0 1
-lassign [pad xrhold 0] x1 y1 x2 y2
+# hold resistor in two rows below the block, bank end under Rdamp, vss end
+# back to the ring's lower left corner
+set hold_l [expr {double([param rhold l]) / [param rhold split]}]
+set x [expr {$rdamp_x - 0.85 + $hold_l / 2.0 + 2.05}]
+resistor xrhold_a rhold $x -1.4 1
+resistor xrhold_b rhold $x -3.5 1
+lassign [pad xrhold_a 1] x1 y1 x2 y2
+lassign [pad xrhold_b 1] bx1 by1 bx2 by2
+rect metal1 [expr {$x2 - 0.8}] $by1 $x2 $y2
+lassign [pad xrhold_a 0] x1 y1 x2 y2
 rect metal2 [expr {$x1 + 0.1}] [expr {$y1 - 0.05}] [expr {$x1 + 1.9}] [lindex $bbank 1]
 rect via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.1}] [expr {$x1 + 1.8}] [expr {$y2 - 0.1}]
-lassign [pad xrhold 1] x1 y1 x2 y2
-set ry1 [lindex $ring_b 1]
-rect metal1 [expr {$x2 - 1.5}] $y1 $x2 [expr {$ry1 + 0.6}]
-rect metal1 [expr {$rx2 - 0.6}] [expr {$ry1 + 0.0}] $x2 [expr {$ry1 + 0.6}]
-rect mcon [expr {$rx2 - 0.45}] [expr {$ry1 + 0.2}] [expr {$rx2 - 0.15}] [expr {$ry1 + 0.4}]
+lassign [pad xrhold_b 0] x1 y1 x2 y2
+lassign $ring_b rx1 ry1
+rect metal1 $x1 [expr {$y1 - 0.8}] $x2 $y2
+rect metal1 $x1 [expr {$y1 - 0.8}] [expr {$rx1 + 0.6}] [expr {$y1 - 0.2}]
+rect metal1 $rx1 [expr {$y1 - 0.8}] [expr {$rx1 + 0.6}] [expr {$ry1 + 0.6}]
+rect mcon [expr {$rx1 + 0.15}] [expr {$ry1 + 0.2}] [expr {$rx1 + 0.45}] [expr {$ry1 + 0.4}]
 
 # block vss up to the Cst plate, which joins the vss sheet
 set ry2 [lindex $ring_b 3]
@@ -811,7 +899,7 @@ rect mcon [expr {$vx - 0.5}] [expr {$ry2 - 0.45}] [expr {$vx + 0.5}] [expr {$ry2
 stack 1 3 [expr {$vx - 0.5}] [expr {$ry2 + 0.1}] [expr {$vx + 0.5}] [expr {$ry2 + 0.8}]
 rect metal1 [expr {$vx - 0.56}] [expr {$ry2 - 0.1}] [expr {$vx + 0.56}] [expr {$ry2 + 0.86}]
 rect metal3 [expr {$vx - 0.56}] [expr {$ry2 + 0.04}] [expr {$vx + 1.5}] [expr {[lindex [bottom xcst] 1] + 0.3}]
-join_plates metal3 xcst xccas1
+join_plates metal3 xcst xccas2
 
 # ------------------------------------------------------------ labels --------
 lassign [bottom xci1] x1 y1
@@ -824,7 +912,7 @@ set labels [list \
     en    metal2 [expr {$drain(en) - 1.2}] [lindex $en_track 0] [expr {$drain(en) - 0.4}] [lindex $en_track 1] \
     lp    metal2 [expr {$drain(lp) - 1.2}] [lindex $lp_track 0] [expr {$drain(lp) - 0.4}] [lindex $lp_track 1] \
     hg    metal2 [expr {$drain(hg) - 1.2}] [lindex $hg_track 0] [expr {$drain(hg) - 0.4}] [lindex $hg_track 1] \
-    iref  metal2 [expr {$rb1_x - 2.0}] [lindex $d_rail 0] [expr {$rb1_x - 1.0}] [lindex $d_rail 1] \
+    iref  metal2 $iref_x [lindex $iref_y 0] [expr {$iref_x + 1}] [lindex $iref_y 1] \
     vdd   metal2 [expr {$m4_x - 1}] [lindex $top_rail 0] [expr {$m4_x + 1}] [lindex $top_rail 1] \
     vss   metal2 10 [lindex $sw_vss 0] 11 [lindex $sw_vss 1] \
     g     metal1 10 $bus_bottom 11 [expr {$bus_bottom + 0.7}] \
