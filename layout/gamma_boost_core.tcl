@@ -32,7 +32,7 @@ set size {
     ccas   {w 22.2 l 22.2}
     cst    {w 15.6 l 15.6}
     rb1    {l 1.17 type 0p35}
-    rb2    {l 10   type 0p35}
+    rb2    {l 6.5  type 0p35}
     rcas   {l 1.2  type 0p35}
     rst    {l 42.5 type 0p35}
     rbo    {l 85   type 0p35 split 2}
@@ -543,11 +543,14 @@ stack 4 5 [expr {$vdd_x - 0.8}] [expr {$vbar_y1 + 0.2}] [expr {$vdd_x + 0.8}] [e
 rect metal5 [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] $vbar_y2
 
 # ------------------------------------------------------------ bias ----------
-# Rb1 takes ref to the filtered node, Rb2 feeds it to the g bar.
+# Rb1 takes ref to the filtered node, Rb2 feeds it to the g bar. Rb2's top
+# end stays at the d rail's height whatever its length, and its lower end
+# reaches down to the g bar on metal1, so the ref run below Rb1 crosses
+# only Rb2's body.
 set rb1_x [expr {$ring_x2 + 1.4}]
 set rb2_x [expr {$rb1_x + 2.4}]
 resistor xrb1 rb1 $rb1_x [expr {[lindex $d_rail 0] - 0.3 + [param rb1 l] / 2.0 + 2.05}]
-resistor xrb2 rb2 $rb2_x [expr {$gbar_y2 + 0.35 + [param rb2 l] / 2.0 + 2.05}]
+resistor xrb2 rb2 $rb2_x [expr {[lindex $d_rail 1] + 0.03 - [param rb2 l] / 2.0 - 2.05}]
 lassign [pad xrb1 1] x1 y1 x2 y2
 lassign [pad xrb2 1] bx1 by1 bx2 by2
 rect metal1 $x1 [expr {$y2 - 0.8}] $bx2 $y2
