@@ -345,3 +345,166 @@ and 4.80 dB at ff_cold.
        its capacitances alone (note on the model's operating point).
      - tcltest cases idle-1.1 to idle-1.8; ``model`` at every corner
 
+
+8. Review of the drawn core and of the modes plan
+=================================================
+
+The drawn core and the plan for the power-down and low-power modes were
+reviewed by reading and hand calculation. The first table keeps the
+findings on the drawn core, the second those on the plan for the modes, and
+the third the faults met while the modes and repairs were built. Figures
+are from the extracted core, from ``make crossings`` on commit b205dcd
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - ``make sim`` on a fresh clone failed, because the benches read the
+       layout that nothing had drawn yet.
+     - the main job fails for a new user
+     - ``sim`` and ``bench`` draw the layout first.
+     - ``make sim`` in a fresh clone
+   * - 27
+     - HG's resonance sat near 2.37 GHz and HL's match was resistive, so
+       the worst in-band S11 was -9.81 dB (HG, ff_cold) and -9.07 dB (HL,
+       sf_hot).
+     - costs margin
+     - Ci 4.7 pF in three plates, LG 5.3 nH, Ls 2.8 nH, Ca 0.35 pF. The
+       worst S11 is -10.92 dB (HG) and -10.02 dB (HL) over the corners and
+       crossings (note on the mirror, match and step).
+     - ``ac`` at the corners and ``make crossings``
+   * - 28
+     - The core current over the reference ran from 38 to 51, because Mb
+       sat at VDS = VGS while the pair sees d.
+     - costs margin (power over 12 mW off tt)
+     - A replica of the cascode above Mb, its gate on the en level, and a
+       divider from the pin closing the loop on Mb's gate.
+     - ``tran`` prints ``core_over_iref`` at the corners and crossings
+   * - 29
+     - Mb was one 4 um finger outside the array against 48 inside it, so
+       its edge and diffusion-length effects differed from the pair's.
+     - costs margin on the ratio
+     - Mb is two 4 um fingers in the array row, between dummies, inside
+       the array's tap ring. The ratio is 1:24 and the reference 240 uA.
+     - ``core`` (core_current) and the mismatch rows of ``ac``
+   * - 30
+     - The mode pin had no defined state when left open.
+     - undefined mode at power-up
+     - en, lp and hg each have a long nfet pull-down with its gate on vdd,
+       so an open pin reads low and en open is power-down.
+     - ``off`` prints ``off_open_ua`` with every control pin open
+   * - 31
+     - The crossing record was written by the project's own TOML reader
+       and parser of the verdicts of ``signoff sim``.
+     - the project parsed what the command checks
+     - ``make crossings`` runs ``signoff run --only spec`` on the crossing
+       configuration and keeps signoff's own table and values. The reader,
+       the parser and their tests are gone.
+     - ``make crossings``
+   * - 32
+     - The HG noise figure at ss_hot left 0.93 dB of margin against the
+       1 dB that the plan asks for.
+     - costs margin
+     - Three attempts (note on the mirror, match and step). The best read
+       3.88 dB but missed the HL S11 target. The design reads 4.002 dB,
+       0.002 dB short of the target, because Rb2 was cut to 7 kohm for
+       the bias to settle (row 41).
+     - ``noise`` at ss_hot
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - In power-down with hg high the steer pull-down draws 45 uA through
+       the steer feed from vdd, and a reference left on sends current
+       into Mb and Rb1.
+     - blocks off_vdd
+     - The cascode gate and steer feeds hang from en, so the pull-down
+       loads en and M2 and M4 turn off with en low. Mb's source switch
+       and the replica's gate on en open the reference path.
+     - ``off`` (off_vdd, off_ref, eight cases), fault steer_feed_on_vdd
+   * - 34
+     - Low power by halving both halves' current lowers the real part at
+       g to 22 to 27 ohm, so S11 at ss_hot reaches only -6.9 to -7.8 dB.
+     - blocks lp_s11
+     - A 200 um nfet opens M3's source in low power. M1 keeps its bias and
+       the real part at g (38 to 42 ohm).
+     - ``ac`` in low power prints ``rezin_lp_ohm`` and ``s11_lp_db``
+   * - 35
+     - Low power at half current with a two-finger Mb could exceed 5 mW
+       and 5 dB of noise figure at ss_hot.
+     - blocks lp_power or lp_nf
+     - The M3 switch of row 34, feeds that draw only in the modes that use
+       them, and no low-power trim (row 38).
+     - ``modes`` (lp_power at tt), ``noise`` in low power at ss_hot
+   * - 36
+     - A step repair aimed at ff_cold alone cannot leave 1 dB at both ends
+       of a 2.56 dB spread.
+     - costs margin
+     - More of the step from W4/W2 (M4 18 fingers, M2 and M4 at 0.18 um),
+       Cb1 0.82 pF where its conductance moves less. The step reads 7.25
+       to 8.60 dB over the corners and crossings and 7.86 to 7.99 dB over
+       the mismatch samples.
+     - ``ac`` at the corners, crossings and mismatch; ``make
+       iip3-transistor`` for the HL IIP3 step
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 37
+     - A reference switch above Mb has its source on Mb's gate voltage.
+       At ss_hot it could not pass 240 uA, the ideal bench source drove
+       the pin to 5.72 V and the gain fell from 21.09 to 19.63 dB on the
+       schematic, and with en at 1.2 V the core would not bias.
+     - blocks core_current and the pin's 1.2 V level
+     - Mb's source is switched instead, where the gate drive is the whole
+       pin level, and the feeds on en keep the pair off with a reference
+       left on (note on power-down).
+     - ``core`` at ss_hot; ``modes`` with en at 1.2 V, run by hand
+   * - 38
+     - The low-power trim capacitor on g lowered the real part and added
+       its switch's noise: low-power noise figure 5.89 dB at ss_hot on
+       the schematic with 130 fF.
+     - blocks lp_nf
+     - The trim was dropped (4.83 dB on the same schematic). The drawn
+       wiring recentres low power (note on the low-power trim).
+     - ``noise`` and ``ac`` in low power at every corner
+   * - 39
+     - With M3 off the pair's drain loses M3's output conductance, and the
+       extracted core read low-power K of 0.56 at 10 GHz at ss_hot, with
+       abs(S22) reaching 1.
+     - blocks lp_k
+     - An RC snubber at out, 186 ohm and 35 fF. It costs about 0.3 dB of
+       gain in band.
+     - ``stab`` in every mode at every corner
+   * - 40
+     - With the steer feed at 80 kohm the high-linearity edge settled in
+       280 ns at ss_hot against 300 ns.
+     - costs margin on settle_hl
+     - The steer feed is back to 40 kohm.
+     - ``tran`` at every corner
+   * - 41
+     - With Ci at 4.7 pF charging through Rb2 at 10 kohm, the bias at
+       ss_hot still moved 1 % in the ``tran`` bench's settling check.
+     - wrong figures (the check fails the run)
+     - Rb2 at 7 kohm, which costs 0.03 dB of noise figure.
+     - ``tran`` at every corner
