@@ -18,7 +18,7 @@ was given up for one.
    * - Core current over reference within 5 % of its tt value, every
        corner and crossing
      - 38 to 51
-     - see section 2
+     - 19.75 to 20.50, tt 20.15 (-2.0 % to +1.7 %)
    * - Worst in-band S11, HG and HL, every corner and crossing
      - -9.81 dB (HG, ff_cold), -9.07 dB (HL, sf_hot)
      - -10.92 dB (HG), -10.02 dB (HL)
@@ -57,7 +57,11 @@ The attempts were these.
    a9b7990 and 211ccef), so that g charges faster and Mc tracks M2.
 
 The ratio at each corner and crossing is printed by ``tran`` as
-``core_over_iref`` and is given in section 5.
+``core_over_iref``. With the 1:24 mirror it reads 20.15 at tt, 20.28 at
+ss_hot, 20.01 at ff_cold, and 19.75 to 20.50 at the crossings, and the HG
+power from the supply reads 8.07 to 10.22 mW everywhere (``make crossings``
+on commit b205dcd). The ratio sits below 24 because Mb's source switch and
+the divider's current offset the replica, and the offset tracks.
 
 3. Match and step
 =================

@@ -69,61 +69,66 @@ equal M1 bias.
 
 ## 2. Results
 
-The figures below are from the extracted core (the layout that
-`make layout` draws, extracted by signoff with capacitance only) in the
-lumped testbench network. They were made by `signoff run
-signoff/gamma_boost.toml` on commit 45599cb (2026-12-24), which keeps them
-in `build/signoff/gamma_boost/spec/table.md`. The mismatch ranges are the
-same run's 20 fixed-seed samples at tt. The `tran` figures come from the
-whole circuit in transient from a supply ramp.
+The figures below are from the extracted core (the layout that `make
+layout` draws, extracted by signoff with capacitance only) in the lumped
+testbench network. They were made by `make crossings` on commit b205dcd,
+which runs `signoff run sweeps/crossings.toml --only spec` over the three
+corners of the specification and the four crossings, and keeps signoff's
+table and values in the crossing record of `runs/`. The mismatch ranges are
+the same run's 20 fixed-seed samples at tt. The `tran` and `modes` figures
+come from the whole circuit in transient from a supply ramp. The rows of
+the specification come first, then the project's own rows of the modes.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| HG gain at 2.45 GHz (dB) | at least 11 | 22.14 | 20.74 | 24.23 | extracted, `ac` |
-| HG gain, 20 mismatch samples (dB) | at least 11 | 21.88 to 22.41 | | | extracted, `ac` |
-| HG less HL gain (dB) | 6 to 10 | 7.84 | 6.78 | 9.34 | extracted, `ac` |
-| Same, 20 mismatch samples (dB) | 6 to 10 | 7.79 to 7.92 | | | extracted, `ac` |
-| Same, pin high at 1.2 V (dB) | 6 to 10 | 7.84 | 6.77 | 9.34 | extracted, `ac` |
-| HG S11, worst 2.4 to 2.5 GHz (dB) | at most -7 | -11.38 | -10.55 | -9.81 | extracted, `ac` |
-| HL S11, worst 2.4 to 2.5 GHz (dB) | at most -6 | -9.78 | -9.14 | -10.59 | extracted, `ac` |
-| HG noise figure (dB) | at most 5 | 2.85 | 4.07 | 1.77 | extracted, `noise` |
-| Least K, HG, 0.1 to 10 GHz | above 1 | 1.48 | 1.28 | 1.20 | extracted, `stab` |
-| Least K, HL, 0.1 to 10 GHz | above 1 | 6.26 | 5.15 | 6.62 | extracted, `stab` |
-| Largest abs(D), HG and HL | below 1 | 0.991 | 0.994 | 0.993 | extracted, `stab` |
-| HG gain of a -30 dBm tone (dB) | at least 11 | 22.13 | 20.73 | 24.22 | extracted, `tran` |
-| HG power from the supply (mW) | at most 12 at tt | 9.60 | 8.11 | 12.37 | extracted, `tran` |
-| Supply current, HG and HL (mA) | | 5.33, 5.41 | 5.01, 5.07 | 6.25, 6.36 | extracted, `tran` |
-| HL settling after the mode edge (ns) | at most 300 | 120 | 140 | 100 | extracted, `tran` |
-| Core alone, HG supply current (mA) | 4.9 to 7.3 | 5.72 | 5.33 | 6.85 | extracted, `core` |
-| HG IIP3 (dBm) | at least -12 | -0.61 | -0.87 | -3.34 | model, `model` |
-| HL less HG IIP3 (dB, stretch) | at least 3 | 4.27 | 4.51 | 4.25 | model, `model` |
-| HG gain, model less transistors (dB) | at most 1 | 0.013 | 0.013 | 0.017 | model and extracted, `model` |
-| HL gain, model less transistors (dB) | at most 1 | 0.142 | 0.138 | 0.211 | model and extracted, `model` |
+| HG gain at 2.45 GHz (dB) | at least 11 | 21.12 | 19.45 | 22.65 | extracted, `ac` |
+| HG gain, 20 mismatch samples (dB) | at least 11 | 20.83 to 21.33 | | | extracted, `ac` |
+| HG less HL gain (dB) | 6 to 10 | 7.95 | 7.25 | 8.60 | extracted, `ac` |
+| Same, 20 mismatch samples (dB) | 6 to 10 | 7.86 to 7.99 | | | extracted, `ac` |
+| Same, pin high at 1.2 V (dB) | 6 to 10 | 7.95 | 7.22 | 8.60 | extracted, `ac` |
+| HG S11, worst 2.4 to 2.5 GHz (dB) | at most -7 | -11.88 | -11.38 | -11.11 | extracted, `ac` |
+| HL S11, worst 2.4 to 2.5 GHz (dB) | at most -6 | -10.27 | -10.02 | -10.50 | extracted, `ac` |
+| HG noise figure (dB) | at most 5 | 2.90 | 4.00 | 1.86 | extracted, `noise` |
+| Least K, HG, 0.1 to 10 GHz | above 1 | 3.61 | 5.60 | 2.22 | extracted, `stab` |
+| Least K, HL, 0.1 to 10 GHz | above 1 | 16.3 | 21.5 | 12.1 | extracted, `stab` |
+| Largest abs(D), HG and HL | below 1 | 0.987 | 0.986 | 0.988 | extracted, `stab` |
+| HG gain of a -30 dBm tone (dB) | at least 11 | 21.11 | 19.44 | 22.64 | extracted, `tran` |
+| HG power from the supply (mW) | at most 12 at tt | 9.14 | 8.27 | 9.99 | extracted, `tran` |
+| Core current over reference | | 20.15 | 20.28 | 20.01 | extracted, `tran` |
+| HL settling after the mode edge (ns) | at most 300 | 140 | 160 | 120 | extracted, `tran` |
+| HG IIP3 (dBm) | at least -12 | -1.00 | -0.55 | -2.80 | model, `model` |
+| HL less HG IIP3 (dB, stretch) | at least 3 | 4.02 | 4.11 | 3.94 | model, `model` |
+| HG, HL, LP gain, model less transistors (dB) | at most 1 | 0.000, 0.000, 0.001 | 0.008, 0.001, 0.006 | 0.002, 0.001, 0.002 | model and extracted, `model` |
+| Power-down vdd current, largest of eight cases (nA) | at most 1000 | 0.18 | 0.99 | 0.14 | extracted, `off` |
+| Power-down reference-pin current, reference left on (nA) | at most 1000 | 21.4 | 84.7 | 3.0 | extracted, `off` |
+| Wake-up from the en edge (ns) | at most 1000 | 400 | 560 | 280 | extracted, `modes` |
+| LP gain at 2.45 GHz (dB) | at least 11 | 15.48 | 14.39 | 16.03 | extracted, `ac` |
+| LP S11, worst 2.4 to 2.5 GHz (dB) | at most -7 | -17.92 | -16.89 | -13.49 | extracted, `ac` |
+| LP noise figure (dB) | at most 5 | 3.41 | 4.60 | 2.25 | extracted, `noise` |
+| Least K and largest abs(D), LP | above 1, below 1 | 6.09, 0.987 | 8.93, 0.986 | 3.87, 0.988 | extracted, `stab` |
+| LP power, reference, feeds and pin drivers included (mW) | at most 5.5 at tt | 5.04 | | | extracted, `modes` |
+| LP settling after the HG-to-LP edge (ns) | at most 300 | 40 | 20 | 20 | extracted, `modes` |
 
-The model rows come from `signoff sim signoff/gamma_boost.toml model` at
-each corner on commit 28efa50. The gain rows of the model are magnitudes.
-The datasheet (`doc/datasheet.rst`) gives every figure with its view and
-run, the model's fit, and the swept curves.
+Every row of the specification and every own row is met at the four
+crossings too. The least margins there are HG S11 of -10.92 dB at
+ff_hot_low and the HG power of 10.22 mW at ff_passives_high (the row
+binds at tt). The core current over the reference stays within -2.0 % and
++1.7 % of its tt value over the corners and crossings. In the `modes`
+bench the reference is a 2.4 kohm resistor from a source at vdd, so its
+current follows the supply, and that bench prints an HG power of 13.8 mW at
+ff_cold, which no row judges.
 
-Two margins are thinner than the 1 dB that the plan asks for. The noise
-figure at ss_hot leaves 0.93 dB, and the gain step at ff_cold leaves
-0.66 dB below its upper limit. The power row binds at tt only, and the fast
-corner reads 12.37 mW.
+Two targets of the repairs are recorded in the note on the mirror, match
+and step. The HG noise figure at ss_hot reads 4.002 dB against the 4.0 dB
+that leaves 1 dB of margin, and the gain step, the S11 of both modes and
+the ratio meet their targets. The core's own row (`core`, drawn core
+alone) reads 5.49, 5.48 and 5.54 mA at the three corners (`signoff run
+signoff/gamma_boost_core.toml` on commit 5e60fa6).
 
-The transistor two-tone at tt (`make iip3-transistor`, recorded with its
-run in the transistor two-tone record of `runs/`) and the crossing runs
-(`make crossings`, recorded in the crossing record of `runs/`) lie outside
-CI. The two-tone read an IIP3 of -1.02 dBm in high gain and 3.22 dBm in high
-linearity on the extracted core, 4.24 dB apart. The specification judges
-both IIP3 rows on the model, which read -0.61 and 3.66 dBm at tt. The
-crossing runs on the extracted core met every row at the four crossings
-(slow and cold, fast and hot at low supply, and the passives
-turned against the transistors at both extremes). The least margins there
-are HL S11 of -9.29 dB at ss_cold and the gain step of 7.23 dB at ss_cold.
-The power row, which binds at tt only, reads 12.33 mW at the fast, cold
-crossing with high passives.
-
-Every figure that is not met or not built yet stands in `signoff/pending`.
+The transistor two-tone (`make iip3-transistor`) and the power-down and
+low-power designs are recorded in `runs/` and in the notes on power-down and
+the low-power trim. Every figure that is not met or not built yet stands in
+`signoff/pending`.
 
 ## 3. Layout
 
