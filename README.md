@@ -17,22 +17,25 @@ nfet_01v8, cap_mim_m3_1 and res_high_po, and runs from 1.8 V (1.62 to
 The inductors, the pad, the source, the mixer and the reference current are
 testbench parts in `bench/lib/gb_network.spice`. The core is
 `ip/gamma_boost_core.spice`, drawn by `layout/gamma_boost_core.tcl`. In high
-linearity the pin releases steer, so M4 takes about a third of the signal
+linearity the pin releases steer, so M4 takes about 40 % of the signal
 current to vdd and the damped Cb1 branch takes part of the input power,
 which lowers the input pair's gate swing and raises that mode's IIP3.
 
 ```
- 50 ohm --LG 6.45n--Lp 1n--+-- rfin --Ci 2p--+-- g ----------+-------------+
- source (Q 30)             |                 |               |             |
-                        Cpad 100f         gb_bias         gb_cb         M1 | M3 (gb_gm)
-                                        iref, Mb 1:48    Cb0 20f        Ca 0.34p g-s1
-                                        Rb1, Cn, Rb2     Cb1 1.6p + 186 ohm, switch on steer
- gnd --Ls 3n (Q 8)-- s1 ------------------------------------------ M1 source
-                                                                   M3 source on vss
+ 50 ohm --LG 5.3n--Lp 1n--+-- rfin --Ci 4.7p--+-- g ----------+-------------+
+ source (Q 30)            |                   |               |             |
+                       Cpad 100f           gb_bias         gb_cb         M1 | M3 (gb_gm)
+                                   iref, Mb 1:24 under     Cb0 20f        Ca 0.35p g-s1
+                                   replica Mc, Rb1, Cn,    Cb1 0.82p + 186 ohm, switch on steer
+                                   Rb2, Mb source on en
+ gnd --Ls 2.8n (Q 8)-- s1 ---------------------------------------- M1 source
+                                                                   M3 source on s3, switch on boost
                               d (M1, M3 drains)
-                               +-- M2 24 fingers (gate vcas) --> out    gb_casc
-                               +-- M4 13 fingers (gate steer) --> vdd   steer pulled down by hg
+                               +-- M2 24 fingers, L 0.18 (gate vcas) --> out   gb_casc
+                               +-- M4 18 fingers, L 0.18 (gate steer) --> vdd  vcas, steer fed from en
  vdd --LD 4n (Q 8)-- out --CL--+--Co 2p--> rfout --> mixer quad, 200 ohm baseband   gb_load
+                           +-- snubber 186 ohm, 35 fF to vss
+ en, lp, hg --> pull-downs, boost fed from en and pulled down by lp                 gb_ctrl
 ```
 The table lists the core's ports.
 
