@@ -128,9 +128,14 @@ the ratio meet their targets. The core's own row (`core`, drawn core
 alone) reads 5.49, 5.48 and 5.54 mA at the three corners (`signoff run
 signoff/gamma_boost_core.toml` on commit 5e60fa6).
 
-The transistor two-tone (`make iip3-transistor`) and the power-down and
-low-power designs are recorded in `runs/` and in the notes on power-down and
-the low-power trim. Every figure that is not met or not built yet stands in
+The transistor two-tone (`make iip3-transistor`) was not rerun on this
+core: one run on commit b205dcd timed out at its 60 minutes while the
+crossing runs shared the machine, and a second was stopped to leave the
+machine to CI. Its record in `runs/` still holds the run on the earlier
+core (HL IIP3 4.24 dB above HG at tt), so the transistor check of the HL
+IIP3 step after the step repair is open. The model's step reads 3.94 to
+4.11 dB at the corners. The power-down and low-power designs are recorded
+in the notes on power-down and the low-power trim. Every figure that is not met or not built yet stands in
 `signoff/pending`.
 
 ## 3. Layout
