@@ -459,7 +459,8 @@ unless a row names another run.
        to 8.60 dB over the corners and crossings and 7.86 to 7.99 dB over
        the mismatch samples.
      - ``ac`` at the corners, crossings and mismatch; ``make
-       iip3-transistor`` for the HL IIP3 step
+       iip3-transistor`` for the HL IIP3 step, not rerun on this core
+       (README, section 2)
 
 .. list-table::
    :header-rows: 1
