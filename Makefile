@@ -157,6 +157,23 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/render_png.py $(LAYOUT_GDS) doc/gamma_boost_core_layout.png
 
+# The differential cell, drawn the same way
+DIFF_GDS = build/layout/gamma_boost_diff_core.gds
+DIFF_LOG = build/layout/magic_diff.log
+
+.PHONY: layout-diff layout-diff-png
+
+layout-diff:
+	mkdir -p build/layout
+	rm -f $(DIFF_GDS)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/gamma_boost_diff_core.tcl \
+	    < /dev/null > $(DIFF_LOG) 2>&1 || { cat $(DIFF_LOG); exit 1; }
+	@test -s $(DIFF_GDS) || { cat $(DIFF_LOG); echo "no $(DIFF_GDS)"; exit 1; }
+	@grep '^DRC errors' $(DIFF_LOG)
+
+layout-diff-png: layout-diff
+	$(PYTHON_EXE) layout/render_png.py $(DIFF_GDS) doc/gamma_boost_diff_core_layout.png
+
 # ------------------------------------------------------------ datasheet -----
 # Swept curves of the extracted core and the model's two-tone curve at tt,
 # outside CI. signoff sim runs bench/plots.sp with meas/post_plots.tcl, and
