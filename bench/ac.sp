@@ -12,6 +12,8 @@ gamma-boost ac bench
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
+.csparam ren_weak = {ren_max}
+
 
 * supply, reference and mode pins
 vsup vsrc 0 {vdd}
@@ -38,7 +40,7 @@ xmix  rfout lop 0 bbp bbm 0   gb_mixer
 .control
 set num_threads=1
 set filetype=binary
-save v(port) v(rfout)
+save v(port) v(rfout) v(en) v(ensrc)
 
 * high gain, pin at vdd
 ac lin 61 2.3e9 2.6e9
@@ -56,9 +58,44 @@ write ac_hl.raw v(port) v(rfout)
 
 * low power, hg high and lp driven high
 let vfull = @vsup[dc]
-alter vhg dc = vfull
-alter vlp dc = vfull
+set vfull = "$&vfull"
+set rweak = "$&ren_weak"
+alter vhg dc = $vfull
+alter vlp dc = $vfull
 ac lin 61 2.3e9 2.6e9
 write ac_lp.raw v(port) v(rfout)
+
+* en from the weakest driver that the pin table allows, in each mode. The
+* en level and current are results, and lp is driven at 1.2 V.
+alter ren r = $rweak
+
+alter vhg dc = $vfull
+alter vlp dc = 0
+op
+let en_level = v(en)
+let en_current = (v(ensrc) - v(en)) / $rweak * 1e6
+echo "en_weak_hg_v = $&en_level"
+echo "en_weak_hg_ua = $&en_current"
+ac lin 61 2.3e9 2.6e9
+write ac_weak_hg.raw v(port) v(rfout)
+
+alter vhg dc = 0
+op
+let en_level = v(en)
+let en_current = (v(ensrc) - v(en)) / $rweak * 1e6
+echo "en_weak_hl_v = $&en_level"
+echo "en_weak_hl_ua = $&en_current"
+ac lin 61 2.3e9 2.6e9
+write ac_weak_hl.raw v(port) v(rfout)
+
+alter vhg dc = $vfull
+alter vlp dc = 1.2
+op
+let en_level = v(en)
+let en_current = (v(ensrc) - v(en)) / $rweak * 1e6
+echo "en_weak_lp_v = $&en_level"
+echo "en_weak_lp_ua = $&en_current"
+ac lin 61 2.3e9 2.6e9
+write ac_weak_lp.raw v(port) v(rfout)
 .endc
 .end

@@ -12,6 +12,8 @@ gamma-boost noise bench
 .include ../ip/gamma_boost_core.spice
 .include lib/gb_network.spice
 
+.csparam ren_weak = {ren_max}
+
 
 * supply, reference and mode pins
 vsup vsrc 0 {vdd}
@@ -52,5 +54,13 @@ alter vlp dc = vfull
 noise v(rfout) vs lin 1 2.45e9 2.45e9 1
 setplot noise2
 write noise_lp.raw all
+
+* low power again, en from the weakest driver of the pin table and lp at 1.2 V
+set rweak = "$&ren_weak"
+alter ren r = $rweak
+alter vlp dc = 1.2
+noise v(rfout) vs lin 1 2.45e9 2.45e9 1
+setplot noise3
+write noise_lp_weak.raw all
 .endc
 .end

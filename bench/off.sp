@@ -13,24 +13,32 @@ gamma-boost power-down bench
 .include lib/gb_network.spice
 
 .param t_ramp    = 100e-9
+.param t_en_on   = 200e-9
+.param t_en_off  = 1200e-9
+.param t_edge    = 1e-9
 .param ref_level = 1
 .param lp_level  = 0
 .param hg_level  = 0
 
-* Supply ramp from zero. The reference is a resistor from its own source,
-* which gives about iref_a with the core on, so an open pin meets a real
-* compliance. The pins ramp with the supply and en is held low.
+* Supply ramp from zero. The core runs from t_en_on to t_en_off, so the bias
+* network is charged when en falls, and the currents are read at the end of
+* the record, more than ten of its time constants later.
 vsup  vsrc 0 pwl(0 0 {t_ramp} {vdd})
 rsup  vsrc vdd 0.1
-vref  refsrc 0 pwl(0 0 {t_ramp} {ref_level * vdd})
-rref  refsrc iref {rref_r}
-ven   ensrc 0 0
+ven   ensrc 0 pwl(0 0 {t_en_on} 0 {t_en_on+t_edge} {vdd} {t_en_off} {vdd} {t_en_off+t_edge} 0)
 ren   ensrc en 1k
 vlp   lpsrc 0 pwl(0 0 {t_ramp} {lp_level * vdd})
 rlp   lpsrc lp 1k
 vhg   hgsrc 0 pwl(0 0 {t_ramp} {hg_level * vdd})
 rhg   hgsrc hg 1k
 rlop  vdd lop 1k
+
+* Reference from a pfet mirror on its own supply, so its input branch is
+* not the core's. The pin current is read in vsense.
+vreft reftop 0 pwl(0 0 {t_ramp} {vdd})
+iin   refdiode 0 pwl(0 0 {t_ramp} {ref_level * iref_a})
+xref  refout reftop refdiode gb_iref
+vsense iref refout 0
 
 * quiet input
 rs  port 0 50
@@ -46,7 +54,7 @@ xmix  rfout lop 0 bbp bbm 0   gb_mixer
 .control
 set num_threads=1
 set filetype=binary
-save i(vsup) i(vref)
+save i(vsup) i(vsense)
 foreach ref 1 0
   foreach lp 0 1
     foreach hg 0 1
@@ -54,9 +62,9 @@ foreach ref 1 0
       alterparam lp_level = $lp
       alterparam hg_level = $hg
       reset
-      tran 2n 2u
-      linearize i(vsup) i(vref)
-      write off_{$ref}_{$lp}_{$hg}.raw i(vsup) i(vref)
+      tran 2n 5u
+      linearize i(vsup) i(vsense)
+      write off_{$ref}_{$lp}_{$hg}.raw i(vsup) i(vsense)
     end
   end
 end
@@ -67,8 +75,8 @@ reset
 alter ren r = 1e12
 alter rlp r = 1e12
 alter rhg r = 1e12
-tran 2n 2u
-linearize i(vsup) i(vref)
-write off_open.raw i(vsup) i(vref)
+tran 2n 5u
+linearize i(vsup) i(vsense)
+write off_open.raw i(vsup) i(vsense)
 .endc
 .end

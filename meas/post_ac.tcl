@@ -16,7 +16,7 @@ set bandTop 2.5e9
 set z0      50.0
 
 ::meas::report post_ac {
-    foreach mode {hg hl pin lp} {
+    foreach mode {hg hl pin lp weak_hg weak_hl weak_lp} {
         set plots [::meas::read_raw [file join $folder ac_$mode.raw]]
         set plot [::meas::find_plot $plots "AC Analysis"]
         set freqs [::meas::real_vector $plot frequency]
@@ -45,5 +45,11 @@ set z0      50.0
         rezin_hl_ohm $rezin(hl) \
         gain_lp_db   $gain(lp) \
         s11_lp_db    $match(lp) \
-        rezin_lp_ohm $rezin(lp)]
+        rezin_lp_ohm $rezin(lp) \
+        gain_en_low_db  $gain(weak_hg) \
+        step_en_low_db  [expr {$gain(weak_hg) - $gain(weak_hl)}] \
+        s11_en_low_hg_db $match(weak_hg) \
+        s11_en_low_hl_db $match(weak_hl) \
+        gain_en_low_lp_db $gain(weak_lp) \
+        s11_en_low_lp_db $match(weak_lp)]
 }

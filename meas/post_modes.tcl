@@ -24,7 +24,8 @@ set checkOffset 200e-9
 set settledBias 0.005
 
 # Power of every source that feeds the core: supply, reference and the three
-# pin drivers, each as its voltage times the current it delivers.
+# pin drivers, each as a voltage times the current it delivers. The reference
+# counts as its pin current times the supply, whatever feeds the pin.
 proc delivered_power {plot time pairs t1 t2} {
     set total 0.0
     foreach {node source} $pairs {
@@ -85,13 +86,15 @@ proc delivered_power {plot time pairs t1 t2} {
         error "low-power tone did not settle within $settleBand dB after the lp edge"
     }
 
-    set feeds {vsrc vsup refsrc vref ensrc ven hgsrc vhg lpsrc vlp}
+    set feeds {vsrc vsup vsrc vsense ensrc ven hgsrc vhg lpsrc vlp}
     foreach mode {hg lp} {
         set power($mode) [delivered_power $plot $time $feeds {*}[set ${mode}Window]]
         if {!($power($mode) > 0)} {
             error "$mode power $power($mode) W is not positive"
         }
     }
+    set pinCurrent [lmap value [::meas::real_vector $plot i(vsense)] {expr {-$value}}]
+    set reference [::meas::average $time $pinCurrent {*}$hgWindow]
 
     list \
         wake_up_ns     [expr {$wake * 1e9}] \
@@ -101,5 +104,6 @@ proc delivered_power {plot time pairs t1 t2} {
         power_hg_mw    [expr {$power(hg) * 1e3}] \
         power_lp_mw    [expr {$power(lp) * 1e3}] \
         supply_hg_ma   [expr {$drawn(hg) * 1e3}] \
-        supply_lp_ma   [expr {$drawn(lp) * 1e3}]
+        supply_lp_ma   [expr {$drawn(lp) * 1e3}] \
+        iref_hg_ua     [expr {$reference * 1e6}]
 }

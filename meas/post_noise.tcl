@@ -20,7 +20,7 @@ set partPattern {(\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|1overf)|_1
 ::meas::report post_noise {
     set kelvin [::meas::corner_kelvin]
     set figures {}
-    foreach mode {hg lp} file {noise.raw noise_lp.raw} {
+    foreach mode {hg lp lp_en_low} file {noise.raw noise_lp.raw noise_lp_weak.raw} {
         set plot [::meas::find_plot [::meas::read_raw [file join $folder $file]] \
             "Noise Spectral Density Curves"]
         set total [lindex [::meas::real_vector $plot onoise_spectrum] 0]

@@ -10,8 +10,25 @@ source [file join $here tone.tcl]
 
 set folder [::meas::run_folder post_off $argv]
 
-# last 200 ns of each 2 us case, long after the supply ramp
-set window {1.8e-6 2.0e-6}
+# Last 400 ns of each case, checked against the 400 ns before it, so that a
+# charging tail of the bias network is not read as leakage.
+set span      400e-9
+set settledBy 0.05
+set floor     1e-9
+
+# average of a source's delivered current over the last span of the record
+proc settled_current {plot time source label} {
+    global span settledBy floor
+    set current [lmap value [::meas::real_vector $plot i($source)] {expr {-$value}}]
+    set end [lindex $time end]
+    set late [::meas::average $time $current [expr {$end - $span}] $end]
+    set early [::meas::average $time $current [expr {$end - 2 * $span}] [expr {$end - $span}]]
+    if {abs($late - $early) > max($floor, $settledBy * abs($late))} {
+        error "$label: $source current moves from $early A to $late A over the\
+            last [expr {2 * $span}] s, it has not settled"
+    }
+    return $late
+}
 
 ::meas::report post_off {
     set worst [dict create vdd {} ref {}]
@@ -24,11 +41,8 @@ set window {1.8e-6 2.0e-6}
                     [::meas::read_raw [file join $folder $name.raw]] "Transient Analysis (linearized)"]
                 set time [::meas::real_vector $plot time]
 
-                # Both sources deliver negative current in ngspice's sense.
-                set supply [expr {-[::meas::average $time \
-                    [::meas::real_vector $plot i(vsup)] {*}$window]}]
-                set reference [expr {-[::meas::average $time \
-                    [::meas::real_vector $plot i(vref)] {*}$window]}]
+                set supply [settled_current $plot $time vsup $name]
+                set reference [settled_current $plot $time vsense $name]
                 lappend lines [format "reference %s, lp %s, hg %s: vdd %.4g uA, iref %.4g uA" \
                     [expr {$ref ? "on" : "off"}] $lp $hg [expr {$supply * 1e6}] \
                     [expr {$reference * 1e6}]]
@@ -45,7 +59,7 @@ set window {1.8e-6 2.0e-6}
     set plot [::meas::find_plot \
         [::meas::read_raw [file join $folder off_open.raw]] "Transient Analysis (linearized)"]
     set time [::meas::real_vector $plot time]
-    set open [expr {-[::meas::average $time [::meas::real_vector $plot i(vsup)] {*}$window]}]
+    set open [settled_current $plot $time vsup off_open]
     lappend lines [format "pins open, reference on: vdd %.4g uA" [expr {$open * 1e6}]]
 
     puts [join $lines \n]

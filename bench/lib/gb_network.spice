@@ -12,7 +12,7 @@
 .param q_wire  = 30
 .param q_chip  = 8
 .param iref_a  = 240e-6
-.param rref_r  = 2.4e3
+.param ren_max = 5e3
 
 * ------------------------------------------------------------ inductor ------
 * Series loss fixed at the Q given at 2.45 GHz. The loss then falls against
@@ -54,3 +54,15 @@ xsw4 vss   lom bbp vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=5
 + ad=3.48 as=3.48 pd=25.74 ps=25.74
 rbb bbp bbm 200
 .ends gb_mixer
+
+* ------------------------------------------------------------ reference -----
+* Kit pfet mirror on its own supply top, fed by the bench's 240 uA into
+* diode. Long devices keep the output within about 2 % of the input with
+* the pin 0.3 V below top, and an open pin pulls out up to top, which is
+* the compliance that power-down meets with the reference left on.
+.subckt gb_iref out top diode
+xpin  diode diode top top sky130_fd_pr__pfet_01v8 l=2 w=640 nf=32
++ ad=92.8 as=98.6 pd=649.3 ps=689.9
+xpout out   diode top top sky130_fd_pr__pfet_01v8 l=2 w=640 nf=32
++ ad=92.8 as=98.6 pd=649.3 ps=689.9
+.ends gb_iref

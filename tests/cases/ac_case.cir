@@ -1,4 +1,4 @@
-ac_hg.raw, ac_pin.raw, ac_hl.raw and ac_lp.raw for meas.test, made by tests/cases/ac_case.cir
+ac_hg.raw, ac_pin.raw, ac_hl.raw, ac_lp.raw and ac_weak_*.raw for meas.test, made by tests/cases/ac_case.cir
 * ----------------------------------------------------------------------------
 * ac_case.cir  series RLC port loads for post_ac.tcl
 * ----------------------------------------------------------------------------
@@ -45,6 +45,27 @@ reset
 ac lin 61 2.3e9 2.6e9
 set filetype=binary
 write ac_lp.raw v(port) v(rfout)
+
+* the three modes again, en behind the weak driver
+alterparam rload = 60
+alterparam again = 3
+reset
+ac lin 61 2.3e9 2.6e9
+write ac_weak_hg.raw v(port) v(rfout)
+
+alterparam rload = 30
+alterparam again = 0.5
+reset
+ac lin 61 2.3e9 2.6e9
+set filetype=ascii
+write ac_weak_hl.raw v(port) v(rfout)
+
+alterparam rload = 50
+alterparam again = 2
+reset
+ac lin 61 2.3e9 2.6e9
+set filetype=binary
+write ac_weak_lp.raw v(port) v(rfout)
 .endc
 
 .end

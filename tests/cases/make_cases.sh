@@ -22,6 +22,6 @@ ngspice -b -r stab_hl.raw stab_hl.cir > stab_hl.log 2>&1
 
 mkdir -p "$cases/ac" "$cases/stab" "$cases/noise"
 cp rc_ac_bin.raw rc_ac_asc.raw rc_two_bin.raw rc_two_asc.raw "$cases"
-cp ac_hg.raw ac_pin.raw ac_hl.raw ac_lp.raw "$cases/ac"
+cp ac_hg.raw ac_pin.raw ac_hl.raw ac_lp.raw ac_weak_hg.raw ac_weak_hl.raw ac_weak_lp.raw "$cases/ac"
 cp stab_hg.raw stab_hl.raw stab_lp.raw "$cases/stab"
-cp noise.raw noise_lp.raw "$cases/noise"
+cp noise.raw noise_lp.raw noise_lp_weak.raw "$cases/noise"

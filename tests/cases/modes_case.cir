@@ -8,12 +8,13 @@ modes.raw for meas.test, made by tests/cases/modes_case.cir
 
 * supply, reference and pin drivers, each with a resistive or fixed load:
 * 5 mA before the lp edge and 2 mA after it, 240 uA of reference and 10 uA
-* on each pin driver that is high
+* on each pin driver that is high. The reference pin sits at 1.5 V, and its
+* power counts as the pin current times the 1.8 V supply.
 vsup   vsrc     0        pwl(0 0 100n 1.8)
 rsup   vsrc     vdd      0.1
 bload  vdd      0        i = 2m + 3m * (v(lpsrc) < 0.9)
-vref   refsrc   0        pwl(0 0 200n 0 201n 1.8)
-rrl    refsrc   0        7.5k
+vsense refsrc   0        pwl(0 0 200n 0 201n 1.5)
+rrl    refsrc   0        6.25k
 ven    ensrc    0        pwl(0 0 200n 0 201n 1.8)
 renl   ensrc    0        180k
 vhg    hgsrc    0        pwl(0 0 100n 1.8)
@@ -36,10 +37,10 @@ bout   rfout    0        v = 0.6 + 0.05 * sin(2 * pi * 4.9e9 * time)
 set num_threads=1
 set filetype=binary
 save v(src) v(rfout) v(ensrc) v(lpsrc) v(vsrc) v(refsrc) v(hgsrc)
-+ i(vsup) i(vref) i(ven) i(vhg) i(vlp)
++ i(vsup) i(vsense) i(ven) i(vhg) i(vlp)
 tran 10p 2u 0 10p
-linearize v(src) v(rfout) v(ensrc) v(lpsrc) v(vsrc) v(refsrc) v(hgsrc) i(vsup) i(vref) i(ven) i(vhg) i(vlp)
-write modes.raw v(src) v(rfout) v(ensrc) v(lpsrc) v(vsrc) v(refsrc) v(hgsrc) i(vsup) i(vref) i(ven) i(vhg) i(vlp)
+linearize v(src) v(rfout) v(ensrc) v(lpsrc) v(vsrc) v(refsrc) v(hgsrc) i(vsup) i(vsense) i(ven) i(vhg) i(vlp)
+write modes.raw v(src) v(rfout) v(ensrc) v(lpsrc) v(vsrc) v(refsrc) v(hgsrc) i(vsup) i(vsense) i(ven) i(vhg) i(vlp)
 .endc
 
 .end

@@ -1,4 +1,4 @@
-noise.raw and noise_lp.raw for meas.test, made by tests/cases/noise_case.cir
+noise.raw, noise_lp.raw and noise_lp_weak.raw for meas.test, made by tests/cases/noise_case.cir
 * ----------------------------------------------------------------------------
 * noise_case.cir  resistive divider and noiseless buffer for post_noise.tcl
 * ----------------------------------------------------------------------------
@@ -29,6 +29,13 @@ reset
 noise v(rfout) vs lin 1 2.45e9 2.45e9 1
 setplot noise2
 write noise_lp.raw all
+
+* third divider for the low-power file with the weak en driver
+alterparam rin_r = 400
+reset
+noise v(rfout) vs lin 1 2.45e9 2.45e9 1
+setplot noise3
+write noise_lp_weak.raw all
 .endc
 
 .end

@@ -10,7 +10,7 @@ off_R_L_H.raw and off_open.raw for meas.test, made by tests/cases/off_case.cir
 * the currents are 1.8 V over rv and rr.
 vsup   vdd     0   dc 1.8
 rvdd   vdd     0   {rv}
-vref   refsrc  0   dc 1.8
+vsense refsrc  0   dc 1.8
 rrf    refsrc  0   {rr}
 
 * Supply currents in uA by case (ref lp hg): 0.1, 0.3, 0.2, 0.15 with the
@@ -32,8 +32,8 @@ foreach ref 1 0
       alterparam rr = $&rr_ohm
       reset
       tran 2n 2u
-      linearize i(vsup) i(vref)
-      write off_{$ref}_{$lp}_{$hg}.raw i(vsup) i(vref)
+      linearize i(vsup) i(vsense)
+      write off_{$ref}_{$lp}_{$hg}.raw i(vsup) i(vsense)
       let index = index + 1
     end
   end
@@ -43,8 +43,8 @@ end
 alterparam rv = 7.2e6
 reset
 tran 2n 2u
-linearize i(vsup) i(vref)
-write off_open.raw i(vsup) i(vref)
+linearize i(vsup) i(vsense)
+write off_open.raw i(vsup) i(vsense)
 .endc
 
 .end
