@@ -12,18 +12,23 @@ foreach library {raw post rf tone iip3 fit netlist} {
 # --terms plain drops the body terms and output conductances of both
 # halves, to show what they are worth. --levels adds high-gain two-tone runs
 # at more input powers per tone for the datasheet's curve.
+# Another bench (bench/diff_model.tcl) sources this file for its procedures,
+# so the options are read and the bench runs only when it is the script.
 set options [dict create terms full levels {} twotone yes]
-foreach {key value} $argv {
-    switch -- $key {
-        --terms   { dict set options terms $value }
-        --levels  { dict set options levels $value }
-        --twotone { dict set options twotone $value }
-        default   { puts stderr "usage: model.tcl ?--terms full|plain? ?--levels LIST? ?--twotone yes|no?"; exit 2 }
+set standalone [expr {[file normalize [info script]] eq [file normalize $argv0]}]
+if {$standalone} {
+    foreach {key value} $argv {
+        switch -- $key {
+            --terms   { dict set options terms $value }
+            --levels  { dict set options levels $value }
+            --twotone { dict set options twotone $value }
+            default   { puts stderr "usage: model.tcl ?--terms full|plain? ?--levels LIST? ?--twotone yes|no?"; exit 2 }
+        }
     }
-}
-if {[dict get $options terms] ni {full plain} || [dict get $options twotone] ni {yes no}} {
-    puts stderr "model.tcl: --terms is full or plain, --twotone is yes or no"
-    exit 2
+    if {[dict get $options terms] ni {full plain} || [dict get $options twotone] ni {yes no}} {
+        puts stderr "model.tcl: --terms is full or plain, --twotone is yes or no"
+        exit 2
+    }
 }
 
 # ------------------------------------------------------------ constants -----
@@ -169,8 +174,14 @@ proc setup_lines {header netlists parameters {nodes {}}} {
     dict for {node value} $nodes {
         lappend lines ".nodeset v($node)=$value"
     }
+    # network 1 is the single-ended network, else a list of files
     if {[dict exists $parameters network]} {
-        lappend lines ".include [file join $::root bench lib gb_network.spice]"
+        foreach path [dict get $parameters network] {
+            if {$path eq "1"} {
+                set path [file join $::root bench lib gb_network.spice]
+            }
+            lappend lines ".include $path"
+        }
         dict unset parameters network
     }
     dict for {name value} $parameters {
@@ -180,8 +191,9 @@ proc setup_lines {header netlists parameters {nodes {}}} {
 }
 
 # Node voltages of an operating point as a dict, without device-internal
-# nodes and with only those core nets that the model's core keeps.
-proc node_voltages {path coreNets} {
+# nodes and with only those core nets that the model's core keeps. The nets
+# in required must be there.
+proc node_voltages {path coreNets {required {g d}}} {
     set plot [::meas::find_plot [::meas::read_raw $path] "Operating Point"]
     set result [dict create]
     foreach name [dict get $plot names] {
@@ -193,21 +205,27 @@ proc node_voltages {path coreNets} {
         }
         dict set result $node [lindex [::meas::real_vector $plot $name] 0]
     }
-    if {![dict exists $result xdut.d] || ![dict exists $result xdut.g]} {
-        error "$path: no operating point of g and d"
+    foreach net $required {
+        if {![dict exists $result xdut.$net]} {
+            error "$path: no operating point of [join $required { and }]"
+        }
     }
     return $result
 }
 
-# IIP3 and output levels of one two-tone record.
-proc two_tone_record {path} {
+# IIP3 and output levels of one two-tone record, its source behind ohms
+# (by default the 50 ohm source).
+proc two_tone_record {path {ohms ""}} {
+    if {$ohms eq ""} {
+        set ohms $::sourceOhms
+    }
     lassign $::window t1 t2
     set plot [::meas::find_plot [::meas::read_raw $path] "Transient Analysis (linearized)"]
     set time   [::meas::real_vector $plot time]
     set input  [::meas::real_vector $plot v(src)]
     set output [::meas::real_vector $plot v(rfout)]
     if {[catch {::meas::source_power $time $input $::toneLow $::toneHigh \
-            $t1 $t2 $::sourceOhms} power]} {
+            $t1 $t2 $ohms} power]} {
         error "$path: $power"
     }
     set pin [lindex $power 0]
@@ -252,14 +270,17 @@ proc fit_half {rows sourceColumn currentColumn vg0 vs0 i0 gm gmb gds} {
         gds   $gds
 }
 
-# Sweeps of the pair about one mode's operating point and the model's
-# coefficients there. Returns the coefficients and the drain currents read
-# at the point.
-proc fit_mode {folder header pairPath mode op} {
-    set log [run_deck [file join $folder pair_$mode] pair.sp \
+# Run of the pair's sweeps about one mode's operating point, for run_decks
+proc pair_run {folder header pairPath mode op} {
+    list [file join $folder pair_$mode] pair.sp \
         [setup_lines $header [list $pairPath] [dict create \
             vg0 [dict get $op g] vs1_0 [dict get $op s1] \
-            vs3_0 [dict get $op s3] vd0 [dict get $op d]]]]
+            vs3_0 [dict get $op s3] vd0 [dict get $op d]]]
+}
+
+# The model's coefficients from the log of those sweeps. Returns the
+# coefficients and the drain currents read at the point.
+proc fit_mode {folder mode op log} {
     set names {i1_op i3_op}
     foreach half {1 3} {
         foreach name {gg sg dg gs ss ds gd sd dd} {
@@ -328,20 +349,47 @@ proc fit_mode {folder header pairPath mode op} {
     dict create coefficients $coefficients currents $currents idle $idle
 }
 
-::meas::report model {
-    set folder  [file normalize [environment SIGNOFF_DIR]]
-    set header  [file normalize [environment SIGNOFF_HEADER]]
-    set netlist [file normalize [environment SIGNOFF_NETLIST]]
-    set figures {}
+# ------------------------------------------------------------ steps ---------
+# Each step takes a list of cores, each a dict made by core_job, and runs one
+# ngspice for each core at once: the single-ended bench has one core, the
+# differential bench one for each half. Results go into the core's dict
+# under the mode.
+proc core_job {folder header netlist name osdi {settings {}}} {
+    dict merge [dict create folder $folder header $header netlist $netlist \
+        name $name osdi $osdi network 1 gainDeck gain.sp twotoneDeck twotone.sp \
+        ohms $::sourceOhms multiplied fail] $settings
+}
 
-    # ------------------------------------------------------------ model -----
+proc compile_model {folder} {
     set osdi [file join $folder gb_gm.osdi]
-    if {[catch {exec openvaf [file join $root model gb_gm.va] -o $osdi 2>@1} message]} {
+    if {[catch {exec openvaf [file join $::root model gb_gm.va] -o $osdi 2>@1} message]} {
         error "openvaf: $message"
     }
+    return $osdi
+}
 
-    # ------------------------------------------------------------ split -----
-    set core  [::meas::read_subckt $netlist $coreName]
+# Messages for pair devices off the nets that the model puts them on
+proc check_pair_nets {split drain source1 source3} {
+    foreach {key half expected} [list drains m1 $drain drains m3 $drain \
+            sources m1 $source1 sources m3 $source3] {
+        foreach net [dict get $split $key $half] {
+            if {$net ne $expected} {
+                set terminal [string range $key 0 end-1]
+                puts stderr "model: [string toupper $half] devices $terminal on $net, modelled on $expected"
+            }
+        }
+    }
+}
+
+# Split of the core into the pair (pair.spice) and the model's core
+# (model_core.spice). The model stands in for the pair with both halves on
+# one drain, the net d, and each on its own source. The other devices are
+# the extracted ones, with their fingers merged. Each mode's card is written
+# beside it.
+proc prepare_core {job} {
+    set folder [dict get $job folder]
+    set name [dict get $job name]
+    set core [::meas::read_subckt [dict get $job netlist] $name]
     set source3 [::meas::find_source3 $core]
     set split [::meas::split_pair $core g s1 $source3 vss]
     set pairPath [file join $folder pair.spice]
@@ -350,96 +398,185 @@ proc fit_mode {folder header pairPath mode op} {
         [::meas::pair_subckt gb_pair_m1 [dict get $split m1]] \
         [::meas::pair_subckt gb_pair_m3 [dict get $split m3]]] \n]
 
-    # ------------------------------------------------------------ model core -
-    # The model stands in for the pair with both halves on one drain, the net
-    # d, and each on its own source. The other devices are the extracted
-    # ones, with their fingers merged. Each mode's card is written beside it.
     set drain d
-    foreach {key half expected} [list drains m1 $drain drains m3 $drain \
-            sources m1 s1 sources m3 $source3] {
-        foreach net [dict get $split $key $half] {
-            if {$net ne $expected} {
-                set terminal [string range $key 0 end-1]
-                puts stderr "model: [string toupper $half] devices $terminal on $net, modelled on $expected"
-            }
-        }
-    }
-    set rest [::meas::merge_fingers [dict get $split rest]]
+    check_pair_nets $split $drain s1 $source3
+    set rest [::meas::merge_fingers [dict get $split rest] [dict get $job multiplied]]
     set lines [list "* model_core.spice  extracted core with the pair model, written by bench/model.tcl" \
         [dict get $core head]]
     lappend lines {*}$rest
-    lappend lines "npair $drain g s1 $source3 vss gb_pair_model" ".ends $coreName"
+    lappend lines "npair $drain g s1 $source3 vss gb_pair_model" ".ends $name"
     set modelPath [file join $folder model_core.spice]
     write_file $modelPath [join $lines \n]
-    set modelNets [::meas::subckt_nets [dict get $core head] $rest]
+    dict merge $job [dict create source3 $source3 pairPath $pairPath \
+        modelPath $modelPath modelNets [::meas::subckt_nets [dict get $core head] $rest]]
+}
 
-    # ------------------------------------------------------------ transistors
-    # A cubic has more than one operating point, and source stepping does not
-    # scale its I0, so the model's runs start Newton from the transistors'
-    # own node voltages.
-    foreach mode $modes {
-        set log [run_deck [file join $folder transistor_$mode] gain.sp \
-            [setup_lines $header [list $netlist] [mode_parameters $mode]]]
-        lassign [printed $log {op_g op_s1 op_d gain_db}] g s1 d transistorGain($mode)
-        set guess($mode) [node_voltages \
-            [file join $folder transistor_$mode op.raw] $modelNets]
-        if {![dict exists $guess($mode) xdut.$source3]} {
+# A cubic has more than one operating point, and source stepping does not
+# scale its I0, so the model's runs start Newton from the transistors' own
+# node voltages.
+proc run_transistors {coresName mode} {
+    upvar 1 $coresName cores
+    set runs {}
+    foreach job $cores {
+        lappend runs [list [file join [dict get $job folder] transistor_$mode] \
+            [dict get $job gainDeck] \
+            [setup_lines [dict get $job header] [list [dict get $job netlist]] \
+                [mode_parameters $mode [dict create network [dict get $job network]]]]]
+    }
+    set updated {}
+    foreach job $cores result [run_decks $runs] {
+        lassign [printed [lindex $result 0] {op_g op_s1 op_d gain_db}] g s1 d gain
+        set guess [node_voltages [file join [dict get $job folder] transistor_$mode op.raw] \
+            [dict get $job modelNets]]
+        set source3 [dict get $job source3]
+        if {![dict exists $guess xdut.$source3]} {
             error "transistor_$mode: no operating point of $source3"
         }
-        set op($mode) [dict create g $g s1 $s1 d $d s3 [dict get $guess($mode) xdut.$source3]]
+        dict set job $mode transistorGain $gain
+        dict set job $mode guess $guess
+        dict set job $mode op [dict create g $g s1 $s1 d $d s3 [dict get $guess xdut.$source3]]
+        lappend updated $job
     }
+    set cores $updated
+}
 
-    # ------------------------------------------------------------ fits ------
-    foreach mode $modes {
-        set fit($mode) [fit_mode $folder $header $pairPath $mode $op($mode)]
+proc run_fits {coresName mode} {
+    upvar 1 $coresName cores
+    set runs {}
+    foreach job $cores {
+        lappend runs [pair_run [dict get $job folder] [dict get $job header] \
+            [dict get $job pairPath] $mode [dict get $job $mode op]]
+    }
+    set updated {}
+    foreach job $cores result [run_decks $runs] {
+        set fit [fit_mode [dict get $job folder] $mode [dict get $job $mode op] [lindex $result 0]]
         set card ".model gb_pair_model gb_gm"
-        dict for {name value} [dict get $fit($mode) coefficients] {
+        dict for {name value} [dict get $fit coefficients] {
             append card "\n+ $name=[format %.9g $value]"
         }
-        set cardPath($mode) [file join $folder card_$mode.spice]
-        write_file $cardPath($mode) "* card_$mode.spice  pair model fitted in $mode\n$card"
+        set cardPath [file join [dict get $job folder] card_$mode.spice]
+        write_file $cardPath "* card_$mode.spice  pair model fitted in $mode\n$card"
+        dict set job $mode fit $fit
+        dict set job $mode cardPath $cardPath
+        lappend updated $job
     }
+    set cores $updated
+}
+
+proc run_agreement {coresName mode} {
+    upvar 1 $coresName cores
+    set runs {}
+    foreach job $cores {
+        lappend runs [list [file join [dict get $job folder] model_$mode] \
+            [dict get $job gainDeck] \
+            [setup_lines [dict get $job header] \
+                [list [dict get $job modelPath] [dict get $job $mode cardPath]] \
+                [mode_parameters $mode [dict create network [dict get $job network]]] \
+                [dict get $job $mode guess]] \
+            [dict get $job osdi]]
+    }
+    set updated {}
+    foreach job $cores result [run_decks $runs] {
+        lassign [printed [lindex $result 0] {op_d gain_db}] modelD modelGain
+        dict set job $mode modelD $modelD
+        dict set job $mode modelGain $modelGain
+        dict set job $mode gainError \
+            [::meas::gain_error $modelGain [dict get $job $mode transistorGain]]
+        lappend updated $job
+    }
+    set cores $updated
+}
+
+# Two-tone runs on the model, each a list of core, mode, input level of a
+# tone and folder name, two at a time with one ngspice each. Returns the
+# record and the wall time of each run, in the order given.
+proc run_two_tones {twoTones} {
+    set results {}
+    for {set first 0} {$first < [llength $twoTones]} {incr first 2} {
+        set batch [lrange $twoTones $first [expr {$first + 1}]]
+        set runs {}
+        foreach item $batch {
+            lassign $item job mode level name
+            lappend runs [list [file join [dict get $job folder] $name] \
+                [dict get $job twotoneDeck] \
+                [setup_lines [dict get $job header] \
+                    [list [dict get $job modelPath] [dict get $job $mode cardPath]] \
+                    [mode_parameters $mode [dict create network [dict get $job network] \
+                        tone_dbm $level]] \
+                    [dict get $job $mode guess]] \
+                [dict get $job osdi]]
+        }
+        foreach item $batch run $runs result [run_decks $runs] {
+            set record [two_tone_record [file join [lindex $run 0] twotone.raw] \
+                [dict get [lindex $item 0] ohms]]
+            lappend results [list $record [lindex $result 1]]
+        }
+    }
+    return $results
+}
+
+# ------------------------------------------------------------ bench ---------
+if {!$standalone} {
+    return
+}
+
+::meas::report model {
+    set folder  [file normalize [environment SIGNOFF_DIR]]
+    set header  [file normalize [environment SIGNOFF_HEADER]]
+    set netlist [file normalize [environment SIGNOFF_NETLIST]]
+    set figures {}
+
+    set osdi [compile_model $folder]
+    set cores [list [prepare_core [core_job $folder $header $netlist $coreName $osdi]]]
+
+    # ------------------------------------------------------------ runs ------
+    foreach mode $modes {
+        run_transistors cores $mode
+    }
+    foreach mode $modes {
+        run_fits cores $mode
+    }
+    foreach mode $modes {
+        run_agreement cores $mode
+    }
+    set core [lindex $cores 0]
 
     # ------------------------------------------------------------ agreement -
     foreach mode $modes {
-        set log [run_deck [file join $folder model_$mode] gain.sp \
-            [setup_lines $header [list $modelPath $cardPath($mode)] \
-                [mode_parameters $mode] $guess($mode)] $osdi]
-        lassign [printed $log {op_d gain_db}] modelD($mode) modelGain($mode)
-        lappend figures gain_${mode}_transistor_db $transistorGain($mode) \
-            gain_${mode}_model_db $modelGain($mode) \
-            gain_err_${mode}_db [::meas::gain_error $modelGain($mode) $transistorGain($mode)]
+        lappend figures gain_${mode}_transistor_db [dict get $core $mode transistorGain] \
+            gain_${mode}_model_db [dict get $core $mode modelGain] \
+            gain_err_${mode}_db [dict get $core $mode gainError]
     }
 
     # Fit terms of HG under their first names, the other modes' with the
     # mode in the name. Currents are those read at each mode's point.
-    set hg [dict get $fit(hg) coefficients]
+    set hg [dict get $core hg fit coefficients]
     lappend figures \
         gm_m1_ms      [expr {1e3 * [dict get $hg gm_m1]}] \
         gm_m3_ms      [expr {1e3 * [dict get $hg gm_m3]}] \
         gmb_m1_ms     [expr {1e3 * [dict get $hg gmb_m1]}] \
         gmb_m3_ms     [expr {1e3 * [dict get $hg gmb_m3]}] \
         gds_m1_ms     [expr {1e3 * [dict get $hg gds_m1]}] \
-        id_m1_ma      [expr {1e3 * [dict get $fit(hg) currents m1]}] \
-        id_m3_ma      [expr {1e3 * [dict get $fit(hg) currents m3]}] \
+        id_m1_ma      [expr {1e3 * [dict get $core hg fit currents m1]}] \
+        id_m3_ma      [expr {1e3 * [dict get $core hg fit currents m3]}] \
         cgs_m1_ff     [expr {-1e15 * [dict get $hg c1_gs]}] \
         csb_m1_ff     [expr {1e15 * ([dict get $hg c1_ss] + [dict get $hg c1_sg] + [dict get $hg c1_sd])}] \
-        op_d_error_mv [expr {1e3 * abs($modelD(hg) - [dict get $op(hg) d])}]
+        op_d_error_mv [expr {1e3 * abs([dict get $core hg modelD] - [dict get $core hg op d])}]
     foreach mode {hl lp} {
-        set terms [dict get $fit($mode) coefficients]
+        set terms [dict get $core $mode fit coefficients]
         lappend figures \
             gm_m1_${mode}_ms      [expr {1e3 * [dict get $terms gm_m1]}] \
             gm_m3_${mode}_ms      [expr {1e3 * [dict get $terms gm_m3]}] \
-            id_m1_${mode}_ma      [expr {1e3 * [dict get $fit($mode) currents m1]}] \
+            id_m1_${mode}_ma      [expr {1e3 * [dict get $core $mode fit currents m1]}] \
             cgs_m3_${mode}_ff     [expr {-1e15 * [dict get $terms c3_gs]}] \
-            op_d_error_${mode}_mv [expr {1e3 * abs($modelD($mode) - [dict get $op($mode) d])}]
+            op_d_error_${mode}_mv [expr {1e3 * abs([dict get $core $mode modelD] - [dict get $core $mode op d])}]
     }
     lappend figures \
-        id_m3_hl_ma [expr {1e3 * [dict get $fit(hl) currents m3]}] \
-        id_m3_lp_ua [expr {1e6 * [dict get $fit(lp) currents m3]}]
+        id_m3_hl_ma [expr {1e3 * [dict get $core hl fit currents m3]}] \
+        id_m3_lp_ua [expr {1e6 * [dict get $core lp fit currents m3]}]
     foreach mode $modes {
-        if {[llength [dict get $fit($mode) idle]]} {
-            puts stderr "model: $mode: [string toupper [join [dict get $fit($mode) idle] {, }]] modelled by capacitances alone"
+        if {[llength [dict get $core $mode fit idle]]} {
+            puts stderr "model: $mode: [string toupper [join [dict get $core $mode fit idle] {, }]] modelled by capacitances alone"
         }
     }
 
@@ -447,16 +584,10 @@ proc fit_mode {folder header pairPath mode op} {
     # HG and HL run at once, one ngspice each, to halve the bench's wall
     # time. The time of each is its own run's.
     if {[dict get $options twotone] eq "yes"} {
-        set runs {}
-        foreach mode {hg hl} {
-            lappend runs [list [file join $folder twotone_$mode] twotone.sp \
-                [setup_lines $header [list $modelPath $cardPath($mode)] \
-                    [mode_parameters $mode [dict create tone_dbm $baseLevel]] \
-                    $guess($mode)] $osdi]
-        }
-        foreach mode {hg hl} result [run_decks $runs] {
-            set record($mode) [two_tone_record [file join $folder twotone_$mode twotone.raw]]
-            set timing($mode) [lindex $result 1]
+        set results [run_two_tones [list [list $core hg $baseLevel twotone_hg] \
+            [list $core hl $baseLevel twotone_hl]]]
+        foreach mode {hg hl} result $results {
+            lassign $result record($mode) timing($mode)
         }
         set iip3Hg [dict get $record(hg) iip3_dbm]
         set iip3Hl [dict get $record(hl) iip3_dbm]
@@ -472,20 +603,13 @@ proc fit_mode {folder header pairPath mode op} {
         if {[dict get $options twotone] ne "yes"} {
             error "--levels needs the base two-tone runs"
         }
+        set twoTones {}
+        foreach level [dict get $options levels] {
+            lappend twoTones [list $core hg $level twotone_hg_level_$level]
+        }
         set curve [list $record(hg)]
-        set levels [dict get $options levels]
-        for {set first 0} {$first < [llength $levels]} {incr first 2} {
-            set runs {}
-            foreach level [lrange $levels $first [expr {$first + 1}]] {
-                lappend runs [list [file join $folder twotone_hg_level_$level] twotone.sp \
-                    [setup_lines $header [list $modelPath $cardPath(hg)] \
-                        [mode_parameters hg [dict create tone_dbm $level]] \
-                        $guess(hg)] $osdi]
-            }
-            run_decks $runs
-            foreach run $runs {
-                lappend curve [two_tone_record [file join [lindex $run 0] twotone.raw]]
-            }
+        foreach result [run_two_tones $twoTones] {
+            lappend curve [lindex $result 0]
         }
         set rows {}
         foreach result $curve {

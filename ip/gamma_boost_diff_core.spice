@@ -14,12 +14,12 @@ xbias  iref gp gn en vss                       gb_bias_diff
 
 * ------------------------------------------------------------ half p --------
 xgmp   rfinp gp s1p dp boost vss               gb_gm
-xcbp   gp steer vss                            gb_cb
+xcbp   gp steer vss                            gb_cb_diff
 xloadp outp rfoutp vdd vss                     gb_load
 
 * ------------------------------------------------------------ half n --------
 xgmn   rfinn gn s1n dn boost vss               gb_gm
-xcbn   gn steer vss                            gb_cb
+xcbn   gn steer vss                            gb_cb_diff
 xloadn outn rfoutn vdd vss                     gb_load
 
 .ends gamma_boost_diff_core

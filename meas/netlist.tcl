@@ -214,8 +214,10 @@ proc ::meas::pair_subckt {name devices} {
 
 # Element lines with parallel nfet fingers merged into one instance with m=N
 # and their mean areas and perimeters, so a simulation evaluates one device
-# for each group. Devices with every terminal on one net are dropped.
-proc ::meas::merge_fingers {lines} {
+# for each group. Devices with every terminal on one net are dropped. A
+# device that already has m or nf fails, or with multiplied "keep" (a
+# schematic, whose devices carry nf) stays as it is.
+proc ::meas::merge_fingers {lines {multiplied fail}} {
     set merged {}
     set order {}
     foreach line $lines {
@@ -235,6 +237,10 @@ proc ::meas::merge_fingers {lines} {
         set parameters [dict get $device parameters]
         if {[dict exists $parameters m] || [dict exists $parameters nf]
                 && [dict get $parameters nf] != 1} {
+            if {$multiplied eq "keep"} {
+                lappend merged $line
+                continue
+            }
             error "[dict get $device name]: already has a multiplier"
         }
         set key [list [dict get $device drain] [dict get $device gate] \
