@@ -13,14 +13,19 @@ gamma-boost differential ac bench
 .include lib/gb_network.spice
 .include lib/gb_diff_network.spice
 
+* en is driven from the corner's vdd behind the largest driver resistance
+* that the pin table allows, so its level in each mode is a result; hg and
+* lp are driven at a 1.2 V logic level.
+.csparam ren_weak = {ren_max}
+
 * supply, reference and mode pins
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.1
 iref vdd iref {iref_a}
-vhg  hgsrc 0 {vdd}
+vhg  hgsrc 0 1.2
 rhg  hgsrc hg 1k
 ven  ensrc 0 {vdd}
-ren  ensrc en 1k
+ren  ensrc en {ren_max}
 vlp  lpsrc 0 0
 rlp  lpsrc lp 1k
 rlop vdd lop 1k
@@ -53,7 +58,7 @@ xmix  rfoutp rfoutn lop lom bbp bbm 0 gb_diff_mixer
 .control
 set num_threads=1
 set filetype=binary
-save v(port) v(rfoutp) v(rfoutn) v(inp) i(vinp) i(vldp) i(vldn) i(ven) i(vsup)
+save v(port) v(rfoutp) v(rfoutn) v(inp) i(vinp) i(vldp) i(vldn) i(ven) i(vsup) v(en)
 
 * bias of each mode
 op
@@ -61,7 +66,8 @@ let half_p_ma  = 1e3 * i(vldp)
 let half_n_ma  = 1e3 * i(vldn)
 let supply_hg_ma = -1e3 * i(vsup)
 let en_hg_ua   = -1e6 * i(ven)
-print half_p_ma half_n_ma supply_hg_ma en_hg_ua
+let en_hg_v    = v(en)
+print half_p_ma half_n_ma supply_hg_ma en_hg_ua en_hg_v
 
 * high gain
 ac lin 61 2.3e9 2.6e9
@@ -71,18 +77,19 @@ write diff_ac_hg.raw v(port) v(rfoutp) v(rfoutn) v(inp) i(vinp)
 alter vhg dc=0
 op
 let en_hl_ua = -1e6 * i(ven)
-print en_hl_ua
+let en_hl_v  = v(en)
+print en_hl_ua en_hl_v
 ac lin 61 2.3e9 2.6e9
 write diff_ac_hl.raw v(port) v(rfoutp) v(rfoutn) v(inp) i(vinp)
 
-* low power, hg high and lp driven high
-let vfull = @vsup[dc]
-alter vhg dc = vfull
-alter vlp dc = vfull
+* low power, hg and lp driven high at 1.2 V
+alter vhg dc = 1.2
+alter vlp dc = 1.2
 op
 let en_lp_ua = -1e6 * i(ven)
+let en_lp_v  = v(en)
 let supply_lp_ma = -1e3 * i(vsup)
-print en_lp_ua supply_lp_ma
+print en_lp_ua en_lp_v supply_lp_ma
 ac lin 61 2.3e9 2.6e9
 write diff_ac_lp.raw v(port) v(rfoutp) v(rfoutn) v(inp) i(vinp)
 .endc

@@ -13,14 +13,15 @@ gamma-boost differential noise bench
 .include lib/gb_network.spice
 .include lib/gb_diff_network.spice
 
-* supply, reference and mode pins
+* supply, reference and mode pins; en from the corner's vdd behind the
+* largest driver resistance that the pin table allows, hg and lp at 1.2 V
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.1
 iref vdd iref {iref_a}
-vhg  hgsrc 0 {vdd}
+vhg  hgsrc 0 1.2
 rhg  hgsrc hg 1k
 ven  ensrc 0 {vdd}
-ren  ensrc en 1k
+ren  ensrc en {ren_max}
 vlp  lpsrc 0 0
 rlp  lpsrc lp 1k
 rlop vdd lop 1k
@@ -53,8 +54,7 @@ setplot noise1
 write diff_noise.raw all
 
 * the same in low power, lp driven high
-let vfull = @vsup[dc]
-alter vlp dc = vfull
+alter vlp dc = 1.2
 noise v(rfoutp,rfoutn) vs lin 1 2.45e9 2.45e9 1
 setplot noise2
 write diff_noise_lp.raw all

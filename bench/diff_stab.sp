@@ -13,14 +13,15 @@ gamma-boost differential stability bench
 .include lib/gb_network.spice
 .include lib/gb_diff_network.spice
 
-* supply, reference and mode pins
+* supply, reference and mode pins; en from the corner's vdd behind the
+* largest driver resistance that the pin table allows, hg and lp at 1.2 V
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.1
 iref vdd iref {iref_a}
-vhg  hgsrc 0 {vdd}
+vhg  hgsrc 0 1.2
 rhg  hgsrc hg 1k
 ven  ensrc 0 {vdd}
-ren  ensrc en 1k
+ren  ensrc en {ren_max}
 vlp  lpsrc 0 0
 rlp  lpsrc lp 1k
 
@@ -54,10 +55,9 @@ alter vhg dc=0
 sp dec 50 1e8 1e10
 write diff_stab_hl.raw S_1_1 S_1_2 S_2_1 S_2_2
 
-* low power, hg and lp high
-let vfull = @vsup[dc]
-alter vhg dc = vfull
-alter vlp dc = vfull
+* low power, hg and lp high at 1.2 V
+alter vhg dc = 1.2
+alter vlp dc = 1.2
 sp dec 50 1e8 1e10
 write diff_stab_lp.raw S_1_1 S_1_2 S_2_1 S_2_2
 .endc

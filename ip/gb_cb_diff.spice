@@ -10,13 +10,14 @@
 * Cb0 fixed, about 20 fF
 xcb0 g vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* Cb1 switched, 0.52 pF in series with 254 ohm of poly and the switch,
-* about 73 % of gb_cb's conductance. Behind 25 ohm gb_cb's branch takes a
-* larger share of the input power, and the step read 8.3 to 8.7 dB over the
-* corners with it, close under the 9 dB target. This branch centres the
-* step near 8 dB.
-xcb1   g    damp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrdamp damp bank vss sky130_fd_pr__res_high_po_5p73 l=3.2
+* Cb1 switched, 0.65 pF in series with 152 ohm of poly and the switch.
+* With the half matched to 25 ohm (Ls 2.1 nH) and en behind 5 kohm, the
+* 16 x 16 MIM and 254 ohm branch of the first cut gave a step of 6.83 dB at
+* ss_hot, under the 7 to 9 dB target; a larger MIM alone moved it little,
+* as the resistor set the branch's conductance. This branch reads 7.77,
+* 8.22 and 8.21 dB at ss_hot, tt and ff_cold (diff_ac, extracted cell).
+xcb1   g    damp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xrdamp damp bank vss sky130_fd_pr__res_high_po_5p73 l=1.4
 
 * switch, 6 x 4 um, about 33 ohm
 xmsw bank steer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=6

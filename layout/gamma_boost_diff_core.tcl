@@ -23,7 +23,7 @@ set size {
     ci     {w 28   l 28}
     ca     {w 12.9 l 12.9}
     cb0    {w 3    l 3}
-    cb1    {w 16   l 16}
+    cb1    {w 18   l 18}
     cl     {w 20   l 20}
     co     {w 22.2 l 22.2}
     cd     {w 22.2 l 22.2}
@@ -40,7 +40,7 @@ set size {
     rhold  {l 20.6 type 0p35 split 2}
     rls    {l 6    type 0p35}
     rdiv   {l 14.2 type 0p35 split 2}
-    rdamp  {l 3.2  type 5p73}
+    rdamp  {l 1.4  type 5p73}
     rsn    {l 2    type 5p73}
 }
 

@@ -4,9 +4,11 @@
 
 * ------------------------------------------------------------ values --------
 * Included after gb_network.spice, whose inductor, Ls and LD pieces and
-* values are reused. lgd_h is LG re-centred for a half behind 25 ohm.
-.param lgd_h    = 4.4e-9
-.param lsd_h    = 1.3e-9
+* values are reused. lsd_h sets each half's real part near 23 ohm at 3.1 mA
+* (1.3 nH gave 16.7 ohm and an S11 of -6.4 dB at ss_hot), and lgd_h
+* re-centres the match behind the balun's 8 nH magnetising inductance.
+.param lgd_h    = 3.5e-9
+.param lsd_h    = 2.1e-9
 .param balun_h  = 8e-9
 .param balun_k  = 0.98
 .param rbb_r    = 200
