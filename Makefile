@@ -21,6 +21,7 @@ test:
 	tclsh tests/meas.test
 	tclsh tests/twotone.test
 	tclsh tests/model.test
+	tclsh tests/diff.test
 
 # ------------------------------------------------------------ model ---------
 # The model bench compiles the Verilog-A into each run folder itself. This
@@ -144,9 +145,12 @@ LAYOUT_GDS = build/layout/gamma_boost_core.gds
 LAYOUT_LOG = build/layout/magic.log
 MAGIC_RC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout layout-core layout-png
 
-layout:
+# both drawn cells
+layout: layout-core layout-diff
+
+layout-core:
 	mkdir -p build/layout
 	rm -f $(LAYOUT_GDS)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/gamma_boost_core.tcl \
@@ -154,7 +158,7 @@ layout:
 	@test -s $(LAYOUT_GDS) || { cat $(LAYOUT_LOG); echo "no $(LAYOUT_GDS)"; exit 1; }
 	@grep '^DRC errors' $(LAYOUT_LOG)
 
-layout-png: layout
+layout-png: layout-core
 	$(PYTHON_EXE) layout/render_png.py $(LAYOUT_GDS) doc/gamma_boost_core_layout.png
 
 # The differential cell, drawn the same way
