@@ -300,10 +300,12 @@ set pattern    {m1p m3p m3n m1n m1n m3n m3p m1p}
 
 proc unit_u {k} {return [expr {$::inner_u + $k * $::unit_pitch}]}
 
-# Metal2 bands over the units, from the top: Mb's drain, both drains, both
-# M1 sources, both M3 sources, Mb's source. The outermost two are free
-# outside Mb, so the end dummies take vss on them.
-set band_nets {drep dp dn s1p s1n s3p s3n mbs}
+# Metal2 bands over the units, from the top: Mb's drain, half p's drain,
+# M1 source and M3 source, then half n's in reverse order, then Mb's source.
+# The stack is then symmetric about the row's centre line with p and n
+# swapped, as the gate rails are, so each band has its twin's neighbours.
+# The outermost two are free outside Mb, so the end dummies take vss on them.
+set band_nets {drep dp s1p s3p s3n s1n dn mbs}
 foreach net $band_nets index {0 1 2 3 4 5 6 7} {
     set top [expr {$array_y + 1.93 - 0.5 * $index}]
     set band($net) [list [expr {$top - 0.36}] $top]
@@ -858,8 +860,16 @@ rect metal2 [expr {$fet(xmbl) - 0.2}] [lindex $lp_track 0] [expr {$drain(lp) + 0
 rect metal2 63.2 [lindex $vdd_track 0] [expr {$pd_first + 2 * $pd_pitch + 0.3}] [lindex $vdd_track 1]
 rect metal2 63.2 [lindex $vdd_track 0] 63.8 45.6
 stack 2 5 62.7 44.4 64.3 45.6
-rect metal5 62.5 44.25 64.5 [expr {[lindex $vbar 1] - $oy}]
-stack 4 5 62.7 [expr {[lindex $vbar 0] - $oy + 0.2}] 64.3 [expr {[lindex $vbar 1] - $oy - 0.2}]
+
+# The metal5 riser to the vdd bar goes up the gap between CL and Co of half
+# n. Straight up from the track it would lie along Co's top plate and load
+# outn alone.
+lassign [bottom xcln] x1 y1 gap_west
+lassign [bottom xco1n] gap_east
+set riser_x [expr {($gap_west + $gap_east) / 2.0 - $ox}]
+rect metal5 [expr {$riser_x - 0.8}] 44.25 64.5 45.85
+rect metal5 [expr {$riser_x - 0.8}] 44.25 [expr {$riser_x + 0.8}] [expr {[lindex $vbar 1] - $oy}]
+stack 4 5 [expr {$riser_x - 0.6}] [expr {[lindex $vbar 0] - $oy + 0.2}] [expr {$riser_x + 0.6}] [expr {[lindex $vbar 1] - $oy - 0.2}]
 
 # pin labels on their tracks
 foreach net {en lp hg} {
@@ -1007,26 +1017,27 @@ rect via2 [expr {-$ring_u + 0.16}] [expr {$west_link - 0.2}] [expr {-$ring_u + 0
 ring_tie [expr {-$ring_u + 0.15}] [expr {$west_link - 0.15}] [expr {-$ring_u + 0.45}] [expr {$west_link + 0.15}]
 
 # ------------------------------------------------------------ labels --------
+# Each half's labels sit at its twin's places mirrored, g on the near rail
 set labels {}
 foreach side {-1 1} {
     set h [expr {$side > 0 ? "n" : "p"}]
-    lassign [bottom xci1$h] x1 y1 x2 y2
-    lappend labels rfin$h metal3 [expr {$x1 + 2}] [expr {$y1 + 1}] [expr {$x1 + 3}] [expr {$y1 + 2}]
+    foreach {net name} {rfin xci1 rfout xco1} {
+        lassign [bottom $name$h] x1 y1 x2 y2
+        set u [expr {$side > 0 ? $x1 : -$x2}]
+        lappend labels $net$h metal3 [hx [expr {$u + 2}]] [expr {$y1 + 1}] [hx [expr {$u + 3}]] [expr {$y1 + 2}]
+    }
     set x [hx [gap_u 3]]
     lappend labels s1$h metal3 [expr {$x - 0.3}] 34.0 [expr {$x + 0.3}] 35.0
     set x [hx $m2_u]
     lappend labels out$h metal2 [expr {$x - 1}] [lindex $casc_upper 0] [expr {$x + 1}] [lindex $casc_upper 1]
-    lassign [bottom xco1$h] x1 y1 x2 y2
-    lappend labels rfout$h metal3 [expr {$x1 + 2}] [expr {$y1 + 1}] [expr {$x1 + 3}] [expr {$y1 + 2}]
+    set rail [expr {$h eq "p" ? "gp_top" : "gn_bottom"}]
+    lappend labels g$h metal2 [hx 19] [lindex $grail($rail) 0] [hx 20] [lindex $grail($rail) 1]
+    lappend labels d$h metal2 [hx 19] [lindex $band(d$h) 0] [hx 20] [lindex $band(d$h) 1]
 }
 set x [hx $m4_u]
 lappend labels iref metal4 -30 [lindex $lane(iref) 0] -29 [lindex $lane(iref) 1] \
     vdd metal2 [expr {$x - 1}] [lindex $casc_upper 0] [expr {$x + 1}] [lindex $casc_upper 1] \
-    vss metal2 -1 [lindex $sw_vss 0] 1 [lindex $sw_vss 1] \
-    gp metal2 -20 {*}[lindex $grail(gp_top) 0] -19 [lindex $grail(gp_top) 1] \
-    gn metal2 19 {*}[lindex $grail(gn_top) 0] 20 [lindex $grail(gn_top) 1] \
-    dp metal2 -20 {*}[lindex $band(dp) 0] -19 [lindex $band(dp) 1] \
-    dn metal2 19 {*}[lindex $band(dn) 0] 20 [lindex $band(dn) 1]
+    vss metal2 -1 [lindex $sw_vss 0] 1 [lindex $sw_vss 1]
 foreach {net layer x1 y1 x2 y2} $labels {
     pin $net $layer $x1 $y1 $x2 $y2
 }
