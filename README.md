@@ -45,15 +45,35 @@ The table lists the core's ports.
 | s1 | inout | M1 source, to the external Ls |
 | out | inout | cascode drain, to the external LD |
 | rfout | out | ac-coupled output to the mixer |
-| en | in | enable, high to run; it also feeds the cascode and steer gates, and open reads low |
-| lp | in | low power, high to open M3's source; open reads low |
-| hg | in | mode, high for high gain; it only drives the steer pull-down, and open reads low |
-| iref | in | reference current from the supply, 240 uA |
+| en | in | supply-level enable, high to run; its high level is the cascode and steer bias, and open reads low |
+| lp | in | low power, high (1.2 V or above) to open M3's source; open reads low |
+| hg | in | mode, high (1.2 V or above) for high gain; it only drives the steer pull-down, and open reads low |
+| iref | in | reference current from the supply, 240 uA; the core draws about 20 times it |
 | vdd, vss | supply | 1.8 V and ground |
 
-The control pins are CMOS inputs, high at 1.2 V or above. Each has a long
-nfet pull-down of a few uA, so a pin left open reads low. The modes are
-given below.
+lp and hg are CMOS inputs, high at 1.2 V or above. en is not a logic input.
+It feeds the cascode gate through 2 kohm and the steer feed through 40 kohm,
+so its high level is the cascode bias. It must be driven from the LNA's own
+vdd by a CMOS gate whose output resistance is at most 5 kohm. Its current
+depends on the mode, so the driver's drop moves the cascode bias in high gain
+alone. The `ac` and `noise` benches therefore drive en from the corner's vdd
+behind 5 kohm and print its level, and the own rows `gain_en_low` and
+`step_en_low` hold that case at every corner. Each pin has a long nfet
+pull-down of a few uA, so a pin left open reads low. The next table gives
+en's level and current behind 5 kohm, from the extracted core (`signoff sim
+signoff/gamma_boost.toml ac` at each corner on commit ca340ca).
+
+| Mode | en level, ss_hot / tt / ff_cold (V) | en current, ss_hot / tt / ff_cold (uA) |
+|---|---|---|
+| HG | 1.457 / 1.585 / 1.687 | 32.7 / 43.0 / 58.5 |
+| HL | 1.601 / 1.765 / 1.911 | 3.8 / 7.0 / 13.7 |
+| LP | 1.394 / 1.508 / 1.594 | 45.3 / 58.4 / 77.2 |
+
+The core current is about 20 times the reference, not the 24 of Mb against
+M1 and M3 (`tran` prints it as core_over_iref, table of section 2). There
+are two causes. The divider's current leaves the pin beside Mb, and Ls's
+series loss, which the bench network keeps at dc, degenerates M1 but not M3
+or Mb. The modes are given below.
 
 | en | lp | hg | Mode | What changes |
 |---|---|---|---|---|
@@ -78,9 +98,14 @@ testbench network. They were made by `make crossings` on commit b205dcd,
 which runs `signoff run sweeps/crossings.toml --only spec` over the three
 corners of the specification and the four crossings, and keeps signoff's
 table and values in the crossing record of `runs/`. The mismatch ranges are
-the same run's 20 fixed-seed samples at tt. The `tran` and `modes` figures
-come from the whole circuit in transient from a supply ramp. The rows of
-the specification come first, then the project's own rows of the modes.
+the same run's 20 fixed-seed samples at tt. The core has not changed since.
+The rows with en behind 5 kohm, the power-down currents, the wake-up and the
+low-power power were read again after their benches changed (en behind its
+weakest driver, the reference from a bench pfet mirror read at the pin), by
+`signoff sim signoff/gamma_boost.toml BENCH` at each corner on commit
+ca340ca, and are marked so. The `tran` and `modes` figures come from the
+whole circuit in transient from a supply ramp. The rows of the
+specification come first, then the project's own rows of the modes.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -89,6 +114,9 @@ the specification come first, then the project's own rows of the modes.
 | HG less HL gain (dB) | 6 to 10 | 7.95 | 7.25 | 8.60 | extracted, `ac` |
 | Same, 20 mismatch samples (dB) | 6 to 10 | 7.86 to 7.99 | | | extracted, `ac` |
 | Same, pin high at 1.2 V (dB) | 6 to 10 | 7.95 | 7.22 | 8.60 | extracted, `ac` |
+| HG gain, en behind 5 kohm (dB) | at least 11 | 20.95 | 19.23 | 22.21 | extracted, `ac`, ca340ca |
+| HG less HL gain, en behind 5 kohm (dB) | 6 to 10 | 7.79 | 7.05 | 8.23 | extracted, `ac`, ca340ca |
+| HG and HL S11, en behind 5 kohm (dB) | at most -7, -6 | -11.81, -10.28 | -11.21, -10.03 | -11.00, -10.46 | extracted, `ac`, ca340ca |
 | HG S11, worst 2.4 to 2.5 GHz (dB) | at most -7 | -11.88 | -11.38 | -11.11 | extracted, `ac` |
 | HL S11, worst 2.4 to 2.5 GHz (dB) | at most -6 | -10.27 | -10.02 | -10.50 | extracted, `ac` |
 | HG noise figure (dB) | at most 5 | 2.90 | 4.00 | 1.86 | extracted, `noise` |
@@ -102,24 +130,24 @@ the specification come first, then the project's own rows of the modes.
 | HG IIP3 (dBm) | at least -12 | -1.00 | -0.55 | -2.80 | model, `model` |
 | HL less HG IIP3 (dB, stretch) | at least 3 | 4.02 | 4.11 | 3.94 | model, `model` |
 | HG, HL, LP gain, model less transistors (dB) | at most 1 | 0.000, 0.000, 0.001 | 0.008, 0.001, 0.006 | 0.002, 0.001, 0.002 | model and extracted, `model` |
-| Power-down vdd current, largest of eight cases (nA) | at most 1000 | 0.18 | 0.99 | 0.14 | extracted, `off` |
-| Power-down reference-pin current, reference left on (nA) | at most 1000 | 21.4 | 84.7 | 3.0 | extracted, `off` |
-| Wake-up from the en edge (ns) | at most 1000 | 400 | 560 | 280 | extracted, `modes` |
+| Power-down vdd current, largest of its cases (nA) | at most 1000 | 0.14 | 0.78 | 0.10 | extracted, `off`, ca340ca |
+| Power-down reference-pin current, reference left on (nA) | at most 1000 | 0.22 | 0.60 | 0.09 | extracted, `off`, ca340ca |
+| Wake-up from the en edge (ns) | at most 1000 | 360 | 460 | 280 | extracted, `modes`, ca340ca |
 | LP gain at 2.45 GHz (dB) | at least 11 | 15.48 | 14.39 | 16.03 | extracted, `ac` |
 | LP S11, worst 2.4 to 2.5 GHz (dB) | at most -7 | -17.92 | -16.89 | -13.49 | extracted, `ac` |
 | LP noise figure (dB) | at most 5 | 3.41 | 4.60 | 2.25 | extracted, `noise` |
+| LP noise figure, en behind 5 kohm (dB, printed) | | 3.49 | 4.76 | 2.34 | extracted, `noise`, ca340ca |
 | Least K and largest abs(D), LP | above 1, below 1 | 6.09, 0.987 | 8.93, 0.986 | 3.87, 0.988 | extracted, `stab` |
-| LP power, reference, feeds and pin drivers included (mW) | at most 5.5 at tt | 5.04 | | | extracted, `modes` |
+| LP power, reference, feeds and pin drivers included (mW) | at most 5.5 at tt | 4.96 | | | extracted, `modes`, ca340ca |
 | LP settling after the HG-to-LP edge (ns) | at most 300 | 40 | 20 | 20 | extracted, `modes` |
 
 Every row of the specification and every own row is met at the four
 crossings too. The least margins there are HG S11 of -10.92 dB at
 ff_hot_low and the HG power of 10.22 mW at ff_passives_high (the row
 binds at tt). The core current over the reference stays within -2.0 % and
-+1.7 % of its tt value over the corners and crossings. In the `modes`
-bench the reference is a 2.4 kohm resistor from a source at vdd, so its
-current follows the supply, and that bench prints an HG power of 13.8 mW at
-ff_cold, which no row judges.
++1.7 % of its tt value over the corners and crossings. The `modes` bench
+prints an HG power of 10.08 mW and an LP power of 5.43 mW at ff_cold, which
+no row judges (the specification sets power at tt).
 
 Two targets of the repairs are recorded in the note on the mirror, match
 and step. The HG noise figure at ss_hot reads 4.002 dB against the 4.0 dB
