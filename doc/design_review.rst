@@ -509,3 +509,120 @@ unless a row names another run.
      - wrong figures (the check fails the run)
      - Rb2 at 7 kohm, which costs 0.03 dB of noise figure.
      - ``tran`` at every corner
+
+9. Review of the modes and of the differential plan
+===================================================
+
+The core with its modes was reviewed by reading its netlists, the ``modes``
+waveforms and the sign-off tables, and the plan for the repairs and the
+differential cell by reading and hand calculation. The rows keep the
+review's own keys. Figures of the single-ended core are from ``signoff sim
+signoff/gamma_boost.toml BENCH`` at each corner on commit ca340ca (the
+``off`` and ``modes`` figures at ss_hot again on commit 483626a, with the
+same results). Figures of the differential cell are from ``signoff run
+signoff/gamma_boost_diff.toml`` on commit 483626a (SIGNOFF PASS, 18 of 18
+rows), all on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - en feeds the cascode and steer gates, so its high level is the
+       cascode bias, while the README called it a CMOS input high at
+       1.2 V. At that level the extracted core read a step of 4.84 dB,
+       HG gain 16.1 dB and S11 -7.85 dB at ss_hot.
+     - a documented pin level that fails the rows
+     - en is specified as a supply-level enable driven from the LNA's own
+       vdd through at most 5 kohm, with its level and current per mode in
+       the pin table. ``ac`` and ``noise`` drive en from the corner's vdd
+       behind 5 kohm and print its level. The own rows read gain 19.23 to
+       22.21 dB and step 7.05 to 8.23 dB.
+     - ``ac`` rows ``gain_en_low`` and ``step_en_low`` at every corner
+   * - R13
+     - The reference in ``modes`` and ``off`` came from 2.4 kohm on vdd,
+       173 uA at ss_hot and 327 uA at ff_cold, so the wake-up and the power
+       were read at another bias.
+     - wrong figures
+     - Both benches take the reference from a kit pfet mirror on its own
+       source at the corner's vdd, fed by 240 uA. The wake-up reads 360,
+       460 and 280 ns at tt, ss_hot and ff_cold, and the LP power 4.96 mW
+       at tt.
+     - ``modes`` and ``off`` at every corner
+   * - R14
+     - The core current over the reference reads about 20, not the 24 of
+       Mb against M1 and M3.
+     - wrong figures in the documents
+     - The README's pin table gives the measured ratio (20.01 to 20.28)
+       and its two causes, the divider's current beside Mb and Ls's series
+       loss on M1 alone. The differential cell's ratio, 25.4 against 32 at
+       tt, is given the same way.
+     - ``tran`` (core_over_iref) at every corner; ``diff_tran`` at tt
+   * - R15
+     - The LP noise figure leaves 0.40 dB of margin at ss_hot (4.60 dB,
+       4.76 dB with en behind 5 kohm).
+     - costs margin
+     - Recorded, not changed. The differential cell has no LP rows, and
+       its LP noise figure at ss_hot, printed only, reads 5.65 dB.
+     - ``noise`` in LP at ss_hot; ``diff_noise`` prints LP
+   * - M5
+     - A 1:1 balun doubles LG's loss against 25 ohm and adds its own, so
+       the differential noise figure at ss_hot was estimated at 4.6 to
+       4.9 dB.
+     - costs margin (NF)
+     - 1:1 balun at Q 30 with a grounded centre tap, each half near 3.0 to
+       3.1 mA, LG 3.5 nH and Ls 2.1 nH set for 25 ohm a half. The noise
+       figure reads 4.54 dB at ss_hot, where the balun takes 0.164 and LG
+       0.110 of F - 1.
+     - ``diff_noise`` at every corner, with both shares printed
+   * - N1
+     - A bench pfet mirror that draws from vdd or the reference source
+       would be read as off_vdd or off_ref and added to the power.
+     - blocks the OFF rows; wrong power figures
+     - The mirror sits on its own source, and the reference is read
+       through a 0 V source in series with the pin. off_ref reads 0.60 nA
+       at ss_hot on the single-ended core and 1.54 nA on the differential
+       cell.
+     - ``off``, ``modes``, ``diff_off``, ``diff_modes`` at every corner
+   * - N2
+     - en's current depends on the mode, so the driver's drop moves vcas in
+       HG alone, and two steer feeds would double it.
+     - can block diff_step
+     - One steer feed, one cascode feed and one boost inverter serve both
+       halves. en draws 42.4 uA in HG at tt behind 5 kohm against the
+       single-ended core's 43.0 uA, and its power is a line of the HG
+       budget (0.084 mW).
+     - ``diff_ac`` with en behind 5 kohm at every corner; ``diff_tran``
+   * - N3
+     - The Cb1 branch behind a 25 ohm half takes a larger share of the
+       input power. The first cut's branch gave a step of 6.83 dB at
+       ss_hot, under the 7 to 9 dB target.
+     - costs margin on diff_step
+     - The cell's own bank, ``gb_cb_diff``, with Cb1 at 0.65 pF and
+       152 ohm. The step reads 7.79, 8.24 and 8.23 dB at ss_hot, tt and
+       ff_cold.
+     - ``diff_ac`` at every corner
+   * - N4
+     - One shared mirror charges both Ci through the divider, which
+       lengthens the wake-up, and an OFF current read too early is partly
+       a charging tail.
+     - costs margin on wake-up; OFF figure read in a transient
+     - The divider is under half of the single-ended one (6.9 and
+       15.1 kohm). The wake-up reads 420, 520 and 340 ns. The OFF
+       currents are read at least ten time constants after en falls
+       (10.8 at ss_hot, time constant 232 ns).
+     - ``diff_modes`` and ``diff_off`` at every corner
+   * - N5
+     - The second cell's transients and two-tones take about twice the
+       first's, and the configurations ran one after another in CI.
+     - costs the CI time
+     - ``.ci/run`` runs the configurations side by side, and the model
+       two-tone runs on each half behind 25 ohm into half the quad, both
+       halves at once. The model bench takes 228 to 268 s a corner and the
+       differential rows 779 s in all with three corners side by side.
+     - ``.ci/run`` on a clean clone

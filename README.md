@@ -194,7 +194,135 @@ the LEF check, met the core's own current row at the three corners (5.38 to
 6.85 mA), and caught its planted layout slip (a via of every M1 unit's source
 on the s3 rail below). Its last line read SIGNOFF PASS.
 
-## 4. Use
+## 4. Differential version
+
+`gamma_boost_diff_core` is the mixer-facing version for a direct-conversion
+or low-IF receiver whose double-balanced passive mixer wants a balanced
+signal. It is two halves of the single-ended core, each with the
+added-transistor pair, built from the same block files. Blocks that drive
+only gates are shared, so one mode control, one cascode feed, one steer
+feed and one mirror serve both halves, and en's current is that of the
+single-ended core. Three blocks have their own differential file:
+`gb_casc_diff` (both cascodes and steering pairs on one cascode and one
+steer feed), `gb_bias_diff` (one mirror feeding both gates, Mb at 1:32, a
+divider of about 6.9 and 15.1 kohm and an Rb2 per half) and `gb_cb_diff`
+(the Cb bank scaled to a half behind 25 ohm). The modes and pins are those
+of the single-ended core (section 1). The bench network is
+`bench/lib/gb_diff_network.spice`.
+
+```
+                       +-- LG 3.5n --Lp 1n--+-- rfinp --- half p: gb_gm, gb_cb_diff --- dp
+ 50 ohm --balun 1:1----+  (Q 30)        Cpad 100f                     Ls 2.1n (Q 8) on s1p
+ source   (Q 30, tap   +-- LG 3.5n --Lp 1n--+-- rfinn --- half n: gb_gm, gb_cb_diff --- dn
+          on gnd)                       Cpad 100f                     Ls 2.1n (Q 8) on s1n
+
+ dp, dn --> gb_casc_diff: M2p, M2n (gate vcas) --> outp, outn; M4p, M4n (gate steer) --> vdd
+ vdd --LD 4n (Q 8)-- outp, outn --> gb_load per half --> rfoutp, rfoutn
+ rfoutp, rfoutn --> double-balanced quad, LO static (two switches on), 200 ohm baseband
+ iref --> gb_bias_diff (Mb 1:32, replica Mc, divider, Rb2 per half) --> gp, gn
+ en, lp, hg --> gb_ctrl (one boost inverter), one vcas feed and one steer feed
+```
+
+The next table lists the cell's ports. en, lp and hg are specified as in
+section 1, and en must be driven from the LNA's own vdd through at most
+5 kohm.
+
+| Port | Direction | Function |
+|---|---|---|
+| rfinp, rfinn | in | RF inputs after each side's bond wire and pad |
+| s1p, s1n | inout | M1 sources, each to its own external Ls |
+| outp, outn | inout | cascode drains, each to its own external LD |
+| rfoutp, rfoutn | out | ac-coupled outputs to the mixer quad |
+| en, lp, hg | in | mode pins of the single-ended core |
+| iref | in | reference current from the supply, 240 uA; the core draws about 25 times it |
+| vdd, vss | supply | 1.8 V and ground |
+
+The core current over the reference reads 25.4 at tt, not the 32 of Mb
+against both pairs, for the two causes of section 1. The divider's 52 uA
+leaves the pin beside Mb, and Ls's series loss degenerates M1 but not M3 or
+Mb. en's level and current behind 5 kohm (`diff_ac`) are given in the next
+table. They equal the single-ended core's within 0.5 uA.
+
+| Mode | en level, ss_hot / tt / ff_cold (V) | en current, ss_hot / tt / ff_cold (uA) |
+|---|---|---|
+| HG | 1.459 / 1.588 / 1.690 | 32.2 / 42.4 / 57.9 |
+| HL | 1.601 / 1.765 / 1.911 | 3.8 / 7.0 / 13.7 |
+| LP | 1.396 / 1.511 / 1.597 | 44.8 / 57.8 / 76.7 |
+
+### 4.1 Results
+
+The figures below are from the extracted cell in the bench network, from
+`signoff run signoff/gamma_boost_diff.toml` on commit 483626a (its last
+line read SIGNOFF PASS, 18 of 18 rows met). The mismatch rows are its 20
+fixed-seed samples at tt. The diff_iip3_hg row is judged on each half's
+model behind 25 ohm into half of the quad, and gives the worse half.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| HG gain at 2.45 GHz, half the source's open-circuit voltage to the differential mixer input (dB) | at least 11 | 19.20 | 18.24 | 20.27 | extracted, `diff_ac` |
+| HL gain (dB, printed) | | 10.96 | 10.45 | 12.05 | extracted, `diff_ac` |
+| HG less HL gain (dB) | 6 to 10 | 8.24 | 7.79 | 8.23 | extracted, `diff_ac` |
+| HG S11, worst 2.4 to 2.5 GHz (dB) | at most -7 | -16.88 | -16.20 | -11.54 | extracted, `diff_ac` |
+| HL S11, worst 2.4 to 2.5 GHz (dB) | at most -6 | -8.93 | -8.48 | -9.68 | extracted, `diff_ac` |
+| HG noise figure, balun included (dB) | at most 5 | 3.47 | 4.54 | 2.44 | extracted, `diff_noise` |
+| Balun's and LG's shares of F - 1 in HG | | 0.138, 0.092 | 0.164, 0.110 | 0.107, 0.072 | extracted, `diff_noise` |
+| Least K, HG and HL, 0.1 to 10 GHz | above 1 | 10.1, 42.6 | 15.0, 55.8 | 6.53, 32.3 | extracted, `diff_stab` |
+| Largest abs(D), HG and HL | below 1 | 0.979, 0.973 | 0.977, 0.972 | 0.980, 0.973 | extracted, `diff_stab` |
+| Common-mode envelope 200 ns after the kick, over its peak | at most 0.1 | 9.3e-8 | 1.0e-7 | 7.2e-8 | extracted, `diff_cm` |
+| Amplitude imbalance, 20 mismatch samples (dB) | at most 0.5 | 0.004 to 0.204 | | | extracted, `diff_ac` |
+| Phase imbalance from 180 degrees, 20 mismatch samples (degrees) | at most 3 | 0.02 to 0.79 | | | extracted, `diff_ac` |
+| HG power from the supply, reference and en included (mW) | at most 12 at tt | 11.40 | | | extracted, `diff_tran` |
+| HG gain of a -30 dBm tone from a supply ramp (dB) | at least 11 | 19.26 | | | extracted, `diff_tran` |
+| Power-down vdd current, largest of its cases (nA) | at most 1000 | 0.22 | 1.53 | 0.17 | extracted, `diff_off` |
+| Power-down reference-pin current, reference left on (nA, printed) | | 0.30 | 1.54 | 0.15 | extracted, `diff_off` |
+| Wake-up from the en edge (ns) | at most 1000 | 420 | 520 | 340 | extracted, `diff_modes` |
+| HG IIP3 of each half, p and n (dBm) | at least -12 | 1.66, 1.67 | 1.02, 1.03 | 1.95, 1.97 | model, `model` |
+| HL IIP3 of each half, p and n (dBm, printed) | | 8.05, 8.07 | 6.65, 6.67 | 10.44, 10.48 | model, `model` |
+| HG gain of each half, model less transistors (dB) | at most 1 | 0.002, 0.002 | 0.004, 0.004 | 0.001, 0.002 | model and extracted, `model` |
+| LP gain, S11 and noise figure (dB, printed) | | 13.94, -11.99, 4.36 | 13.28, -14.96, 5.65 | 14.37, -8.76, 3.12 | extracted, `diff_ac`, `diff_noise` |
+
+The OFF currents are read at least ten of the bias network's time
+constants after en falls (10.8 at ss_hot, where the time constant is
+232 ns). The differential cell has no LP rows. Its LP figures are printed
+only, and the LP noise figure at ss_hot is above the single-ended core's
+5 dB LP limit. The HG power at tt divides as given in the next table
+(`diff_tran`, same run).
+
+| Line | tt (mW) |
+|---|---|
+| Core, both halves at 3.02 mA | 10.87 |
+| Reference (pin current times vdd, 238 uA) | 0.43 |
+| en, driven from vdd | 0.084 |
+| lp and hg pins | 0.013 |
+| Total | 11.40 |
+
+The gain sits about 2 dB under the single-ended core's, because each side's
+mixer load is half of it and each half sees 25 ohm. The planted fault of
+the cell (half n's M4 gate on vcas in the netlist and the layout, so LVS
+still matches) read an amplitude imbalance of 4.88 dB on the nominal
+extracted cell at tt and is caught by the imbalance row.
+
+### 4.2 Layout
+
+The cell is drawn by `layout/gamma_boost_diff_core.tcl` from the kit's
+generators and measures 319.0 x 123.2 um. M1 and M3 of both halves form one
+row of two-finger units about the cell's axis, with Mb in the middle between
+two dummies and a dummy at each end. In each group of eight units the
+halves take the order p p n n n n p p, so M1p, M3p, M1n and M3n share their
+centroid on the axis. The halves are drawn as mirror images about the axis,
+each MIM's metal3 plate sits on its quieter node, and the ports and both
+halves' g and d are labelled.
+
+![Differential core layout](doc/gamma_boost_diff_core_layout.png)
+
+`signoff run signoff/gamma_boost_diff_core.toml` checks the drawn cell
+alone. On commit 483626a it found zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, matched LVS (70 devices and 14 ports),
+extracted 2521 fF of wiring, passed the LEF check (14 pins), met the cell's
+own current row at the three corners (6.62 to 6.73 mA), and caught its
+planted layout slip (s1n strapped to s1p). Its last line read SIGNOFF PASS.
+
+## 5. Use
 
 Two commands cover the daily work. The first runs the `ac` and `tran`
 benches at typical and prints their figures, the second runs the tests of the
@@ -207,7 +335,8 @@ make test
 
 The benches simulate the extracted core, so both targets draw the layout
 into `build/layout/` first. `make bench BENCH=noise CORNER=ss_hot` runs
-one bench at one corner. `make layout-png` redraws the layout picture.
+one bench at one corner. `make layout` draws both cells, and `make
+layout-png` and `make layout-diff-png` redraw their pictures.
 `make crossings` runs `signoff run --only spec` on the crossing
 configuration, every bench at the three corners and the four crossings,
 and keeps signoff's own table in the crossing record of `runs/`.
@@ -227,18 +356,20 @@ tcllib. `make datasheet` also needs gnuplot with the pngcairo terminal
 (Debian package gnuplot-nox). `signoff run signoff/gamma_boost.toml` runs
 every bench at the three corners and with mismatch on the extracted core,
 and `signoff run signoff/gamma_boost_core.toml` checks the drawn core
-alone. The last line of each is the verdict. Only SIGNOFF PASS is signed
+alone. `signoff run signoff/gamma_boost_diff.toml` and
+`signoff/gamma_boost_diff_core.toml` do the same for the differential
+cell. The last line of each is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `ip/` | the five blocks and the core, hand-written SPICE |
-| `layout/` | the Magic script that draws the core, and the script that renders its picture |
+| `ip/` | the five blocks, the three differential blocks and both cells, hand-written SPICE |
+| `layout/` | the Magic scripts that draw both cells, and the script that renders their pictures |
 | `model/` | the Verilog-A model of M1 and M3 |
-| `bench/` | ngspice decks `ac`, `noise`, `stab`, `tran`, `off`, `modes`, `core`, `twotone`, `plots`, the testbench network, the benches and own rows shared by the sign-off and crossing configurations, and the `model` bench with its decks |
+| `bench/` | ngspice decks `ac`, `noise`, `stab`, `tran`, `off`, `modes`, `core`, `twotone`, `plots`, the testbench network, the benches and own rows shared by the sign-off and crossing configurations, and the `model` bench with its decks; the `diff_*` decks, the differential bench network and the model bench of the halves |
 | `meas/` | Tcl post-processing: raw reader, S11, K and mu, tone amplitude and settling, power-down currents, IIP3, noise shares, worst corner, datasheet curves, wiring capacitance, polynomial fits, netlist split |
 | `tests/` | tcltest suites, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
