@@ -14,8 +14,9 @@ xcb0 g vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * With the half matched to 25 ohm (Ls 2.1 nH) and en behind 5 kohm, the
 * 16 x 16 MIM and 254 ohm branch of the first cut gave a step of 6.83 dB at
 * ss_hot, under the 7 to 9 dB target; a larger MIM alone moved it little,
-* as the resistor set the branch's conductance. This branch reads 7.77,
-* 8.22 and 8.21 dB at ss_hot, tt and ff_cold (diff_ac, extracted cell).
+* as the resistor set the branch's conductance. This branch reads 7.79,
+* 8.24 and 8.23 dB at ss_hot, tt and ff_cold (diff_ac, extracted cell,
+* signoff run on commit 483626a).
 xcb1   g    damp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrdamp damp bank vss sky130_fd_pr__res_high_po_5p73 l=1.4
 
