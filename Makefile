@@ -22,6 +22,7 @@ test:
 	tclsh tests/twotone.test
 	tclsh tests/model.test
 	tclsh tests/diff.test
+	tclsh tests/diff_model.test
 
 # ------------------------------------------------------------ model ---------
 # The model bench compiles the Verilog-A into each run folder itself. This

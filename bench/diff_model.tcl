@@ -248,8 +248,9 @@ proc ::diff::owners {cell} {
 
 # SPICE number with an optional scale suffix
 proc ::diff::spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?[a-z]*$} \
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12
+        f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|mil|m|u|n|p|f|a)?[a-z]*$} \
             $text -> number suffix]} {
         error "\"$text\" is not a number"
     }
@@ -336,7 +337,8 @@ proc ::diff::subckt_text {subckt comment} {
 # takes half of the power available there, so a half's figure is 3.01 dB
 # below the cell's.
 proc ::diff::balanced_dbm {halfDbm} {
-    if {![string is double -strict $halfDbm] || $halfDbm != $halfDbm} {
+    if {![string is double -strict $halfDbm] || $halfDbm != $halfDbm
+            || abs($halfDbm) == Inf} {
         error "intercept \"$halfDbm\" is not a number"
     }
     expr {$halfDbm + 10.0 * log10(2.0)}

@@ -314,5 +314,7 @@ test post-4.1 {post_diff_noise on a bench without a balun fails} -body {
     list [expr {$status != 0}] [string match {*no noise generator matches group balun*} $err]
 } -result {1 1}
 
-file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+file delete -force $scratch
+exit [expr {$failed > 0}]

@@ -33,10 +33,9 @@ xld   vdd out                 gb_drain
 xdut  rfin s1 out rfout en lp hg iref vdd 0 gamma_boost_diff_half
 
 * Half of the quad. The other side's RF input and bbm are the virtual
-* ground, so they go to 0, and a second rbb_r across bbp leaves the half
-* its share of the baseband load.
+* ground, so they go to 0. The baseband load is split at a grounded centre,
+* so bbp keeps its own rbb_r/2 to 0, which is the half's share of it.
 xmix  rfout 0 lop lom bbp 0 0 gb_diff_mixer
-rhalf bbp 0 {rbb_r}
 
 .control
 set num_threads=1

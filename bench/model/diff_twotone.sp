@@ -40,7 +40,6 @@ xdut  rfin s1 out rfout en lp hg iref vdd 0 gamma_boost_diff_half
 
 * half of the quad, as in diff_gain.sp
 xmix  rfout 0 lop lom bbp 0 0 gb_diff_mixer
-rhalf bbp 0 {rbb_r}
 
 * step and tolerances of the single-ended two-tone
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
