@@ -255,7 +255,14 @@ The figures below are from the extracted cell in the bench network, from
 `signoff run signoff/gamma_boost_diff.toml` on commit 483626a (its last
 line read SIGNOFF PASS, 18 of 18 rows met). The mismatch rows are its 20
 fixed-seed samples at tt. The diff_iip3_hg row is judged on each half's
-model behind 25 ohm into half of the quad, and gives the worse half.
+model behind 25 ohm into half of the quad, and gives the worse half. The
+half decks of that run loaded each side of the quad with 67 ohm in place of
+its 100 ohm. The rows marked 5281a2f are from `signoff sim
+signoff/gamma_boost_diff.toml model` at each corner on the corrected decks
+of that commit. Against the whole cell on the model at tt, one run of the
+bench with `--whole yes`, the halves read 1.1 dB high in HG IIP3 (2.49
+against 1.40 dBm) and 0.11 dB high in HG gain, which leaves the row 13.4 dB
+of margin on the whole cell (differential model record in `runs/`).
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -276,9 +283,9 @@ model behind 25 ohm into half of the quad, and gives the worse half.
 | Power-down vdd current, largest of its cases (nA) | at most 1000 | 0.22 | 1.53 | 0.17 | extracted, `diff_off` |
 | Power-down reference-pin current, reference left on (nA, printed) | | 0.30 | 1.54 | 0.15 | extracted, `diff_off` |
 | Wake-up from the en edge (ns) | at most 1000 | 420 | 520 | 340 | extracted, `diff_modes` |
-| HG IIP3 of each half, p and n (dBm) | at least -12 | 1.66, 1.67 | 1.02, 1.03 | 1.95, 1.97 | model, `model` |
-| HL IIP3 of each half, p and n (dBm, printed) | | 8.05, 8.07 | 6.65, 6.67 | 10.44, 10.48 | model, `model` |
-| HG gain of each half, model less transistors (dB) | at most 1 | 0.002, 0.002 | 0.004, 0.004 | 0.001, 0.002 | model and extracted, `model` |
+| HG IIP3 of each half, p and n (dBm) | at least -12 | 2.49, 2.51 | 1.92, 1.94 | 2.53, 2.55 | model, `model`, 5281a2f |
+| HL IIP3 of each half, p and n (dBm, printed) | | 10.40, 10.43 | 8.62, 8.64 | 12.47, 12.49 | model, `model`, 5281a2f |
+| HG gain of each half, model less transistors (dB) | at most 1 | 0.002, 0.002 | 0.004, 0.004 | 0.002, 0.002 | model and extracted, `model`, 5281a2f |
 | LP gain, S11 and noise figure (dB, printed) | | 13.94, -11.99, 4.36 | 13.28, -14.96, 5.65 | 14.37, -8.76, 3.12 | extracted, `diff_ac`, `diff_noise` |
 
 The OFF currents are read at least ten of the bias network's time
