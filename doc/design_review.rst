@@ -626,3 +626,19 @@ rows), all on the extracted cells.
        halves at once. The model bench takes 228 to 268 s a corner and the
        differential rows 779 s in all with three corners side by side.
      - ``.ci/run`` on a clean clone
+   * - 42
+     - The model bench's half decks put a second 200 ohm from bbp to
+       ground beside the quad's own 100 ohm, so each half drove 67 ohm.
+       The half's HG gain read 1.75 dB under the whole cell's, and its
+       intercepts were low by 0.6 to 2.4 dB.
+     - wrong figures (the IIP3 row's margin understated)
+     - The extra resistor is gone from both half decks. The halves read
+       0.11 dB above the whole cell in HG gain at tt.
+     - ``model`` of the differential configuration at every corner; one
+       run with ``--whole yes`` at tt (differential model record)
+   * - 43
+     - The differential measurement suite ended with ``cleanupTests``
+       alone, so a failed test left ``make test`` passing.
+     - a failing test would not fail CI
+     - The suite exits non-zero when a test fails, as the others do.
+     - ``make test``
