@@ -623,8 +623,9 @@ rows), all on the extracted cells.
      - costs the CI time
      - ``.ci/run`` runs the configurations side by side, and the model
        two-tone runs on each half behind 25 ohm into half the quad, both
-       halves at once. The model bench takes 228 to 268 s a corner and the
-       differential rows 779 s in all with three corners side by side.
+       halves at once. In ``.ci/run`` on a clean clone with an empty HOME
+       (commit 19349ee) the differential rows took 850 s, the single-ended
+       rows and faults 1017 s beside them, and the whole run 18 minutes.
      - ``.ci/run`` on a clean clone
    * - 42
      - The model bench's half decks put a second 200 ohm from bbp to
