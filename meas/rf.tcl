@@ -226,6 +226,47 @@ proc ::meas::rollett {freqs s11 s12 s21 s22 f1 f2} {
     dict create kmin $kmin fmin $fmin deltamax $deltamax mumin $mumin
 }
 
+# A deck's own write names the vectors s_1_1, a batch run with -r names
+# them v(S_1_1), so both are looked up.
+proc ::meas::Sparameter {plot name} {
+    if {[lsearch -exact -nocase [dict get $plot names] $name] >= 0} {
+        return [vector $plot $name]
+    }
+    vector $plot v($name)
+}
+
+# K, |D| and mu figures of the S-parameter records PREFIX_hg.raw,
+# PREFIX_hl.raw and PREFIX_lp.raw in folder
+proc ::meas::stability_figures {folder prefix f1 f2} {
+    set modes {hg hl lp}
+    foreach mode $modes {
+        set plots [read_raw [file join $folder ${prefix}_$mode.raw]]
+        set plot [find_plot $plots "SP Analysis"]
+        set freqs [real_vector $plot frequency]
+        set traces {}
+        foreach name {S_1_1 S_1_2 S_2_1 S_2_2} {
+            lappend traces [Sparameter $plot $name]
+        }
+        set stability($mode) [rollett $freqs {*}$traces $f1 $f2]
+    }
+
+    set figures {}
+    foreach mode $modes {
+        lappend figures k_${mode}_min [dict get $stability($mode) kmin]
+    }
+    foreach mode $modes {
+        lappend figures k_${mode}_fmin_ghz \
+            [expr {[dict get $stability($mode) fmin] / 1e9}]
+    }
+    foreach mode $modes {
+        lappend figures delta_${mode}_max [dict get $stability($mode) deltamax]
+    }
+    foreach mode $modes {
+        lappend figures mu_${mode}_min [dict get $stability($mode) mumin]
+    }
+    return $figures
+}
+
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
@@ -244,4 +285,38 @@ proc ::meas::noise_figure_db {total source kelvin} {
     set sourcePower [source_noise_power $source $kelvin]
     set totalPower [expr {$total ** 2 - $source ** 2 + $sourcePower}]
     expr {10.0 * log10($totalPower / $sourcePower)}
+}
+
+# Noise figure of one noise record at 2.45 GHz and each generator's share of
+# F - 1, printed largest first under mode. Device parts matching partPattern
+# are left out, because their device totals already hold them.
+proc ::meas::noise_figure_shares {plot sourceVector partPattern kelvin mode} {
+    set total [lindex [real_vector $plot onoise_spectrum] 0]
+    set source [lindex [real_vector $plot $sourceVector] 0]
+    set figure [noise_figure_db $total $source $kelvin]
+    set sourcePower [source_noise_power $source $kelvin]
+
+    set shares {}
+    set sum [expr {$source ** 2}]
+    foreach name [dict get $plot names] {
+        if {![string match onoise* $name] || $name in [list onoise_spectrum $sourceVector]
+                || [regexp $partPattern $name]} {
+            continue
+        }
+        set density [lindex [real_vector $plot $name] 0]
+        set sum [expr {$sum + $density ** 2}]
+        lappend shares [list $name [expr {$density ** 2 / $sourcePower}]]
+    }
+
+    # the totals must add up, or a part was counted twice or missed
+    if {abs($sum / $total ** 2 - 1.0) > 0.02} {
+        error "$mode generator totals add to [format %.4f [expr {$sum / $total ** 2}]] of\
+            the output noise power"
+    }
+
+    puts "$mode share of F - 1, largest first"
+    foreach item [lrange [lsort -real -decreasing -index 1 $shares] 0 11] {
+        puts [format "  %-64s %8.4f" {*}$item]
+    }
+    list $figure $shares
 }
