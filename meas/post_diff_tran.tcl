@@ -19,15 +19,6 @@ set span        100e-9
 set checkOffset 200e-9
 set settledBias 0.005
 
-# Average power that a source delivers, its node voltage times the current
-# it delivers. ngspice counts a source's current from its plus node through
-# it, so a source that delivers reads negative.
-proc delivered {plot time node source t1 t2} {
-    set voltage [::meas::real_vector $plot v($node)]
-    set current [lmap value [::meas::real_vector $plot i($source)] {expr {-$value}}]
-    ::meas::average_product $time $voltage $current $t1 $t2
-}
-
 ::meas::report post_diff_tran {
     set plot [::meas::find_plot [::meas::read_raw [file join $folder diff_tran.raw]] \
         "Transient Analysis (linearized)"]
@@ -61,9 +52,8 @@ proc delivered {plot time node source t1 t2} {
     set pin [::meas::average $time [::meas::real_vector $plot i(vsense)] $t1 $t2]
     set vddLevel [::meas::average $time $supply $t1 $t2]
     set reference [expr {$pin * $vddLevel}]
-    set enable [delivered $plot $time ensrc ven $t1 $t2]
-    set pins [expr {[delivered $plot $time hgsrc vhg $t1 $t2]
-        + [delivered $plot $time lpsrc vlp $t1 $t2]}]
+    set enable [::meas::delivered_power $plot $time {ensrc ven} $t1 $t2]
+    set pins [::meas::delivered_power $plot $time {hgsrc vhg lpsrc vlp} $t1 $t2]
     set power [expr {$core + $reference + $enable + $pins}]
     if {!($core > 0 && $pin > 0)} {
         error "supply power $core W or pin current $pin A is not positive"

@@ -23,19 +23,6 @@ set settleBand  0.5
 set checkOffset 200e-9
 set settledBias 0.005
 
-# Power of every source that feeds the core: supply, reference and the three
-# pin drivers, each as a voltage times the current it delivers. The reference
-# counts as its pin current times the supply, whatever feeds the pin.
-proc delivered_power {plot time pairs t1 t2} {
-    set total 0.0
-    foreach {node source} $pairs {
-        set voltage [::meas::real_vector $plot v($node)]
-        set current [lmap value [::meas::real_vector $plot i($source)] {expr {-$value}}]
-        set total [expr {$total + [::meas::average_product $time $voltage $current $t1 $t2]}]
-    }
-    return $total
-}
-
 ::meas::report post_modes {
     set plot [::meas::find_plot [::meas::read_raw [file join $folder modes.raw]] \
         "Transient Analysis (linearized)"]
@@ -86,9 +73,11 @@ proc delivered_power {plot time pairs t1 t2} {
         error "low-power tone did not settle within $settleBand dB after the lp edge"
     }
 
+    # Supply, reference and the three pin drivers. The reference counts as
+    # its pin current times the supply, whatever feeds the pin.
     set feeds {vsrc vsup vsrc vsense ensrc ven hgsrc vhg lpsrc vlp}
     foreach mode {hg lp} {
-        set power($mode) [delivered_power $plot $time $feeds {*}[set ${mode}Window]]
+        set power($mode) [::meas::delivered_power $plot $time $feeds {*}[set ${mode}Window]]
         if {!($power($mode) > 0)} {
             error "$mode power $power($mode) W is not positive"
         }

@@ -130,3 +130,17 @@ proc ::meas::crossing {time values level direction t0} {
     }
     error "no $direction crossing of $level after $t0"
 }
+
+# Average power that the sources of node and source pairs deliver, each as
+# its node voltage times the current it delivers. ngspice counts a source's
+# current from its plus node through it, so a source that delivers reads
+# negative.
+proc ::meas::delivered_power {plot time pairs t1 t2} {
+    set total 0.0
+    foreach {node source} $pairs {
+        set voltage [real_vector $plot v($node)]
+        set current [lmap value [real_vector $plot i($source)] {expr {-$value}}]
+        set total [expr {$total + [average_product $time $voltage $current $t1 $t2]}]
+    }
+    return $total
+}
