@@ -374,7 +374,7 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 | Folder | Contents |
 |---|---|
 | `ip/` | the five blocks, the three differential blocks and both cells, hand-written SPICE |
-| `layout/` | the Magic scripts that draw both cells, and the script that renders their pictures |
+| `layout/` | the Magic scripts that draw both cells, the drawing procedures they share, and the script that renders their pictures |
 | `model/` | the Verilog-A model of M1 and M3 |
 | `bench/` | ngspice decks `ac`, `noise`, `stab`, `tran`, `off`, `modes`, `core`, `twotone`, `plots`, the testbench network, the benches and own rows shared by the sign-off and crossing configurations, and the `model` bench with its decks; the `diff_*` decks, the differential bench network and the model bench of the halves |
 | `meas/` | Tcl post-processing: raw reader, S11, K and mu, tone amplitude and settling, power-down currents, IIP3, noise shares, worst corner, datasheet curves, wiring capacitance, polynomial fits, netlist split |
