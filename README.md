@@ -169,7 +169,8 @@ in the notes on power-down and the low-power trim. Every figure that is not met 
 ## 3. Layout
 
 The core is drawn by one Magic script from the kit's device generators and
-measures 154.4 x 112.7 um. M1 and M3 form one common-centroid array of
+measures 154.4 x 112.7 um. The drawing procedures that it shares with the
+differential cell's script are in `layout/placement.tcl`. M1 and M3 form one common-centroid array of
 two-finger units that share the drain d, in ABBA order with a dummy at each
 end, inside a substrate tap ring. Mb is a unit of the same row past the
 right-hand dummy, with one more dummy beyond it, so its fingers see the
