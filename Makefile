@@ -84,16 +84,17 @@ crossings: layout
 	tail -n 1 $(CROSSING_LOG)
 
 # ------------------------------------------------------------ two-tone ------
-# Transistor two-tone of both modes at tt, then the model bench at tt, outside
-# CI. signoff sim runs the deck and meas/post_twotone.tcl, then the model's
-# command. The log holds the date, commit, wall times and figures that
-# runs/iip3_transistor.md records. The speed ratio compares one transistor
-# case (a quarter of the four-case bench) with the mean model case, each
-# with its record's analysis.
-IIP3_CONFIG    = sweeps/iip3_transistor.toml
-IIP3_RUN       = build/signoff/iip3_transistor.sim.twotone/spec/twotone/tt
-IIP3_MODEL_RUN = build/signoff/iip3_transistor.sim.model/spec/model/tt
-IIP3_LOG       = build/iip3_transistor
+# Transistor two-tone of both modes at two levels per tone, at tt and
+# ff_cold, outside CI. Each case is its own run with one ngspice thread, all
+# side by side, so the record takes about the time of one case. The model
+# bench then runs at the same corners, and meas/iip3_record.tcl writes the
+# figures, the agreement and the speed ratio that runs/iip3_transistor.md
+# records.
+IIP3_CONFIG  = sweeps/iip3_transistor.toml
+IIP3_CORNERS = tt,ff_cold
+IIP3_JOBS   ?= 8
+IIP3_SPEC    = build/signoff/iip3_transistor.sim
+IIP3_LOG     = build/iip3_transistor
 
 .PHONY: iip3-transistor
 
@@ -101,21 +102,16 @@ iip3-transistor: layout
 	mkdir -p $(IIP3_LOG)
 	@{ $(RUN_STAMP); } > $(IIP3_LOG)/run.log; \
 	started=$$(date +%s); \
-	signoff sim $(IIP3_CONFIG) twotone --corner tt --samples 0 \
+	signoff sim $(IIP3_CONFIG) twotone --corner $(IIP3_CORNERS) --samples 0 \
+	    --at mode_hg=1,0 --at tone_dbm=-30,-25 -j $(IIP3_JOBS) \
 	    > $(IIP3_LOG)/sim.log 2>&1 || { cat $(IIP3_LOG)/sim.log; exit 1; }; \
-	grep -q '^iip3_hg_dbm = ' $(IIP3_RUN)/post.log || { echo "no figures in $(IIP3_RUN)/post.log"; exit 1; }; \
 	echo "transistor_wall_s: $$(( $$(date +%s) - started ))" >> $(IIP3_LOG)/run.log; \
-	sed 's/^/transistor: /' $(IIP3_RUN)/post.log >> $(IIP3_LOG)/run.log; \
 	started=$$(date +%s); \
-	signoff sim $(IIP3_CONFIG) model --corner tt --samples 0 \
+	signoff sim $(IIP3_CONFIG) model --corner $(IIP3_CORNERS) --samples 0 \
 	    > $(IIP3_LOG)/model.log 2>&1 || { cat $(IIP3_LOG)/model.log; exit 1; }; \
-	grep -q '^iip3_hg_dbm = ' $(IIP3_MODEL_RUN)/command.log || { echo "no figures in $(IIP3_MODEL_RUN)/command.log"; exit 1; }; \
 	echo "model_wall_s: $$(( $$(date +%s) - started ))" >> $(IIP3_LOG)/run.log; \
-	sed 's/^/model: /' $(IIP3_MODEL_RUN)/command.log >> $(IIP3_LOG)/run.log; \
-	sed 's/^/model: /' $(IIP3_MODEL_RUN)/timing.txt >> $(IIP3_LOG)/run.log; \
-	awk '/^transistor_wall_s:/ {t = $$2 / 4} /^model: twotone_h[gl]_s/ {m += $$3; n++} \
-	    END {if (n != 2 || t <= 0) exit 1; printf "speed_ratio: %.2f\n", t / (m / n)}' \
-	    $(IIP3_LOG)/run.log >> $(IIP3_LOG)/run.log || { echo "no run times in $(IIP3_LOG)/run.log"; exit 1; }; \
+	tclsh meas/iip3_record.tcl $(IIP3_SPEC).twotone/spec/twotone \
+	    $(IIP3_SPEC).model/spec/model $(IIP3_CORNERS) >> $(IIP3_LOG)/run.log
 	cat $(IIP3_LOG)/run.log
 
 # ------------------------------------------------------------ model terms ---

@@ -1,6 +1,6 @@
 gamma-boost two-tone bench
 * ----------------------------------------------------------------------------
-* twotone.sp  third-order intercept of both modes
+* twotone.sp  third-order intercept, one mode and level
 * ----------------------------------------------------------------------------
 
 .include ../ip/gb_gm.spice
@@ -13,22 +13,22 @@ gamma-boost two-tone bench
 .include lib/gb_network.spice
 
 * ------------------------------------------------------------ parameters ----
-* mode_hg is 1 for high gain (pin at vdd) and 0 for high linearity. tone_dbm
-* is the available power of each tone from the 50 ohm source, raised by
-* raise_db when raised is 1.
+* One case a run: mode_hg is 1 for high gain (pin at vdd) and 0 for high
+* linearity, and tone_dbm is the available power of each tone from the 50 ohm
+* source. make iip3-transistor sets both per run.
 .param mode_hg  = 1
 .param tone_dbm = -30
-.param raise_db = 5
-.param raised   = 0
+.param hg_level = {mode_hg}
+.param pin_dbm  = {tone_dbm}
 .param f_low    = 2.449e9
 .param f_high   = 2.451e9
-.param v_tone   = {sqrt(8 * 50 * 1e-3 * pow(10, (tone_dbm + raised * raise_db) / 10))}
+.param v_tone   = {sqrt(8 * 50 * 1e-3 * pow(10, pin_dbm / 10))}
 
 * supply, reference and mode pins
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.1
 iref vdd iref {iref_a}
-vhg  hgsrc 0 {mode_hg * vdd}
+vhg  hgsrc 0 {hg_level * vdd}
 rhg  hgsrc hg 1k
 ven  ensrc 0 {vdd}
 ren  ensrc en 1k
@@ -59,37 +59,9 @@ xmix  rfout lop 0 bbp bbm 0   gb_mixer
 set num_threads=1
 set filetype=binary
 save v(src) v(rfout)
-
-* high gain, base and raised level
-alterparam mode_hg = 1
-alterparam raised = 0
-reset
 tran 2.5p 1.25u 0 1.25p
 linearize v(src) v(rfout)
-write twotone_hg_base.raw v(src) v(rfout)
-destroy all
-
-alterparam raised = 1
-reset
-tran 2.5p 1.25u 0 1.25p
-linearize v(src) v(rfout)
-write twotone_hg_raised.raw v(src) v(rfout)
-destroy all
-
-* high linearity, pin low
-alterparam mode_hg = 0
-alterparam raised = 0
-reset
-tran 2.5p 1.25u 0 1.25p
-linearize v(src) v(rfout)
-write twotone_hl_base.raw v(src) v(rfout)
-destroy all
-
-alterparam raised = 1
-reset
-tran 2.5p 1.25u 0 1.25p
-linearize v(src) v(rfout)
-write twotone_hl_raised.raw v(src) v(rfout)
-destroy all
+write twotone.raw v(src) v(rfout)
+rusage elapsed
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# post_twotone.tcl  IIP3, product slopes and gain of both modes
+# post_twotone.tcl  IIP3 and gain of one two-tone case
 # ----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -26,66 +26,46 @@ set emptyBins {2.448e9 2.450e9 2.452e9}
 
 ::meas::report post_twotone {
     lassign $window t1 t2
-    set figures {}
 
-    foreach mode {hg hl} {
-        foreach level {base raised} {
-            set path [file join $folder twotone_${mode}_${level}.raw]
-            set plot [::meas::find_plot [::meas::read_raw $path] \
-                "Transient Analysis (linearized)"]
-            set time   [::meas::real_vector $plot time]
-            set input  [::meas::real_vector $plot v(src)]
-            set output [::meas::real_vector $plot v(rfout)]
+    # the mode comes from the run's own parameter, which signoff passes
+    if {![info exists ::env(SIGNOFF_MODE_HG)]
+            || $::env(SIGNOFF_MODE_HG) ni {0 1 0.0 1.0}} {
+        error "SIGNOFF_MODE_HG does not give the mode of the run"
+    }
+    set modeHg [expr {int($::env(SIGNOFF_MODE_HG))}]
 
-            # input power of each tone from the source record itself
-            if {[catch {::meas::source_power $time $input $lowTone $highTone \
-                    $t1 $t2 $source} power]} {
-                error "$path: $power"
-            }
-            lassign $power pin drive1 drive2
+    set path [file join $folder twotone.raw]
+    set plot [::meas::find_plot [::meas::read_raw $path] \
+        "Transient Analysis (linearized)"]
+    set time   [::meas::real_vector $plot time]
+    set input  [::meas::real_vector $plot v(src)]
+    set output [::meas::real_vector $plot v(rfout)]
 
-            set result [::meas::two_tone $time $output $lowTone $highTone $t1 $t2 $pin]
-            set record($mode,$level) $result
+    # input power of each tone from the source record itself
+    if {[catch {::meas::source_power $time $input $lowTone $highTone \
+            $t1 $t2 $source} power]} {
+        error "$path: $power"
+    }
+    lassign $power pin drive1 drive2
+    set result [::meas::two_tone $time $output $lowTone $highTone $t1 $t2 $pin]
 
-            set floor 0.0
-            foreach freq $emptyBins {
-                set floor [expr {max($floor,
-                    [::meas::tone_amplitude $time $output $freq $t1 $t2])}]
-            }
-            set floorDb($mode,$level) [expr {$floor > 0
-                ? [::meas::db20 [expr {$floor / [dict get $result product]}]] : -400.0}]
-
-            lappend figures \
-                ${mode}_${level}_pin_dbm       $pin \
-                ${mode}_${level}_tone1_mv      [expr {[dict get $result tone1] * 1e3}] \
-                ${mode}_${level}_tone2_mv      [expr {[dict get $result tone2] * 1e3}] \
-                ${mode}_${level}_im3_lower_mv  [expr {[dict get $result product1] * 1e3}] \
-                ${mode}_${level}_im3_upper_mv  [expr {[dict get $result product2] * 1e3}] \
-                ${mode}_${level}_iip3_dbm      [dict get $result iip3_dbm]
-
-            # tone gain against half the open-circuit amplitude
-            if {$level eq "base"} {
-                set drive [expr {sqrt($drive1 * $drive2) / 2.0}]
-                set gain($mode) [::meas::db20 [expr {[dict get $result tone] / $drive}]]
-            }
-        }
-        lassign [::meas::product_slopes $record($mode,base) $record($mode,raised)] \
-            slope($mode,lower) slope($mode,upper)
+    set floor 0.0
+    foreach freq $emptyBins {
+        set floor [expr {max($floor,
+            [::meas::tone_amplitude $time $output $freq $t1 $t2])}]
     }
 
-    set iip3Hg [dict get $record(hg,base) iip3_dbm]
-    set iip3Hl [dict get $record(hl,base) iip3_dbm]
-    concat [list \
-        iip3_hg_dbm          $iip3Hg \
-        iip3_hl_dbm          $iip3Hl \
-        iip3_step_db         [expr {$iip3Hl - $iip3Hg}] \
-        gain_hg_db           $gain(hg) \
-        gain_hl_db           $gain(hl) \
-        im3_slope_hg_lower   $slope(hg,lower) \
-        im3_slope_hg_upper   $slope(hg,upper) \
-        im3_slope_hl_lower   $slope(hl,lower) \
-        im3_slope_hl_upper   $slope(hl,upper) \
-        floor_hg_db          [expr {max($floorDb(hg,base), $floorDb(hg,raised))}] \
-        floor_hl_db          [expr {max($floorDb(hl,base), $floorDb(hl,raised))}]] \
-        $figures
+    # tone gain against half the open-circuit amplitude
+    set drive [expr {sqrt($drive1 * $drive2) / 2.0}]
+    list \
+        mode_hg      $modeHg \
+        pin_dbm      $pin \
+        tone1_mv     [expr {[dict get $result tone1] * 1e3}] \
+        tone2_mv     [expr {[dict get $result tone2] * 1e3}] \
+        im3_lower_mv [expr {[dict get $result product1] * 1e3}] \
+        im3_upper_mv [expr {[dict get $result product2] * 1e3}] \
+        iip3_dbm     [dict get $result iip3_dbm] \
+        gain_db      [::meas::db20 [expr {[dict get $result tone] / $drive}]] \
+        floor_db     [expr {$floor > 0
+            ? [::meas::db20 [expr {$floor / [dict get $result product]}]] : -400.0}]
 }

@@ -309,12 +309,11 @@ test iip3-3.5 {results with different tones fail} -body {
 # Post script
 # ----------------------------------------------------------------------------
 
-# Four raw files of 1.25 us at 20 ps. High gain has a gain of 10 and the
-# products of the known case. High linearity has a gain of 4, products of
-# 8 and 4 uV, and a lower product that rises 12.5 dB for the 5 dB step.
+# One run folder per case, each with a raw file of 1.25 us at 20 ps. High
+# gain has a gain of 10 and the products of the known case. High linearity
+# has a gain of 4, products of 8 and 4 uV, and a lower product that rises
+# 12.5 dB for the 5 dB step.
 set postCount 62501
-set postFolder [file join $scratch post]
-file mkdir $postFolder
 set drive [expr {0.02}]
 set raise [expr {10 ** (5 / 20.0)}]
 set cases [list \
@@ -328,71 +327,139 @@ foreach {name values} $cases {
     lassign $values amplitude tone product1 product2
     lassign [outputRecord $postCount [list $tone $tone $product1 $product2]] \
         postTime output
-    writeRaw [file join $postFolder twotone_$name.raw] $postTime \
+    file mkdir [file join $scratch $name]
+    writeRaw [file join $scratch $name twotone.raw] $postTime \
         [sourceRecord $postCount $amplitude] $output
 }
 
-test iip3-4.1 {post_twotone figures of the synthetic cases} -body {
-    lassign [runPost post_twotone.tcl $postFolder] status out err
-    set values [figures $out]
-    set hl [expr {-30 + 10 * log10(0.04 / 8e-6)}]
-    list $status $err [closeMatch [list tolerance 1e-4 \
-        $knownIip3 $hl [expr {$hl - $knownIip3}] 20.0 [expr {20 * log10(4.0)}] \
-        3.0 3.0 2.5 3.0 -30.0 -25.0 $knownIip3] \
-        [pick $values {iip3_hg_dbm iip3_hl_dbm iip3_step_db gain_hg_db gain_hl_db
-            im3_slope_hg_lower im3_slope_hg_upper im3_slope_hl_lower
-            im3_slope_hl_upper hg_base_pin_dbm hl_raised_pin_dbm
-            hg_raised_iip3_dbm}]]
+# post script of one case folder with the mode that signoff passes
+proc runCase {folder mode} {
+    set ::env(SIGNOFF_MODE_HG) $mode
+    set result [runPost post_twotone.tcl $folder]
+    unset ::env(SIGNOFF_MODE_HG)
+    return $result
+}
+
+test iip3-4.1 {post_twotone figures of the high-gain base case} -body {
+    lassign [runCase [file join $scratch hg_base] 1.0] status out err
+    list $status $err [closeMatch [list tolerance 1e-4 1 -30.0 $knownIip3 20.0] \
+        [pick [figures $out] {mode_hg pin_dbm iip3_dbm gain_db}]]
 } -result {0 {} 1}
 
 test iip3-4.2 {post_twotone amplitudes in mV} -body {
-    lassign [runPost post_twotone.tcl $postFolder] status out err
-    pick [figures $out] {hg_base_tone1_mv hg_base_tone2_mv hg_base_im3_lower_mv
-        hg_base_im3_upper_mv hl_base_im3_lower_mv hl_base_im3_upper_mv}
-} -match close -result {tolerance 1e-6 100.0 100.0 0.1 0.2 0.008 0.004}
+    lassign [runCase [file join $scratch hl_base] 0.0] status out err
+    pick [figures $out] {mode_hg tone1_mv tone2_mv im3_lower_mv im3_upper_mv}
+} -match close -result {tolerance 1e-6 0 40.0 40.0 0.008 0.004}
 
-test iip3-4.3 {empty bins of the synthetic cases are far below the products} -body {
-    lassign [runPost post_twotone.tcl $postFolder] status out err
-    set values [figures $out]
-    expr {[dict get $values floor_hg_db] < -150 && [dict get $values floor_hl_db] < -150}
+test iip3-4.3 {empty bins of a synthetic case are far below the products} -body {
+    lassign [runCase [file join $scratch hl_raised] 0] status out err
+    expr {[dict get [figures $out] floor_db] < -150}
 } -result 1
 
 test iip3-4.4 {post_twotone with a truncated raw file fails} -body {
     set folder [file join $scratch post_short]
-    file copy -force $postFolder $folder
-    set path [file join $folder twotone_hl_raised.raw]
+    file copy -force [file join $scratch hl_raised] $folder
+    set path [file join $folder twotone.raw]
     writeBytes $path [string range [readBytes $path] 0 end-64]
-    lassign [runPost post_twotone.tcl $folder] status out err
+    lassign [runCase $folder 0] status out err
     list [expr {$status != 0}] $out [string match {post_twotone: *Binary section holds*} $err]
 } -result {1 {} 1}
 
-test iip3-4.5 {post_twotone without one of the four files fails} -body {
-    set folder [file join $scratch post_three]
-    file copy -force $postFolder $folder
-    file delete [file join $folder twotone_hg_raised.raw]
-    lassign [runPost post_twotone.tcl $folder] status out err
-    list [expr {$status != 0}] $out [string match {post_twotone: *twotone_hg_raised.raw*} $err]
+test iip3-4.5 {post_twotone without its raw file fails} -body {
+    set folder [file join $scratch post_empty]
+    file mkdir $folder
+    lassign [runCase $folder 1] status out err
+    list [expr {$status != 0}] $out [string match {post_twotone: *twotone.raw*} $err]
 } -result {1 {} 1}
 
 test iip3-4.6 {post_twotone with a product absent fails} -body {
     set folder [file join $scratch post_absent]
-    file copy -force $postFolder $folder
+    file mkdir $folder
     lassign [outputRecord $postCount {0.04 0.04 8e-6 0.0}] postTime output
-    writeRaw [file join $folder twotone_hl_base.raw] $postTime \
+    writeRaw [file join $folder twotone.raw] $postTime \
         [sourceRecord $postCount $drive] $output
-    lassign [runPost post_twotone.tcl $folder] status out err
+    lassign [runCase $folder 0] status out err
     list [expr {$status != 0}] $out [string match {post_twotone: no third-order product at 2453000000.0 Hz*} $err]
 } -result {1 {} 1}
 
 test iip3-4.7 {post_twotone with a record too short for the window fails} -body {
     set folder [file join $scratch post_brief]
-    file copy -force $postFolder $folder
+    file mkdir $folder
     set short 50001
     lassign [outputRecord $short {0.1 0.1 1e-4 2e-4}] postTime output
-    writeRaw [file join $folder twotone_hg_base.raw] $postTime \
+    writeRaw [file join $folder twotone.raw] $postTime \
         [sourceRecord $short $drive] $output
-    lassign [runPost post_twotone.tcl $folder] status out err
+    lassign [runCase $folder 1] status out err
     list [expr {$status != 0}] $out [string match {post_twotone: *lies outside the record*} $err]
+} -result {1 {} 1}
+
+test iip3-4.8 {post_twotone without the mode of the run fails} -body {
+    lassign [runPost post_twotone.tcl [file join $scratch hg_base]] status out err
+    list [expr {$status != 0}] $out [string match {post_twotone: SIGNOFF_MODE_HG*} $err]
+} -result {1 {} 1}
+
+# ----------------------------------------------------------------------------
+# Record of both corners
+# ----------------------------------------------------------------------------
+
+# Run folders as signoff names them, with the post logs of the synthetic
+# cases, an ngspice time line, and a model run of each corner.
+set recordFolder [file join $scratch record]
+foreach corner {tt ff_cold} {
+    foreach {mode modeHg} {hg 1 hl 0} {
+        foreach {level name} {-30 base -25 raised} {
+            set folder [file join $recordFolder twotone \
+                ${corner}_mode_hg_$modeHg.0_tone_dbm_$level.0]
+            file mkdir $folder
+            lassign [runCase [file join $scratch ${mode}_$name] $modeHg] status out err
+            writeBytes [file join $folder post.log] $out
+            writeBytes [file join $folder run.log] "Total elapsed time (seconds) = 600.5 \n"
+        }
+    }
+    set folder [file join $recordFolder model $corner]
+    file mkdir $folder
+    writeBytes [file join $folder command.log] [join [list "iip3_hg_dbm = 2.5" \
+        "iip3_hl_dbm = 7.0" "iip3_step_db = 4.5" "gain_err_hg_db = 0.01" \
+        "gain_err_hl_db = 0.1" "gain_err_lp_db = 0.2"] \n]
+    writeBytes [file join $folder timing.txt] "twotone_hg_s 60.0\ntwotone_hl_s 40.0"
+}
+
+proc runRecord {args} {
+    runPost iip3_record.tcl [file join $::recordFolder twotone] \
+        [file join $::recordFolder model] {*}$args
+}
+
+test record-1.1 {record gives slopes, agreement and speed ratio} -body {
+    lassign [runRecord tt,ff_cold] status out err
+    set hl [expr {-30 + 10 * log10(0.04 / 8e-6)}]
+    list $status $err \
+        [regexp {slopes ff_cold hl: lower=2.500 upper=3.000} $out] \
+        [regexp [format {agreement tt hg -30: model less transistor %.3f dB} \
+            [expr {2.5 - $knownIip3}]] $out] \
+        [regexp [format {transistor tt step_db=%.3f} [expr {$hl - $knownIip3}]] $out] \
+        [regexp {speed_ratio: 12.0 } $out]
+} -result {0 {} 1 1 1 1}
+
+test record-1.2 {a corner without runs fails} -body {
+    lassign [runRecord tt,ss_hot] status out err
+    list [expr {$status != 0}] $out [string match {iip3_record: 0 run folders match ss_hot_mode_hg_1*} $err]
+} -result {1 {} 1}
+
+test record-1.3 {a case whose post log lost its intercept fails} -body {
+    set path [file join $recordFolder twotone ff_cold_mode_hg_0.0_tone_dbm_-25.0 post.log]
+    set saved [readBytes $path]
+    writeBytes $path [regsub -line {^iip3_dbm = .*$} $saved {}]
+    lassign [runRecord tt,ff_cold] status out err
+    writeBytes $path $saved
+    list [expr {$status != 0}] $out [string match {iip3_record: *post.log prints no iip3_dbm*} $err]
+} -result {1 {} 1}
+
+test record-1.4 {a run without its ngspice time fails} -body {
+    set path [file join $recordFolder twotone tt_mode_hg_1.0_tone_dbm_-30.0 run.log]
+    writeBytes $path "no time\n"
+    lassign [runRecord tt] status out err
+    writeBytes $path "Total elapsed time (seconds) = 600.5 \n"
+    list [expr {$status != 0}] $out [string match {iip3_record: *holds no elapsed time*} $err]
 } -result {1 {} 1}
 
 # ----------------------------------------------------------------------------
