@@ -62,6 +62,5 @@ save v(src) v(rfout)
 tran 2.5p 1.25u 0 1.25p
 linearize v(src) v(rfout)
 write twotone.raw v(src) v(rfout)
-rusage elapsed
 .endc
 .end

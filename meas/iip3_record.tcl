@@ -51,10 +51,18 @@ proc figure {values path name} {
     dict get $values $name
 }
 
-# ngspice's own wall time of the run, from rusage in the deck
-proc elapsed {path} {
-    if {![regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} [read_text $path] -> seconds]} {
-        error "$path holds no elapsed time"
+# Wall time of the ngspice run, from signoff's command files in the run
+# folder: the run's is written as it starts, the post script's as it ends.
+proc elapsed {folder} {
+    foreach name {run.log.cmd post.log.cmd} {
+        if {![file exists [file join $folder $name]]} {
+            error "no [file join $folder $name] to time the run"
+        }
+    }
+    set seconds [expr {[file mtime [file join $folder post.log.cmd]]
+        - [file mtime [file join $folder run.log.cmd]]}]
+    if {$seconds <= 0} {
+        error "$folder: the run took no time"
     }
     return $seconds
 }
@@ -84,7 +92,7 @@ if {[catch {
                 if {[figure $values $post mode_hg] != $modeHg} {
                     error "$post: mode_hg is not $modeHg"
                 }
-                set seconds [elapsed [file join $folder run.log]]
+                set seconds [elapsed $folder]
                 lappend transistorTimes $seconds
                 set line "transistor $corner $mode $level:"
                 foreach name {pin_dbm iip3_dbm gain_db tone1_mv tone2_mv

@@ -403,7 +403,7 @@ test iip3-4.8 {post_twotone without the mode of the run fails} -body {
 # ----------------------------------------------------------------------------
 
 # Run folders as signoff names them, with the post logs of the synthetic
-# cases, an ngspice time line, and a model run of each corner.
+# cases, command files 600 s apart, and a model run of each corner.
 set recordFolder [file join $scratch record]
 foreach corner {tt ff_cold} {
     foreach {mode modeHg} {hg 1 hl 0} {
@@ -413,7 +413,10 @@ foreach corner {tt ff_cold} {
             file mkdir $folder
             lassign [runCase [file join $scratch ${mode}_$name] $modeHg] status out err
             writeBytes [file join $folder post.log] $out
-            writeBytes [file join $folder run.log] "Total elapsed time (seconds) = 600.5 \n"
+            writeBytes [file join $folder run.log.cmd] "ngspice"
+            writeBytes [file join $folder post.log.cmd] "tclsh"
+            file mtime [file join $folder run.log.cmd] 1000000000
+            file mtime [file join $folder post.log.cmd] 1000000600
         }
     }
     set folder [file join $recordFolder model $corner]
@@ -454,12 +457,12 @@ test record-1.3 {a case whose post log lost its intercept fails} -body {
     list [expr {$status != 0}] $out [string match {iip3_record: *post.log prints no iip3_dbm*} $err]
 } -result {1 {} 1}
 
-test record-1.4 {a run without its ngspice time fails} -body {
-    set path [file join $recordFolder twotone tt_mode_hg_1.0_tone_dbm_-30.0 run.log]
-    writeBytes $path "no time\n"
+test record-1.4 {a run without its start time fails} -body {
+    set path [file join $recordFolder twotone tt_mode_hg_1.0_tone_dbm_-30.0 run.log.cmd]
+    file rename $path $path.saved
     lassign [runRecord tt] status out err
-    writeBytes $path "Total elapsed time (seconds) = 600.5 \n"
-    list [expr {$status != 0}] $out [string match {iip3_record: *holds no elapsed time*} $err]
+    file rename $path.saved $path
+    list [expr {$status != 0}] $out [string match {iip3_record: no *run.log.cmd to time the run*} $err]
 } -result {1 {} 1}
 
 # ----------------------------------------------------------------------------
