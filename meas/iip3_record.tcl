@@ -67,6 +67,23 @@ proc elapsed {folder} {
     return $seconds
 }
 
+# IIP3 of the model's high-gain curve by level, rounded to a whole dBm:
+# rows of input power per tone, tone and product level in dB
+proc model_curve {path} {
+    set curve [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]]} {
+            error "$path: unreadable row \"$line\""
+        }
+        lassign $line pin tone product
+        dict set curve [expr {round($pin)}] [expr {$pin + ($tone - $product) / 2.0}]
+    }
+    return $curve
+}
+
 # The run folder of one case, named by signoff from the corner and the
 # parameters that the run sets. Exactly one must match.
 proc case_folder {corner modeHg level} {
@@ -132,6 +149,17 @@ if {[catch {
             lappend lines [format "agreement %s %s -30: model less transistor %.3f dB" \
                 $corner $mode $error]
         }
+
+        # the model's high-gain curve holds the raised level
+        set curve [model_curve [file join $model twotone_hg.dat]]
+        set level [lindex $levels end]
+        if {![dict exists $curve $level]} {
+            error "[file join $model twotone_hg.dat] holds no level $level"
+        }
+        set error [expr {[dict get $curve $level] - [dict get $case($corner,hg,$level) iip3_dbm]}]
+        lappend lines [format "model %s hg %s: iip3_dbm=%.4g" $corner $level [dict get $curve $level]]
+        lappend lines [format "agreement %s hg %s: model less transistor %.3f dB" \
+            $corner $level $error]
         set path [file join $model timing.txt]
         set timing [dict create]
         foreach {name value} [read_text $path] {

@@ -425,6 +425,8 @@ foreach corner {tt ff_cold} {
         "iip3_hl_dbm = 7.0" "iip3_step_db = 4.5" "gain_err_hg_db = 0.01" \
         "gain_err_hl_db = 0.1" "gain_err_lp_db = 0.2"] \n]
     writeBytes [file join $folder timing.txt] "twotone_hg_s 60.0\ntwotone_hl_s 40.0"
+    writeBytes [file join $folder twotone_hg.dat] \
+        "# iip3_dbm 2.5\n-30.000 -20.0 -85.0\n-25.000 -15.0 -72.0\n"
 }
 
 proc runRecord {args} {
@@ -440,8 +442,18 @@ test record-1.1 {record gives slopes, agreement and speed ratio} -body {
         [regexp [format {agreement tt hg -30: model less transistor %.3f dB} \
             [expr {2.5 - $knownIip3}]] $out] \
         [regexp [format {transistor tt step_db=%.3f} [expr {$hl - $knownIip3}]] $out] \
-        [regexp {speed_ratio: 12.0 } $out]
-} -result {0 {} 1 1 1 1}
+        [regexp {speed_ratio: 12.0 } $out] \
+        [regexp {model ff_cold hg -25: iip3_dbm=3.5\n} $out]
+} -result {0 {} 1 1 1 1 1}
+
+test record-1.5 {a model curve without the raised level fails} -body {
+    set path [file join $recordFolder model tt twotone_hg.dat]
+    set saved [readBytes $path]
+    writeBytes $path "# iip3_dbm 2.5\n-30.000 -20.0 -85.0\n"
+    lassign [runRecord tt] status out err
+    writeBytes $path $saved
+    list [expr {$status != 0}] $out [string match {iip3_record: *holds no level -25*} $err]
+} -result {1 {} 1}
 
 test record-1.2 {a corner without runs fails} -body {
     lassign [runRecord tt,ss_hot] status out err
