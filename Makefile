@@ -211,3 +211,12 @@ datasheet: layout layout-png
 	cp $(PLOTS_MODEL)/twotone_hg.dat $(PLOTS_DATA)/
 	tclsh meas/wiring.tcl $(PLOTS_RUN)/cells.spice > $(PLOTS_DATA)/wiring.txt
 	for script in $(PLOT_SCRIPTS); do gnuplot doc/plot/$$script.gp || exit 1; done
+
+# ------------------------------------------------------------ xschem --------
+# Both cells' symbols against their .subckt lines, and the single-ended
+# symbol netlisted by xschem in the ac bench network, run by ngspice at tt
+# and compared with the ac bench on the schematic.
+.PHONY: xschem-bench
+
+xschem-bench:
+	./xschem/run_tb.sh
