@@ -49,16 +49,22 @@ set filetype=binary
 * high gain
 sp dec 50 1e8 1e10
 write diff_stab_hg.raw S_1_1 S_1_2 S_2_1 S_2_2
+sp lin 1 2.45e9 2.45e9
+write diff_stab_iso_hg.raw S_1_2
 
 * high linearity
 alter vhg dc=0
 sp dec 50 1e8 1e10
 write diff_stab_hl.raw S_1_1 S_1_2 S_2_1 S_2_2
+sp lin 1 2.45e9 2.45e9
+write diff_stab_iso_hl.raw S_1_2
 
 * low power, hg and lp high at 1.2 V
 alter vhg dc = 1.2
 alter vlp dc = 1.2
 sp dec 50 1e8 1e10
 write diff_stab_lp.raw S_1_1 S_1_2 S_2_1 S_2_2
+sp lin 1 2.45e9 2.45e9
+write diff_stab_iso_lp.raw S_1_2
 .endc
 .end

@@ -40,11 +40,15 @@ set filetype=binary
 * high gain
 sp dec 50 1e8 1e10
 write stab_hg.raw S_1_1 S_1_2 S_2_1 S_2_2
+sp lin 1 2.45e9 2.45e9
+write stab_iso_hg.raw S_1_2
 
 * high linearity
 alter vhg dc=0
 sp dec 50 1e8 1e10
 write stab_hl.raw S_1_1 S_1_2 S_2_1 S_2_2
+sp lin 1 2.45e9 2.45e9
+write stab_iso_hl.raw S_1_2
 
 * low power, hg and lp high
 let vfull = @vsup[dc]
@@ -52,5 +56,7 @@ alter vhg dc = vfull
 alter vlp dc = vfull
 sp dec 50 1e8 1e10
 write stab_lp.raw S_1_1 S_1_2 S_2_1 S_2_2
+sp lin 1 2.45e9 2.45e9
+write stab_iso_lp.raw S_1_2
 .endc
 .end
