@@ -180,22 +180,42 @@ layout-diff-png: layout-diff
 	$(PYTHON_EXE) layout/render_png.py $(DIFF_GDS) doc/gamma_boost_diff_core_layout.png
 
 # ------------------------------------------------------------ datasheet -----
-# Swept curves of the extracted core and the model's two-tone curve at tt,
-# outside CI. signoff sim runs bench/plots.sp with meas/post_plots.tcl, and
-# the model bench with four levels beside its base level. Their data files
-# are copied to build/plots and drawn by the gnuplot scripts in doc/plot.
-PLOTS_CONFIG  = sweeps/plots.toml
-PLOTS_RUN     = build/signoff/plots.sim.plots/spec/plots/tt
-PLOTS_MODEL   = build/signoff/plots.sim.model/spec/model/tt
-PLOTS_DATA    = build/plots
-PLOT_CURVES   = gain_hg gain_hl s11_hg s11_hl nf_hg k_hg k_hl
-PLOT_SCRIPTS  = gain s11 nf k twotone
+# Swept curves of both extracted cells, the models' two-tone curves, the
+# differential balance over mismatch and the figure of merit at tt, outside
+# CI. The plot benches run bench/plots.sp and bench/diff_plots.sp, the model
+# benches add four levels beside their base level, and diff_ac runs with its
+# 20 fixed-seed samples. Data files are copied to build/plots and drawn by
+# the gnuplot scripts in doc/plot, whose footnotes name the commit.
+PLOTS_CONFIG      = sweeps/plots.toml
+PLOTS_RUN         = build/signoff/plots.sim.plots/spec/plots/tt
+PLOTS_MODEL       = build/signoff/plots.sim.model/spec/model/tt
+DIFF_PLOTS_CONFIG = sweeps/diff_plots.toml
+DIFF_PLOTS_RUN    = build/signoff/diff_plots.sim.diff_plots/spec/diff_plots/tt
+DIFF_PLOTS_MODEL  = build/signoff/diff_plots.sim.model/spec/model/tt
+DIFF_CONFIG       = signoff/gamma_boost_diff.toml
+BALANCE_RUN       = build/signoff/gamma_boost_diff.sim.diff_ac/spec/diff_ac
+BALANCE_SAMPLES   = 20
+TRAN_RUN          = build/signoff/gamma_boost.sim.tran/spec/tran/tt
+DIFF_TRAN_RUN     = build/signoff/gamma_boost_diff.sim.diff_tran/spec/diff_tran/tt
+PLOTS_DATA        = build/plots
+PLOT_CURVES       = gain_hg gain_hl s11_hg s11_hl nf_hg k_hg k_hl
+PLOT_SCRIPTS      = gain s11 nf k twotone
+
+# footnotes of the plots, the commit filled in by the recipe
+NOTE_CURVES      = the extracted core, tt, make datasheet on commit COMMIT (sweeps/plots.toml, bench plots)
+NOTE_MODEL       = the model, tt, make datasheet on commit COMMIT (sweeps/plots.toml, bench model)
+NOTE_DIFF_CURVES = the extracted cell, tt, make datasheet on commit COMMIT (sweeps/diff_plots.toml, bench diff_plots)
+NOTE_DIFF_MODEL  = the model of half p, tt, make datasheet on commit COMMIT (sweeps/diff_plots.toml, bench model)
+NOTE_BALANCE     = the extracted cell, tt, make datasheet on commit COMMIT (signoff/gamma_boost_diff.toml, bench diff_ac, 20 samples)
 
 .PHONY: datasheet
 
-datasheet: layout layout-png
+datasheet: layout layout-png layout-diff-png
 	mkdir -p $(PLOTS_DATA)
-	rm -f $(PLOT_CURVES:%=$(PLOTS_RUN)/%.dat) $(PLOTS_DATA)/*.dat
+	rm -f $(PLOT_CURVES:%=$(PLOTS_RUN)/%.dat) $(PLOT_CURVES:%=$(DIFF_PLOTS_RUN)/diff_%.dat) $(PLOTS_DATA)/*.dat
+	tclsh tests/fom.test
+
+	@# single-ended curves and two-tone
 	@started=$$(date +%s.%N); \
 	signoff sim $(PLOTS_CONFIG) plots --corner tt --samples 0 \
 	    > $(PLOTS_DATA)/sim.log 2>&1 || { cat $(PLOTS_DATA)/sim.log; exit 1; }; \
@@ -209,8 +229,69 @@ datasheet: layout layout-png
 	    > $(PLOTS_DATA)/model.log 2>&1 || { cat $(PLOTS_DATA)/model.log; exit 1; }
 	test -s $(PLOTS_MODEL)/twotone_hg.dat || { echo "no $(PLOTS_MODEL)/twotone_hg.dat"; exit 1; }
 	cp $(PLOTS_MODEL)/twotone_hg.dat $(PLOTS_DATA)/
+
+	@# differential curves and two-tone of half p
+	signoff sim $(DIFF_PLOTS_CONFIG) diff_plots --corner tt --samples 0 \
+	    > $(PLOTS_DATA)/diff_sim.log 2>&1 || { cat $(PLOTS_DATA)/diff_sim.log; exit 1; }
+	cat $(DIFF_PLOTS_RUN)/post.log
+	@for curve in $(PLOT_CURVES); do \
+	    test -s $(DIFF_PLOTS_RUN)/diff_$$curve.dat || { echo "no $(DIFF_PLOTS_RUN)/diff_$$curve.dat"; exit 1; }; \
+	    cp $(DIFF_PLOTS_RUN)/diff_$$curve.dat $(PLOTS_DATA)/; \
+	done
+	signoff sim $(DIFF_PLOTS_CONFIG) model --corner tt --samples 0 \
+	    > $(PLOTS_DATA)/diff_model.log 2>&1 || { cat $(PLOTS_DATA)/diff_model.log; exit 1; }
+	test -s $(DIFF_PLOTS_MODEL)/diff_twotone_hg.dat || { echo "no $(DIFF_PLOTS_MODEL)/diff_twotone_hg.dat"; exit 1; }
+	cp $(DIFF_PLOTS_MODEL)/diff_twotone_hg.dat $(PLOTS_DATA)/
+
+	@# differential balance over the mismatch samples
+	signoff sim $(DIFF_CONFIG) diff_ac --corner tt --samples $(BALANCE_SAMPLES) \
+	    > $(PLOTS_DATA)/balance.log 2>&1 || { cat $(PLOTS_DATA)/balance.log; exit 1; }
+	@{ echo "# sample, amplitude imbalance (dB), phase imbalance (deg)"; \
+	  echo "# written by make datasheet from $(BALANCE_RUN)/tt_sample_*/post.log"; \
+	  for sample in $$(seq 1 $(BALANCE_SAMPLES)); do \
+	    log=$(BALANCE_RUN)/tt_sample_$$sample/post.log; \
+	    amplitude=$$(awk '$$1 == "amp_imbalance_db" {print $$3}' $$log); \
+	    phase=$$(awk '$$1 == "phase_imbalance_deg" {print $$3}' $$log); \
+	    test -n "$$amplitude" -a -n "$$phase" || { echo "no imbalance in $$log" >&2; exit 1; }; \
+	    echo "$$sample $$amplitude $$phase"; \
+	  done; } > $(PLOTS_DATA)/diff_balance.dat
+
+	@# figure of merit from the runs above and the transient power at tt
+	signoff sim signoff/gamma_boost.toml tran --corner tt --samples 0 \
+	    > $(PLOTS_DATA)/tran.log 2>&1 || { cat $(PLOTS_DATA)/tran.log; exit 1; }
+	signoff sim $(DIFF_CONFIG) diff_tran --corner tt --samples 0 \
+	    > $(PLOTS_DATA)/diff_tran.log 2>&1 || { cat $(PLOTS_DATA)/diff_tran.log; exit 1; }
+	{ tclsh meas/fom.tcl single gain=$(PLOTS_RUN)/post.log:gain_hg_db \
+	      s21=$(PLOTS_RUN)/post.log:s21_hg_db iip3=$(PLOTS_MODEL)/command.log:iip3_hg_dbm \
+	      nf=$(PLOTS_RUN)/post.log:nf_hg_db pdc=$(TRAN_RUN)/post.log:power_hg_mw && \
+	  tclsh meas/fom.tcl diff gain=$(DIFF_PLOTS_RUN)/post.log:gain_hg_db \
+	      s21=$(DIFF_PLOTS_RUN)/post.log:s21_hg_db iip3=$(DIFF_PLOTS_MODEL)/command.log:iip3_hg_p_dbm \
+	      nf=$(DIFF_PLOTS_RUN)/post.log:nf_hg_db pdc=$(DIFF_TRAN_RUN)/post.log:power_hg_mw; \
+	} > $(PLOTS_DATA)/fom.txt || { cat $(PLOTS_DATA)/fom.txt; exit 1; }
+	cat $(PLOTS_DATA)/fom.txt
+
 	tclsh meas/wiring.tcl $(PLOTS_RUN)/cells.spice > $(PLOTS_DATA)/wiring.txt
-	for script in $(PLOT_SCRIPTS); do gnuplot doc/plot/$$script.gp || exit 1; done
+
+	@# pictures
+	@commit=$$(git rev-parse --short HEAD); \
+	for script in gain s11 nf k; do \
+	    gnuplot -e "note = \"$(subst COMMIT,$$commit,$(NOTE_CURVES))\"" doc/plot/$$script.gp || exit 1; \
+	done; \
+	gnuplot -e "note = \"$(subst COMMIT,$$commit,$(NOTE_MODEL))\"" doc/plot/twotone.gp || exit 1; \
+	diff_note="$(subst COMMIT,$$commit,$(NOTE_DIFF_CURVES))"; \
+	gnuplot -e "prefix = \"diff_\"; note = \"$$diff_note\"; heading = \"Differential gain, half the open-circuit source voltage to rfoutp - rfoutn\"" \
+	    doc/plot/gain.gp || exit 1; \
+	gnuplot -e "prefix = \"diff_\"; note = \"$$diff_note\"; heading = \"S11 at the 50 ohm side of the balun\"" \
+	    doc/plot/s11.gp || exit 1; \
+	gnuplot -e "prefix = \"diff_\"; note = \"$$diff_note\"; heading = \"High-gain noise figure, balun included, 50 ohm source at 290 K\"" \
+	    doc/plot/nf.gp || exit 1; \
+	gnuplot -e "prefix = \"diff_\"; note = \"$$diff_note\"; heading = \"Rollett K, 50 ohm source to the differential output, mixer removed\"" \
+	    doc/plot/k.gp || exit 1; \
+	gnuplot -e "prefix = \"diff_\"; note = \"$(subst COMMIT,$$commit,$(NOTE_DIFF_MODEL))\"; \
+	    heading = \"Differential half p, high-gain two-tone, 2.449 and 2.451 GHz\"; \
+	    xtext = \"Input power per tone at the 50 ohm side of the balun (dBm)\"; \
+	    ytext = \"Output amplitude at the half's rfout (dBV)\"" doc/plot/twotone.gp || exit 1; \
+	gnuplot -e "note = \"$(subst COMMIT,$$commit,$(NOTE_BALANCE))\"" doc/plot/balance.gp || exit 1
 
 # ------------------------------------------------------------ xschem --------
 # Both cells' symbols against their .subckt lines, and the single-ended

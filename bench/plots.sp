@@ -70,6 +70,8 @@ write noise_hg.raw onoise_spectrum onoise_rs
 
 sp dec 50 1e8 1e10
 write stab_hg.raw S_1_1 S_1_2 S_2_1 S_2_2
+sp lin 1 2.45e9 2.45e9
+write stab_centre_hg.raw S_2_1
 
 * high linearity, pin low
 alter vhg dc=0

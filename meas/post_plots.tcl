@@ -94,6 +94,11 @@ proc writeCurve {folder name source unit rows} {
             $stableLow $stableTop] kmin]
     }
 
+    # S21 into 50 ohm at the centre, the gain that the reference paper uses
+    set plot [readPlot $folder stab_centre_hg.raw "SP Analysis"]
+    set s21 [::meas::db20 [::meas::interp [::meas::real_vector $plot frequency] \
+        [::meas::vector $plot S_2_1] $centre]]
+
     # Files are written only once every curve is read, so a failed run
     # leaves none behind.
     foreach {name entry} $curves {
@@ -107,5 +112,6 @@ proc writeCurve {folder name source unit rows} {
         s11_hl_db  $worstMatch(hl) \
         nf_hg_db   $centreNoise \
         k_hg_min   $leastK(hg) \
-        k_hl_min   $leastK(hl)
+        k_hl_min   $leastK(hl) \
+        s21_hg_db  $s21
 }

@@ -3,9 +3,13 @@
 # ----------------------------------------------------------------------------
 
 if (!exists("data")) data = "build/plots"
-if (!exists("output")) output = "doc/plot/twotone.png"
+if (!exists("prefix")) prefix = ""
+if (!exists("output")) output = "doc/plot/".prefix."twotone.png"
 if (!exists("note")) note = "the model at tt, make datasheet (sweeps/plots.toml, bench model)"
-file = data."/twotone_hg.dat"
+if (!exists("heading")) heading = "High-gain two-tone, 2.449 and 2.451 GHz"
+if (!exists("xtext")) xtext = "Input power per tone from the 50 ohm source (dBm)"
+if (!exists("ytext")) ytext = "Output amplitude at rfout (dBV)"
+file = data."/".prefix."twotone_hg.dat"
 
 # intercept from the header line
 set datafile commentschars ""
@@ -32,9 +36,9 @@ product(p) = iip3 + offset + 3 * (p - iip3)
 set terminal pngcairo size 640,420 font "DejaVu Sans,9" noenhanced
 set output output
 
-set title "High-gain two-tone, 2.449 and 2.451 GHz"
-set xlabel "Input power per tone from the 50 ohm source (dBm)"
-set ylabel "Output amplitude at rfout (dBV)"
+set title heading
+set xlabel xtext
+set ylabel ytext
 left = floor(lowest / 5) * 5 - 5
 right = (iip3 > highest ? ceil(iip3 / 5) * 5 + 5 : ceil(highest / 5) * 5 + 5)
 set xrange [left:right]

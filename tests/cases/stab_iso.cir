@@ -16,21 +16,21 @@ R3     mid    p2     50
 set num_threads=1
 set filetype=ascii
 sp lin 1 2.45e9 2.45e9
-write stab_iso_hg.raw S_1_2
+write stab_iso_hg.raw S_1_2 S_2_1
 
 * T pad of 50/3 and 200/3 ohm, S12 = 1/2
 alter R1 = 16.666666666666668
 alter R2 = 66.666666666666671
 alter R3 = 16.666666666666668
 sp lin 1 2.45e9 2.45e9
-write stab_iso_hl.raw S_1_2
+write stab_iso_hl.raw S_1_2 S_2_1
 
 * 50 ohm in series, S12 = 2/3
 alter R1 = 25
 alter R2 = 1e15
 alter R3 = 25
 sp lin 1 2.45e9 2.45e9
-write stab_iso_lp.raw S_1_2
+write stab_iso_lp.raw S_1_2 S_2_1
 .endc
 
 .end
