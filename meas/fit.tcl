@@ -8,8 +8,18 @@ namespace eval ::meas {}
 # Linear least squares
 # ----------------------------------------------------------------------------
 
-# Solves the normal equations of rows (each a list of basis values) against
-# targets by Gaussian elimination with partial pivoting.
+package require math::linearalgebra
+
+namespace eval ::meas {
+
+    # A fit whose smallest singular value is below this share of its largest
+    # is refused. Rounding in a dependent column leaves about 1e-16, where
+    # the model's scaled grids keep more than 1e-3 up to degree 7.
+    variable conditionFloor 1e-10
+}
+
+# Least-squares coefficients of rows (each a list of basis values) against
+# targets, by singular value decomposition.
 proc ::meas::least_squares {rows targets} {
     set count [llength [lindex $rows 0]]
     if {[llength $rows] != [llength $targets]} {
@@ -18,75 +28,33 @@ proc ::meas::least_squares {rows targets} {
     if {[llength $rows] < $count} {
         error "[llength $rows] points cannot fit $count coefficients"
     }
-
-    # normal equations
-    for {set i 0} {$i < $count} {incr i} {
-        for {set j 0} {$j <= $count} {incr j} {
-            set matrix($i,$j) 0.0
-        }
-    }
-    foreach row $rows target $targets {
+    foreach row $rows {
         if {[llength $row] != $count} {
             error "a row holds [llength $row] values, not $count"
         }
-        for {set i 0} {$i < $count} {incr i} {
-            set ri [lindex $row $i]
-            for {set j $i} {$j < $count} {incr j} {
-                set matrix($i,$j) [expr {$matrix($i,$j) + $ri * [lindex $row $j]}]
-            }
-            set matrix($i,$count) [expr {$matrix($i,$count) + $ri * $target}]
-        }
-    }
-    for {set i 0} {$i < $count} {incr i} {
-        for {set j 0} {$j < $i} {incr j} {
-            set matrix($i,$j) $matrix($j,$i)
-        }
     }
 
-    # A pivot this far below the largest diagonal term is rounding left
-    # from a dependent column, not a coefficient.
-    set scale 0.0
-    for {set i 0} {$i < $count} {incr i} {
-        set scale [expr {max($scale, abs($matrix($i,$i)))}]
+    if {![WellConditioned $rows]} {
+        # name the first column that depends on those before it
+        set k 0
+        while {$k < $count - 1 && [WellConditioned [lmap row $rows {lrange $row 0 $k}]]} {
+            incr k
+        }
+        error "the fit is singular at coefficient $k"
     }
-    set tiny [expr {1e-13 * $scale}]
+    ::math::linearalgebra::leastSquaresSVD $rows $targets
+}
 
-    # elimination
-    for {set k 0} {$k < $count} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
-            if {abs($matrix($i,$k)) > abs($matrix($pivot,$k))} {
-                set pivot $i
-            }
-        }
-        if {abs($matrix($pivot,$k)) <= $tiny} {
-            error "the fit is singular at coefficient $k"
-        }
-        if {$pivot != $k} {
-            for {set j 0} {$j <= $count} {incr j} {
-                set swap $matrix($k,$j)
-                set matrix($k,$j) $matrix($pivot,$j)
-                set matrix($pivot,$j) $swap
-            }
-        }
-        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
-            set factor [expr {$matrix($i,$k) / $matrix($k,$k)}]
-            for {set j $k} {$j <= $count} {incr j} {
-                set matrix($i,$j) [expr {$matrix($i,$j) - $factor * $matrix($k,$j)}]
-            }
-        }
+# One column is read by determineSVD as a vector, so it is checked apart.
+proc ::meas::WellConditioned {rows} {
+    variable conditionFloor
+    if {[llength [lindex $rows 0]] == 1} {
+        return [expr {[tcl::mathfunc::max {*}[lmap value [join $rows] {expr {abs($value)}}]] > 0.0}]
     }
-
-    # back substitution
-    set solution [lrepeat $count 0.0]
-    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
-        set sum $matrix($i,$count)
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            set sum [expr {$sum - $matrix($i,$j) * [lindex $solution $j]}]
-        }
-        lset solution $i [expr {$sum / $matrix($i,$i)}]
-    }
-    return $solution
+    lassign [::math::linearalgebra::determineSVD $rows] left values right
+    set largest [tcl::mathfunc::max {*}$values]
+    set smallest [tcl::mathfunc::min {*}$values]
+    expr {$largest > 0.0 && $smallest > $conditionFloor * $largest}
 }
 
 # ----------------------------------------------------------------------------
@@ -114,7 +82,7 @@ proc ::meas::Span {values} {
 
 # Derivatives at x = 0 of a polynomial of the given degree fitted to y(x):
 # the list f(0), f'(0), f''(0) and so on up to the degree. The abscissa is
-# scaled to +-1 to keep the normal equations well conditioned.
+# scaled to +-1 to keep the fit well conditioned.
 proc ::meas::derivatives {xs ys degree} {
     set span [Span $xs]
     if {[llength $xs] > $degree && [llength [lsort -unique -real $xs]] <= $degree} {

@@ -2,6 +2,8 @@
 # rf.tcl  complex helpers and RF figures
 # ----------------------------------------------------------------------------
 
+package require math::complexnumbers
+
 namespace eval ::meas {
 
     # Band edges and interpolation points are matched to sweep points within
@@ -14,6 +16,8 @@ namespace eval ::meas {
 # Complex arithmetic
 # ----------------------------------------------------------------------------
 
+# A value is a real number or a list {re im}, the form that the library and
+# the raw reader both use, so a real one is widened here.
 proc ::meas::complex {z} {
     switch -exact -- [llength $z] {
         1 { set z [list $z 0.0] }
@@ -24,41 +28,33 @@ proc ::meas::complex {z} {
     if {![string is double -strict $real] || ![string is double -strict $imaginary]} {
         error "not a real or complex value: \"$z\""
     }
-    return [list [expr {double($real)}] [expr {double($imaginary)}]]
+    ::math::complexnumbers::complex [expr {double($real)}] [expr {double($imaginary)}]
 }
 
 proc ::meas::cadd {a b} {
-    lassign [complex $a] ar ai
-    lassign [complex $b] br bi
-    list [expr {$ar + $br}] [expr {$ai + $bi}]
+    ::math::complexnumbers::+ [complex $a] [complex $b]
 }
 
 proc ::meas::csub {a b} {
-    lassign [complex $a] ar ai
-    lassign [complex $b] br bi
-    list [expr {$ar - $br}] [expr {$ai - $bi}]
+    ::math::complexnumbers::- [complex $a] [complex $b]
 }
 
 proc ::meas::cmul {a b} {
-    lassign [complex $a] ar ai
-    lassign [complex $b] br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+    ::math::complexnumbers::* [complex $a] [complex $b]
 }
 
+# The library divides without a check, and Tcl's float division by zero
+# returns Inf, so a zero divisor is refused here.
 proc ::meas::cdiv {a b} {
-    lassign [complex $a] ar ai
-    lassign [complex $b] br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0.0} {
+    set b [complex $b]
+    if {[::math::complexnumbers::mod $b] == 0.0} {
         error "complex division by zero"
     }
-    list [expr {($ar * $br + $ai * $bi) / $denominator}] \
-        [expr {($ai * $br - $ar * $bi) / $denominator}]
+    ::math::complexnumbers::/ [complex $a] $b
 }
 
 proc ::meas::cabs {z} {
-    lassign [complex $z] real imaginary
-    expr {hypot($real, $imaginary)}
+    ::math::complexnumbers::mod [complex $z]
 }
 
 proc ::meas::db20 {z} {
@@ -194,8 +190,8 @@ proc ::meas::rollett_point {f s11 s12 s21 s22} {
     set delta [cabs $determinant]
     set k [expr {(1.0 - [cabs $s11] ** 2 - [cabs $s22] ** 2 + $delta ** 2)
         / (2.0 * $transfer)}]
-    lassign [complex $s11] re im
-    set mismatch [cabs [csub $s22 [cmul $determinant [list $re [expr {-$im}]]]]]
+    set conjugate [::math::complexnumbers::conj [complex $s11]]
+    set mismatch [cabs [csub $s22 [cmul $determinant $conjugate]]]
     set mu [expr {(1.0 - [cabs $s11] ** 2) / ($mismatch + $transfer)}]
     dict create k $k delta $delta mu $mu
 }

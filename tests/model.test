@@ -398,6 +398,20 @@ test solve-1.6 {singular system in decimal values fails} -body {
     ::meas::least_squares {{0.1 0.3} {0.2 0.6} {0.7 2.1}} {1 2 3}
 } -returnCodes error -match glob -result *
 
+# The third column leaves the sum of the first two by 1e-12, which rounding
+# alone cannot tell from a dependent column.
+test solve-1.7 {nearly dependent column fails} -body {
+    ::meas::least_squares {{1 0 1} {0 1 1} {1 1 2.000000000001} {2 1 3}} {1 2 3 4}
+} -returnCodes error -result {the fit is singular at coefficient 2}
+
+test solve-1.8 {column of zeros first fails at coefficient 0} -body {
+    ::meas::least_squares {{0 1} {0 2} {0 3}} {1 2 3}
+} -returnCodes error -result {the fit is singular at coefficient 0}
+
+test solve-1.9 {columns of very different size fit} -body {
+    ::meas::least_squares {{1 0} {1 1e-3} {1 2e-3} {1 3e-3}} {0 1e-3 2e-3 3e-3}
+} -match close -result {tolerance 1e-12 0.0 1.0}
+
 # ----------------------------------------------------------------------------
 # Sweep tables
 # ----------------------------------------------------------------------------
