@@ -137,3 +137,64 @@ proc ::meas::product_slopes {first second} {
     }
     return $slopes
 }
+
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+
+# Input level in dBm at which the tone gain has fallen 1 dB below small (dB).
+# measure is a command prefix that takes a list of two levels and returns
+# their gains in dB, so that a bench can run both at once. Levels rise from
+# start in steps until one falls below the mark, then the bracket is cut in
+# thirds down to resolution and the crossing is interpolated in it.
+proc ::meas::compression_point {measure small {start -24.0} {step 2.0} {stop 10.0} {resolution 0.1}} {
+    if {![string is double -strict $small] || $small != $small} {
+        error "small-signal gain \"$small\" is not a number"
+    }
+    set mark [expr {$small - 1.0}]
+    set below {}
+    set above {}
+
+    # bracket
+    for {set level $start} {![llength $above]} {set level [expr {$level + 2.0 * $step}]} {
+        if {$level > $stop} {
+            error "the gain has not fallen 1 dB by $stop dBm"
+        }
+        CompressionStep $measure [list $level [expr {$level + $step}]] $mark below above
+    }
+    if {![llength $below]} {
+        error "the gain at $start dBm is already 1 dB below its small-signal value"
+    }
+
+    # narrowing
+    while {[lindex $above 0] - [lindex $below 0] > $resolution} {
+        set low [lindex $below 0]
+        set third [expr {([lindex $above 0] - $low) / 3.0}]
+        CompressionStep $measure [list [expr {$low + $third}] [expr {$low + 2.0 * $third}]] \
+            $mark below above
+    }
+
+    lassign $below level1 gain1
+    lassign $above level2 gain2
+    expr {$level1 + ($gain1 - $mark) * ($level2 - $level1) / ($gain1 - $gain2)}
+}
+
+# Gains of rising levels against the mark. The last level at or above it
+# goes to below and the first under it to above, as {level gain}.
+proc ::meas::CompressionStep {measure levels mark belowName aboveName} {
+    upvar 1 $belowName below $aboveName above
+    set gains [{*}$measure $levels]
+    if {[llength $gains] != [llength $levels]} {
+        error "[llength $gains] gains for [llength $levels] levels"
+    }
+    foreach level $levels gain $gains {
+        if {![string is double -strict $gain] || $gain != $gain} {
+            error "gain \"$gain\" at $level dBm is not a number"
+        }
+        if {$gain < $mark} {
+            set above [list $level $gain]
+            return
+        }
+        set below [list $level $gain]
+    }
+}

@@ -306,6 +306,56 @@ test iip3-3.5 {results with different tones fail} -body {
 } -returnCodes error -result {the two levels have different tones}
 
 # ----------------------------------------------------------------------------
+# Compression point
+# ----------------------------------------------------------------------------
+
+# Soft limiter of 20 dB gain whose output saturates near 3 V: its gain is
+# 1 dB down where (10 a / 3)^4 = 10^0.2 - 1, at -11.6223 dBm.
+proc limiterGains {levels} {
+    incr ::limiterCalls
+    lmap level $levels {
+        set amplitude [expr {sqrt(10 ** ($level / 10.0))}]
+        set output [expr {10.0 * $amplitude / (1.0 + (10.0 * $amplitude / 3.0) ** 4) ** 0.25}]
+        expr {20.0 * log10($output / $amplitude)}
+    }
+}
+set limiterPoint [expr {20.0 * log10((10 ** 0.2 - 1.0) ** 0.25 * 0.3)}]
+
+test p1db-1.1 {limiter 1 dB point within 0.01 dB} -body {
+    expr {[::meas::compression_point limiterGains 20.0] - $limiterPoint}
+} -match close -result {tolerance 0.01 0.0}
+
+test p1db-1.2 {two levels a call, seven calls from -24 dBm in 2 dB steps} -body {
+    set ::limiterCalls 0
+    ::meas::compression_point limiterGains 20.0
+    set ::limiterCalls
+} -result 7
+
+test p1db-1.3 {a start level already compressed fails} -body {
+    ::meas::compression_point limiterGains 20.0 -5.0
+} -returnCodes error -result {the gain at -5.0 dBm is already 1 dB below its small-signal value}
+
+test p1db-1.4 {no compression up to the stop level fails} -body {
+    ::meas::compression_point {apply {{levels} {lmap level $levels {expr {20.0}}}}} 20.0
+} -returnCodes error -result {the gain has not fallen 1 dB by 10.0 dBm}
+
+test p1db-1.5 {a gain that is not a number fails} -body {
+    ::meas::compression_point {apply {{levels} {lmap level $levels {set gain nan}}}} 20.0
+} -returnCodes error -result {gain "nan" at -24.0 dBm is not a number}
+
+test p1db-1.6 {a small-signal gain with its unit fails} -body {
+    ::meas::compression_point limiterGains 20dB
+} -returnCodes error -result {small-signal gain "20dB" is not a number}
+
+test p1db-1.7 {gain that rises before it falls, 1 dB under the small-signal value} -body {
+    set point [::meas::compression_point {apply {{levels} {
+        lmap level $levels {expr {20.0 + 0.3 * exp(-((($level + 15.0) / 4.0) ** 2))
+            - ($level > -10.0 ? 0.25 * ($level + 10.0) : 0.0)}}
+    }}} 20.0]
+    expr {$point - (-6.0)}
+} -match close -result {tolerance 0.01 0.0}
+
+# ----------------------------------------------------------------------------
 # Post script
 # ----------------------------------------------------------------------------
 
