@@ -10,23 +10,37 @@ foreach library {raw post rf tone iip3 fit netlist} {
 
 # ------------------------------------------------------------ options -------
 # --terms plain drops the body terms and output conductances of both
-# halves, to show what they are worth. --levels adds high-gain two-tone runs
-# at more input powers per tone for the datasheet's curve.
+# halves, to show what they are worth. --degree is the total degree of the
+# fit to the pair's grid and --order the highest order handed to the model,
+# so --order 3 gives back the cubic pair. --drain no leaves out the terms
+# fitted from the grid in g and d. --levels and --hl-levels add
+# two-tone runs at more input powers per tone, HG for the datasheet's curve.
+# --datasheet yes adds each mode's input P1dB and the LP two-tone.
 # Another bench (bench/diff_model.tcl) sources this file for its procedures,
 # so the options are read and the bench runs only when it is the script.
-set options [dict create terms full levels {} twotone yes]
+set options [dict create terms full degree 5 order 5 drain yes levels {} hl-levels {} \
+    twotone yes datasheet no]
 set standalone [expr {[file normalize [info script]] eq [file normalize $argv0]}]
 if {$standalone} {
+    set usage "usage: model.tcl ?--terms full|plain? ?--degree 5..7? ?--order 3..5? ?--drain yes|no?\
+        ?--levels LIST? ?--hl-levels LIST? ?--twotone yes|no? ?--datasheet yes|no?"
     foreach {key value} $argv {
         switch -- $key {
-            --terms   { dict set options terms $value }
-            --levels  { dict set options levels $value }
-            --twotone { dict set options twotone $value }
-            default   { puts stderr "usage: model.tcl ?--terms full|plain? ?--levels LIST? ?--twotone yes|no?"; exit 2 }
+            --terms     { dict set options terms $value }
+            --degree    { dict set options degree $value }
+            --order     { dict set options order $value }
+            --drain     { dict set options drain $value }
+            --levels    { dict set options levels $value }
+            --hl-levels { dict set options hl-levels $value }
+            --twotone   { dict set options twotone $value }
+            --datasheet { dict set options datasheet $value }
+            default     { puts stderr $usage; exit 2 }
         }
     }
-    if {[dict get $options terms] ni {full plain} || [dict get $options twotone] ni {yes no}} {
-        puts stderr "model.tcl: --terms is full or plain, --twotone is yes or no"
+    if {[dict get $options terms] ni {full plain} || [dict get $options twotone] ni {yes no}
+            || [dict get $options datasheet] ni {yes no} || [dict get $options drain] ni {yes no}
+            || [dict get $options degree] ni {5 6 7} || [dict get $options order] ni {3 4 5}} {
+        puts stderr $usage
         exit 2
     }
 }
@@ -37,6 +51,8 @@ set frequency  2.45e9
 set toneLow    2.449e9
 set toneHigh   2.451e9
 set window     {250e-9 1250e-9}
+set toneWindow {260e-9 300e-9}
+set smallLevel -40.0
 set baseLevel  -30.0
 set sourceOhms 50.0
 set omega      [expr {2.0 * acos(-1) * $frequency}]
@@ -240,12 +256,21 @@ proc mode_parameters {mode {extra {}}} {
     dict merge [dict create network 1 mode_hg $hg mode_lp $lp] $extra
 }
 
+# Names of the model's terms by their orders in v and u
+set termNames [dict create \
+    {1 0} gm    {2 0} gm2   {3 0} gm3   {4 0} gm4   {5 0} gm5 \
+    {0 1} gmb   {0 2} gmb2  {0 3} gmb3  {0 4} gmb4  {0 5} gmb5 \
+    {1 1} gmx   {2 1} gmx21 {1 2} gmx12 \
+    {3 1} gmx31 {2 2} gmx22 {1 3} gmx13 \
+    {4 1} gmx41 {3 2} gmx32 {2 3} gmx23 {1 4} gmx14]
+
 # Polynomial terms of one half. Its current and first derivatives are the
 # device's own at the point (op and AC real parts), so the model's gain
 # rests on them, and the grid with d held gives the higher orders. On the
 # grid vds moves with the source exactly as vbs does, so the body slope
-# there is gmb + gds.
-proc fit_half {rows sourceColumn currentColumn vg0 vs0 i0 gm gmb gds} {
+# there is gmb + gds. A fit of higher degree than the model's fifth order
+# keeps its extra orders out of those that the model takes.
+proc fit_half {rows sourceColumn currentColumn vg0 vs0 i0 gm gmb gds {degree 5}} {
     set vList {}; set uList {}; set iList {}
     foreach row $rows {
         set vg [lindex $row 1]
@@ -254,20 +279,38 @@ proc fit_half {rows sourceColumn currentColumn vg0 vs0 i0 gm gmb gds} {
         lappend uList [expr {$vs0 - $vs}]
         lappend iList [lindex $row $currentColumn]
     }
-    set fit [::meas::derivatives2 $vList $uList $iList 5 \
+    set fit [::meas::derivatives2 $vList $uList $iList $degree \
         [dict create {0 0} $i0 {1 0} $gm {0 1} [expr {$gmb + $gds}]]]
-    dict create \
-        i0    $i0 \
-        gm    $gm \
-        gm2   [dict get $fit {2 0}] \
-        gm3   [dict get $fit {3 0}] \
-        gmb   $gmb \
-        gmb2  [dict get $fit {0 2}] \
-        gmb3  [dict get $fit {0 3}] \
-        gmx   [dict get $fit {1 1}] \
-        gmx21 [dict get $fit {2 1}] \
-        gmx12 [dict get $fit {1 2}] \
-        gds   $gds
+    set terms [dict create i0 $i0]
+    dict for {order name} $::termNames {
+        dict set terms $name [dict get $fit $order]
+    }
+    dict set terms gm $gm
+    dict set terms gmb $gmb
+    dict set terms gds $gds
+}
+
+# Drain terms of one half from the grid in g and d with the sources held,
+# in v and y (the vds deviation), with i0, gm and gds the device's own.
+# The grid with d held saw y = u, so the bench takes each of these terms
+# out of the u term of the same orders.
+set drainNames [dict create {1 1} gmd {2 1} gmd21 {1 2} gmd12 {0 2} gds2 {0 3} gds3]
+set drainShares [dict create gmd gmx gmd21 gmx21 gmd12 gmx12 gds2 gmb2 gds3 gmb3]
+
+proc fit_drain {rows drainColumn currentColumn vg0 vd0 i0 gm gds {degree 5}} {
+    set vList {}; set yList {}; set iList {}
+    foreach row $rows {
+        lappend vList [expr {[lindex $row 1] - $vg0}]
+        lappend yList [expr {[lindex $row $drainColumn] - $vd0}]
+        lappend iList [lindex $row $currentColumn]
+    }
+    set fit [::meas::derivatives2 $vList $yList $iList $degree \
+        [dict create {0 0} $i0 {1 0} $gm {0 1} $gds]]
+    set terms {}
+    dict for {order name} $::drainNames {
+        dict set terms $name [dict get $fit $order]
+    }
+    return $terms
 }
 
 # Run of the pair's sweeps about one mode's operating point, for run_decks
@@ -296,6 +339,8 @@ proc fit_mode {folder mode op log} {
         m3 [dict get $printedValues i3_op]]
     set dcRows [::meas::read_table [file join $folder pair_$mode pair_dc.txt] 6 \
         [expr {$::gridSteps * $::gridSteps}]]
+    set drainRows [::meas::read_table [file join $folder pair_$mode pair_dc_d.txt] 6 \
+        [expr {$::gridSteps * $::gridSteps}]]
 
     # A half that carries almost nothing has higher orders that are the
     # residual of a fit to an exponential, and slopes of a fraction of a
@@ -313,7 +358,18 @@ proc fit_mode {folder mode op log} {
         set gmb [expr {-[dict get $printedValues g${index}_ds] - $gm - $gds}]
         set terms [fit_half $dcRows $sourceColumn $currentColumn [dict get $op g] \
             [dict get $op [expr {$half eq "m1" ? "s1" : "s3"}]] \
-            [dict get $currents $half] $gm $gmb $gds]
+            [dict get $currents $half] $gm $gmb $gds [dict get $::options degree]]
+        set drain [fit_drain $drainRows [expr {$index == 1 ? 2 : 3}] $currentColumn \
+            [dict get $op g] [dict get $op d] [dict get $currents $half] $gm $gds \
+            [dict get $::options degree]]
+        dict for {name value} $drain {
+            if {[dict get $::options drain] eq "no"} {
+                set value 0.0
+            }
+            set shared [dict get $::drainShares $name]
+            dict set terms $shared [expr {[dict get $terms $shared] - $value}]
+            dict set terms $name $value
+        }
         dict for {name value} $terms {
             if {$half in $idle} {
                 set value 0.0
@@ -322,9 +378,18 @@ proc fit_mode {folder mode op log} {
         }
     }
 
+    dict for {order name} $::termNames {
+        lassign $order i j
+        foreach half {m1 m3} {
+            if {$i + $j > [dict get $::options order]
+                    || ($j > 0 && [dict get $::options terms] eq "plain")} {
+                dict set coefficients ${name}_$half 0.0
+            }
+        }
+    }
     if {[dict get $::options terms] eq "plain"} {
         foreach half {m1 m3} {
-            foreach name {gmb gmb2 gmb3 gmx gmx21 gmx12 gds} {
+            foreach name [concat gds [dict values $::drainNames]] {
                 dict set coefficients ${name}_$half 0.0
             }
         }
@@ -356,7 +421,7 @@ proc fit_mode {folder mode op log} {
 # under the mode.
 proc core_job {folder header netlist name osdi {settings {}}} {
     dict merge [dict create folder $folder header $header netlist $netlist \
-        name $name osdi $osdi network 1 gainDeck gain.sp twotoneDeck twotone.sp \
+        name $name osdi $osdi network 1 gainDeck gain.sp twotoneDeck twotone.sp toneDeck tone.sp \
         ohms $::sourceOhms multiplied fail] $settings
 }
 
@@ -515,6 +580,51 @@ proc run_two_tones {twoTones} {
     return $results
 }
 
+# Tone gain in dB of one single-tone record, against half the source's
+# open-circuit amplitude.
+proc tone_gain {path} {
+    lassign $::toneWindow t1 t2
+    set plot [::meas::find_plot [::meas::read_raw $path] "Transient Analysis (linearized)"]
+    set time [::meas::real_vector $plot time]
+    set drive [::meas::tone_amplitude $time [::meas::real_vector $plot v(src)] \
+        $::frequency $t1 $t2]
+    set output [::meas::tone_amplitude $time [::meas::real_vector $plot v(rfout)] \
+        $::frequency $t1 $t2]
+    ::meas::db20 [expr {2.0 * $output / $drive}]
+}
+
+# Tone gains of one core at a list of {mode level} cases, two at a time
+# with one ngspice each, in the order given.
+proc run_tones {job cases} {
+    set gains {}
+    for {set first 0} {$first < [llength $cases]} {incr first 2} {
+        set runs {}
+        foreach item [lrange $cases $first [expr {$first + 1}]] {
+            lassign $item mode level
+            lappend runs [list [file join [dict get $job folder] \
+                    tone_${mode}_[format %.3f $level]] \
+                [dict get $job toneDeck] \
+                [setup_lines [dict get $job header] \
+                    [list [dict get $job modelPath] [dict get $job $mode cardPath]] \
+                    [mode_parameters $mode [dict create network [dict get $job network] \
+                        tone_dbm $level]] \
+                    [dict get $job $mode guess]] \
+                [dict get $job osdi]]
+        }
+        foreach run $runs result [run_decks $runs] {
+            set path [file join [lindex $run 0] tone.raw]
+            lappend gains [tone_gain $path]
+            file delete $path
+        }
+    }
+    return $gains
+}
+
+# Gains of one mode at a list of levels, for ::meas::compression_point
+proc mode_tones {job mode levels} {
+    run_tones $job [lmap level $levels {list $mode $level}]
+}
+
 # ------------------------------------------------------------ bench ---------
 if {!$standalone} {
     return
@@ -597,28 +707,55 @@ if {!$standalone} {
             "twotone_hg_s $timing(hg)\ntwotone_hl_s $timing(hl)"
     }
 
-    # High-gain curve at more levels beside the base level, for the
-    # datasheet. The intercept in the header is that of the base level.
-    if {[llength [dict get $options levels]]} {
-        if {[dict get $options twotone] ne "yes"} {
-            error "--levels needs the base two-tone runs"
+    # Curves at more levels beside the base level, HG for the datasheet. The
+    # intercept in each file's header is that of the base level, and each
+    # extra level prints its own under a name such as iip3_hg_m25_dbm.
+    set twoTones {}
+    foreach mode {hg hl} key {levels hl-levels} {
+        foreach level [dict get $options $key] {
+            if {[dict get $options twotone] ne "yes"} {
+                error "--$key needs the base two-tone runs"
+            }
+            lappend twoTones [list $core $mode $level twotone_${mode}_level_$level]
         }
-        set twoTones {}
-        foreach level [dict get $options levels] {
-            lappend twoTones [list $core hg $level twotone_hg_level_$level]
+    }
+    foreach mode {hg hl} {
+        if {[info exists record($mode)]} {
+            set curve($mode) [list $record($mode)]
         }
-        set curve [list $record(hg)]
-        foreach result [run_two_tones $twoTones] {
-            lappend curve [lindex $result 0]
+    }
+    foreach item $twoTones result [run_two_tones $twoTones] {
+        lassign $item job mode level
+        lappend curve($mode) [lindex $result 0]
+        lappend figures iip3_${mode}_[string map {- m . p} $level]_dbm \
+            [dict get [lindex $result 0] iip3_dbm]
+    }
+    foreach mode {hg hl} key {levels hl-levels} {
+        if {![llength [dict get $options $key]]} {
+            continue
         }
         set rows {}
-        foreach result $curve {
+        foreach result $curve($mode) {
             lappend rows [format "%.3f %.4f %.4f" [dict get $result pin_dbm] \
                 [::meas::db20 [dict get $result tone]] \
                 [::meas::db20 [dict get $result product]]]
         }
-        set rows [linsert [lsort -real -index 0 $rows] 0 "# iip3_dbm [format %.3f $iip3Hg]"]
-        write_file [file join $folder twotone_hg.dat] [join $rows \n]
+        set rows [linsert [lsort -real -index 0 $rows] 0 \
+            "# iip3_dbm [format %.3f [dict get $record($mode) iip3_dbm]]"]
+        write_file [file join $folder twotone_$mode.dat] [join $rows \n]
+    }
+
+    # ------------------------------------------------------------ datasheet -
+    # Input P1dB of each mode against its tone gain at the small level, and
+    # the LP two-tone beside those of HG and HL.
+    if {[dict get $options datasheet] eq "yes"} {
+        set lpRecord [lindex [run_two_tones [list [list $core lp $baseLevel twotone_lp]]] 0 0]
+        lappend figures iip3_lp_dbm [dict get $lpRecord iip3_dbm]
+        set small [run_tones $core [lmap mode $modes {list $mode $smallLevel}]]
+        foreach mode $modes gain $small {
+            lappend figures tone_gain_${mode}_db $gain \
+                p1db_${mode}_dbm [::meas::compression_point [list mode_tones $core $mode] $gain]
+        }
     }
 
     set figures

@@ -23,26 +23,58 @@ module gb_gm(d, g, s1, s3, b);
     parameter real gm_m1    = 0.0;
     parameter real gm2_m1   = 0.0;
     parameter real gm3_m1   = 0.0;
+    parameter real gm4_m1   = 0.0;
+    parameter real gm5_m1   = 0.0;
     parameter real gmb_m1   = 0.0;
     parameter real gmb2_m1  = 0.0;
     parameter real gmb3_m1  = 0.0;
+    parameter real gmb4_m1  = 0.0;
+    parameter real gmb5_m1  = 0.0;
     parameter real gmx_m1   = 0.0;
     parameter real gmx21_m1 = 0.0;
     parameter real gmx12_m1 = 0.0;
+    parameter real gmx31_m1 = 0.0;
+    parameter real gmx22_m1 = 0.0;
+    parameter real gmx13_m1 = 0.0;
+    parameter real gmx41_m1 = 0.0;
+    parameter real gmx32_m1 = 0.0;
+    parameter real gmx23_m1 = 0.0;
+    parameter real gmx14_m1 = 0.0;
     parameter real gds_m1   = 0.0;
+    parameter real gds2_m1  = 0.0;
+    parameter real gds3_m1  = 0.0;
+    parameter real gmd_m1   = 0.0;
+    parameter real gmd21_m1 = 0.0;
+    parameter real gmd12_m1 = 0.0;
 
     // M3, boost half: the same terms about its own source
     parameter real i0_m3    = 0.0;
     parameter real gm_m3    = 0.0;
     parameter real gm2_m3   = 0.0;
     parameter real gm3_m3   = 0.0;
+    parameter real gm4_m3   = 0.0;
+    parameter real gm5_m3   = 0.0;
     parameter real gmb_m3   = 0.0;
     parameter real gmb2_m3  = 0.0;
     parameter real gmb3_m3  = 0.0;
+    parameter real gmb4_m3  = 0.0;
+    parameter real gmb5_m3  = 0.0;
     parameter real gmx_m3   = 0.0;
     parameter real gmx21_m3 = 0.0;
     parameter real gmx12_m3 = 0.0;
+    parameter real gmx31_m3 = 0.0;
+    parameter real gmx22_m3 = 0.0;
+    parameter real gmx13_m3 = 0.0;
+    parameter real gmx41_m3 = 0.0;
+    parameter real gmx32_m3 = 0.0;
+    parameter real gmx23_m3 = 0.0;
+    parameter real gmx14_m3 = 0.0;
     parameter real gds_m3   = 0.0;
+    parameter real gds2_m3  = 0.0;
+    parameter real gds3_m3  = 0.0;
+    parameter real gmd_m3   = 0.0;
+    parameter real gmd21_m3 = 0.0;
+    parameter real gmd12_m3 = 0.0;
 
     // capacitance matrix of each half against b: c1_xy is the charge at
     // terminal x per volt at terminal y, so the couplings are negative
@@ -76,16 +108,31 @@ module gb_gm(d, g, s1, s3, b);
         u3 = V(b, s3) + vs3_0;
         y3 = V(d, s3) - (vd0 - vs3_0);
 
-        // i = I0 + gm v + gm' v^2/2 + gm'' v^3/6, with the body terms in u
+        // Taylor series to the fifth order in v and u and to the third in
+        // v and y, each term the derivative over i! j!
         i1 = i0_m1 + gm_m1 * v1 + gm2_m1 * v1 * v1 / 2 + gm3_m1 * v1 * v1 * v1 / 6
+           + gm4_m1 * v1 * v1 * v1 * v1 / 24 + gm5_m1 * v1 * v1 * v1 * v1 * v1 / 120
            + gmb_m1 * u1 + gmb2_m1 * u1 * u1 / 2 + gmb3_m1 * u1 * u1 * u1 / 6
+           + gmb4_m1 * u1 * u1 * u1 * u1 / 24 + gmb5_m1 * u1 * u1 * u1 * u1 * u1 / 120
            + gmx_m1 * v1 * u1 + gmx21_m1 * v1 * v1 * u1 / 2 + gmx12_m1 * v1 * u1 * u1 / 2
-           + gds_m1 * y1;
+           + gmx31_m1 * v1 * v1 * v1 * u1 / 6 + gmx22_m1 * v1 * v1 * u1 * u1 / 4
+           + gmx13_m1 * v1 * u1 * u1 * u1 / 6
+           + gmx41_m1 * v1 * v1 * v1 * v1 * u1 / 24 + gmx32_m1 * v1 * v1 * v1 * u1 * u1 / 12
+           + gmx23_m1 * v1 * v1 * u1 * u1 * u1 / 12 + gmx14_m1 * v1 * u1 * u1 * u1 * u1 / 24
+           + gds_m1 * y1 + gds2_m1 * y1 * y1 / 2 + gds3_m1 * y1 * y1 * y1 / 6
+           + gmd_m1 * v1 * y1 + gmd21_m1 * v1 * v1 * y1 / 2 + gmd12_m1 * v1 * y1 * y1 / 2;
 
         i3 = i0_m3 + gm_m3 * v3 + gm2_m3 * v3 * v3 / 2 + gm3_m3 * v3 * v3 * v3 / 6
+           + gm4_m3 * v3 * v3 * v3 * v3 / 24 + gm5_m3 * v3 * v3 * v3 * v3 * v3 / 120
            + gmb_m3 * u3 + gmb2_m3 * u3 * u3 / 2 + gmb3_m3 * u3 * u3 * u3 / 6
+           + gmb4_m3 * u3 * u3 * u3 * u3 / 24 + gmb5_m3 * u3 * u3 * u3 * u3 * u3 / 120
            + gmx_m3 * v3 * u3 + gmx21_m3 * v3 * v3 * u3 / 2 + gmx12_m3 * v3 * u3 * u3 / 2
-           + gds_m3 * y3;
+           + gmx31_m3 * v3 * v3 * v3 * u3 / 6 + gmx22_m3 * v3 * v3 * u3 * u3 / 4
+           + gmx13_m3 * v3 * u3 * u3 * u3 / 6
+           + gmx41_m3 * v3 * v3 * v3 * v3 * u3 / 24 + gmx32_m3 * v3 * v3 * v3 * u3 * u3 / 12
+           + gmx23_m3 * v3 * v3 * u3 * u3 * u3 / 12 + gmx14_m3 * v3 * u3 * u3 * u3 * u3 / 24
+           + gds_m3 * y3 + gds2_m3 * y3 * y3 / 2 + gds3_m3 * y3 * y3 * y3 / 6
+           + gmd_m3 * v3 * y3 + gmd21_m3 * v3 * v3 * y3 / 2 + gmd12_m3 * v3 * y3 * y3 / 2;
 
         I(d, s1) <+ i1;
         I(d, s3) <+ i3;

@@ -10,7 +10,8 @@ gamma-boost input pair characterisation
 
 * Each half has its own gate, source and drain source, so its currents and
 * admittances are read apart. The deviation sources step g, both sources
-* together, and d about the operating point. d is held in the DC sweep.
+* together, and d about the operating point. The first DC sweep holds d and
+* the second the sources.
 vgstep gx 0    dc 0 ac 0
 vsstep sx 0    dc 0 ac 0
 vdstep dx 0    dc 0 ac 0
@@ -40,6 +41,12 @@ dc vgstep -0.12 0.12 0.02 vsstep -0.12 0.12 0.02
 let id1 = -i(vd1)
 let id3 = -i(vd3)
 wrdata pair_dc.txt v(g1) v(s1) v(s3) id1 id3
+
+* g and d stepped, the sources held
+dc vgstep -0.12 0.12 0.02 vdstep -0.12 0.12 0.02
+let id1 = -i(vd1)
+let id3 = -i(vd3)
+wrdata pair_dc_d.txt v(g1) v(d1) v(d3) id1 id3
 
 * admittances at 2.45 GHz, one terminal driven at a time. The real parts
 * of the drain rows are the small-signal conductances at the point.
