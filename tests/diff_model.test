@@ -458,6 +458,96 @@ test options-1.5 {sourced, the bench keeps its default and prints nothing} -body
 # Summary
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Pair terms
+# ----------------------------------------------------------------------------
+
+# Quintic current of one half about vg0 = 0.85 V and vs0 = 0.01 V, given as
+# derivatives by their orders in v and u (or v and y for the drain grid).
+set quintic [dict create \
+    {0 0} 2.4e-3 {1 0} 24e-3  {0 1} 5.3e-3 \
+    {2 0} 0.13   {1 1} 0.028  {0 2} 0.015 \
+    {3 0} -0.49  {2 1} 0.089  {1 2} -0.12  {0 3} 0.084 \
+    {4 0} -5.2   {3 1} 1.1    {2 2} -0.7   {1 3} 0.4   {0 4} 0.3 \
+    {5 0} 170.0  {4 1} -12.0  {3 2} 6.0    {2 3} -3.0  {1 4} 2.0  {0 5} -1.5]
+
+proc quinticCurrent {v u} {
+    set current 0.0
+    dict for {order value} $::quintic {
+        lassign $order i j
+        set current [expr {$current + $value * $v ** $i * $u ** $j
+            / ([::meas::Factorial $i] * [::meas::Factorial $j])}]
+    }
+    return $current
+}
+
+# Rows as pair.sp writes them, g and one other terminal stepped by 20 mV
+proc gridRows {vg0 other0 sourceGrid} {
+    set rows {}
+    for {set outer -6} {$outer <= 6} {incr outer} {
+        for {set inner -6} {$inner <= 6} {incr inner} {
+            set step [expr {0.02 * $inner}]
+            set shift [expr {0.02 * $outer}]
+            if {$sourceGrid} {
+                set current [quinticCurrent [expr {$step - $shift}] [expr {-$shift}]]
+            } else {
+                set current [quinticCurrent $step $shift]
+            }
+            lappend rows [list $step [expr {$vg0 + $step}] [expr {$other0 + $shift}] \
+                [expr {$other0 + $shift}] $current $current]
+        }
+    }
+    return $rows
+}
+
+test terms-1.1 {source grid: every order to the fifth under its name} -body {
+    set terms [fit_half [gridRows 0.85 0.01 1] 2 4 0.85 0.01 2.4e-3 24e-3 3.9e-3 1.4e-3]
+    lmap name {gm2 gm3 gm4 gm5 gmb2 gmb5 gmx gmx21 gmx12 gmx31 gmx22 gmx13 gmx41 gmx32 gmx23 gmx14} {
+        dict get $terms $name
+    }
+} -match close -result {tolerance 1e-6 0.13 -0.49 -5.2 170.0 0.015 -1.5 0.028 0.089 -0.12
+    1.1 -0.7 0.4 -12.0 6.0 -3.0 2.0}
+
+test terms-1.2 {source grid: the body slope is split into gmb and gds as given} -body {
+    set terms [fit_half [gridRows 0.85 0.01 1] 2 4 0.85 0.01 2.4e-3 24e-3 3.9e-3 1.4e-3]
+    lmap name {i0 gm gmb gds} {dict get $terms $name}
+} -match relative -result {2.4e-3 24e-3 3.9e-3 1.4e-3}
+
+test terms-1.3 {source grid fitted at degree 7 gives the same orders} -body {
+    set terms [fit_half [gridRows 0.85 0.01 1] 2 4 0.85 0.01 2.4e-3 24e-3 3.9e-3 1.4e-3 7]
+    lmap name {gm3 gm5 gmx21 gmx14} {dict get $terms $name}
+} -match close -result {tolerance 1e-5 -0.49 170.0 0.089 2.0}
+
+test terms-2.1 {drain grid: the v-y terms to the third order} -body {
+    set terms [fit_drain [gridRows 0.85 0.7 0] 2 4 0.85 0.7 2.4e-3 24e-3 5.3e-3]
+    lmap name {gmd gmd21 gmd12 gds2 gds3} {dict get $terms $name}
+} -match close -result {tolerance 1e-6 0.028 0.089 -0.12 0.015 0.084}
+
+test terms-2.2 {every drain term takes its share out of a body term} -body {
+    lsort [dict values $drainShares]
+} -result {gmb2 gmb3 gmx gmx12 gmx21}
+
+# Runs the single-ended bench as a script, as runBench runs this one
+proc runModelBench {args} {
+    set status 0
+    if {[catch {
+        exec [info nameofexecutable] [file join $::benchDir model.tcl] {*}$args
+    } message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error $message
+        }
+        set status [lindex $code 2]
+    }
+    list $status [string match "usage: model.tcl*" $message]
+}
+
+test options-1.1 {a fit degree the model cannot take fails with the usage} -body {
+    list [runModelBench --degree 4] [runModelBench --order 6] [runModelBench --drain maybe] \
+        [runModelBench --datasheet 1]
+} -result {{2 1} {2 1} {2 1} {2 1}}
+
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
