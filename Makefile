@@ -23,6 +23,8 @@ test:
 	tclsh tests/model.test
 	tclsh tests/diff.test
 	tclsh tests/diff_model.test
+	tclsh tests/fom.test
+	tclsh tests/diff_plots.test
 
 # ------------------------------------------------------------ model ---------
 # The model bench compiles the Verilog-A into each run folder itself. This
