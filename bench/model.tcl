@@ -15,31 +15,36 @@ foreach library {raw post rf tone iip3 fit netlist} {
 # so --order 3 gives back the cubic pair. --drain no leaves out the terms
 # fitted from the grid in g and d. --levels and --hl-levels add
 # two-tone runs at more input powers per tone, HG for the datasheet's curve.
-# --datasheet yes adds each mode's input P1dB and the LP two-tone.
+# --datasheet yes adds the input P1dB of each mode in --p1db-modes and the LP
+# two-tone.
 # Another bench (bench/diff_model.tcl) sources this file for its procedures,
 # so the options are read and the bench runs only when it is the script.
 set options [dict create terms full degree 5 order 5 drain yes levels {} hl-levels {} \
-    twotone yes datasheet no]
+    twotone yes datasheet no p1db-modes {hg hl lp}]
 set standalone [expr {[file normalize [info script]] eq [file normalize $argv0]}]
 if {$standalone} {
     set usage "usage: model.tcl ?--terms full|plain? ?--degree 5..7? ?--order 3..5? ?--drain yes|no?\
-        ?--levels LIST? ?--hl-levels LIST? ?--twotone yes|no? ?--datasheet yes|no?"
+        ?--levels LIST? ?--hl-levels LIST? ?--twotone yes|no? ?--datasheet yes|no?\
+        ?--p1db-modes LIST?"
     foreach {key value} $argv {
         switch -- $key {
-            --terms     { dict set options terms $value }
-            --degree    { dict set options degree $value }
-            --order     { dict set options order $value }
-            --drain     { dict set options drain $value }
-            --levels    { dict set options levels $value }
-            --hl-levels { dict set options hl-levels $value }
-            --twotone   { dict set options twotone $value }
-            --datasheet { dict set options datasheet $value }
-            default     { puts stderr $usage; exit 2 }
+            --terms      { dict set options terms $value }
+            --degree     { dict set options degree $value }
+            --order      { dict set options order $value }
+            --drain      { dict set options drain $value }
+            --levels     { dict set options levels $value }
+            --hl-levels  { dict set options hl-levels $value }
+            --twotone    { dict set options twotone $value }
+            --datasheet  { dict set options datasheet $value }
+            --p1db-modes { dict set options p1db-modes $value }
+            default      { puts stderr $usage; exit 2 }
         }
     }
     if {[dict get $options terms] ni {full plain} || [dict get $options twotone] ni {yes no}
             || [dict get $options datasheet] ni {yes no} || [dict get $options drain] ni {yes no}
-            || [dict get $options degree] ni {5 6 7} || [dict get $options order] ni {3 4 5}} {
+            || [dict get $options degree] ni {5 6 7} || [dict get $options order] ni {3 4 5}
+            || ![llength [dict get $options p1db-modes]]
+            || [llength [lsearch -all -inline -not -regexp [dict get $options p1db-modes] {^(hg|hl|lp)$}]]} {
         puts stderr $usage
         exit 2
     }
@@ -746,15 +751,19 @@ if {!$standalone} {
     }
 
     # ------------------------------------------------------------ datasheet -
-    # Input P1dB of each mode against its tone gain at the small level, and
-    # the LP two-tone beside those of HG and HL.
+    # Input P1dB against the tone gain at the small level, and the LP
+    # two-tone beside those of HG and HL. The search stops at 0 dBm, because
+    # the polynomial runs far outside its grid there (HL failed to converge
+    # at +2 dBm).
     if {[dict get $options datasheet] eq "yes"} {
         set lpRecord [lindex [run_two_tones [list [list $core lp $baseLevel twotone_lp]]] 0 0]
         lappend figures iip3_lp_dbm [dict get $lpRecord iip3_dbm]
-        set small [run_tones $core [lmap mode $modes {list $mode $smallLevel}]]
-        foreach mode $modes gain $small {
+        set p1dbModes [dict get $options p1db-modes]
+        set small [run_tones $core [lmap mode $p1dbModes {list $mode $smallLevel}]]
+        foreach mode $p1dbModes gain $small {
             lappend figures tone_gain_${mode}_db $gain \
-                p1db_${mode}_dbm [::meas::compression_point [list mode_tones $core $mode] $gain]
+                p1db_${mode}_dbm [::meas::compression_point [list mode_tones $core $mode] \
+                    $gain -24.0 2.0 0.0]
         }
     }
 
