@@ -245,9 +245,10 @@ Input P1dB (dBm)                         -6.68           -8.95
 =======================================  ==============  ===============
 
 The transistors' gain falls gradually from -16 dBm on, and their P1dB lies
-2.3 dB below the model's. At these levels the gate swings several times
-the 120 mV span of the grids, so the polynomial is extrapolated, and the
-bias shift under a large tone is only as good as that extrapolation. A
+2.3 dB below the model's. These levels lie more than 20 dB above the
+-30 dBm tones that the grids serve, so the polynomial is extrapolated
+there, and the bias shift under a large tone is only as good as that
+extrapolation. A
 datasheet P1dB needs the transistor search, about 150 s a level here,
 or a model fitted over the swing of a compressed tone.
 
