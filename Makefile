@@ -213,37 +213,44 @@ datasheet: layout layout-png layout-diff-png
 	rm -f $(PLOT_CURVES:%=$(PLOTS_RUN)/%.dat) $(PLOT_CURVES:%=$(DIFF_PLOTS_RUN)/diff_%.dat) $(PLOTS_DATA)/*.dat
 	tclsh tests/fom.test
 
+	@# Every bench runs as its own signoff sim, side by side, with one ngspice
+	@# thread a run, and the logs are checked once all have ended.
+	@started=$$(date +%s); status=0; \
+	signoff sim $(PLOTS_CONFIG) plots --corner tt --samples 0 > $(PLOTS_DATA)/sim.log 2>&1 & p1=$$!; \
+	signoff sim $(PLOTS_CONFIG) model --corner tt --samples 0 > $(PLOTS_DATA)/model.log 2>&1 & p2=$$!; \
+	signoff sim $(DIFF_PLOTS_CONFIG) diff_plots --corner tt --samples 0 > $(PLOTS_DATA)/diff_sim.log 2>&1 & p3=$$!; \
+	signoff sim $(DIFF_PLOTS_CONFIG) model --corner tt --samples 0 > $(PLOTS_DATA)/diff_model.log 2>&1 & p4=$$!; \
+	signoff sim $(DIFF_CONFIG) diff_ac --corner tt --samples $(BALANCE_SAMPLES) -j 2 > $(PLOTS_DATA)/balance.log 2>&1 & p5=$$!; \
+	signoff sim signoff/gamma_boost.toml tran --corner tt --samples 0 > $(PLOTS_DATA)/tran.log 2>&1 & p6=$$!; \
+	signoff sim $(DIFF_CONFIG) diff_tran --corner tt --samples 0 > $(PLOTS_DATA)/diff_tran.log 2>&1 & p7=$$!; \
+	for pid in $$p1 $$p2 $$p3 $$p4 $$p5 $$p6 $$p7; do wait $$pid || status=1; done; \
+	echo "datasheet benches: $$(( $$(date +%s) - started )) s wall time"; \
+	if [ $$status -ne 0 ]; then \
+	    for log in sim model diff_sim diff_model balance tran diff_tran; do \
+	        echo "-- $$log"; tail -n 20 $(PLOTS_DATA)/$$log.log; \
+	    done; exit 1; \
+	fi
+
 	@# single-ended curves and two-tone
-	@started=$$(date +%s.%N); \
-	signoff sim $(PLOTS_CONFIG) plots --corner tt --samples 0 \
-	    > $(PLOTS_DATA)/sim.log 2>&1 || { cat $(PLOTS_DATA)/sim.log; exit 1; }; \
-	echo "plots bench: $$(awk "BEGIN { printf \"%.1f\", $$(date +%s.%N) - $$started }") s wall time"; \
 	cat $(PLOTS_RUN)/post.log
 	@for curve in $(PLOT_CURVES); do \
 	    test -s $(PLOTS_RUN)/$$curve.dat || { echo "no $(PLOTS_RUN)/$$curve.dat"; exit 1; }; \
 	    cp $(PLOTS_RUN)/$$curve.dat $(PLOTS_DATA)/; \
 	done
-	signoff sim $(PLOTS_CONFIG) model --corner tt --samples 0 \
-	    > $(PLOTS_DATA)/model.log 2>&1 || { cat $(PLOTS_DATA)/model.log; exit 1; }
 	test -s $(PLOTS_MODEL)/twotone_hg.dat || { echo "no $(PLOTS_MODEL)/twotone_hg.dat"; exit 1; }
 	cp $(PLOTS_MODEL)/twotone_hg.dat $(PLOTS_DATA)/
+	grep -E '^(iip3|p1db|tone_gain)_' $(PLOTS_MODEL)/command.log
 
 	@# differential curves and two-tone of half p
-	signoff sim $(DIFF_PLOTS_CONFIG) diff_plots --corner tt --samples 0 \
-	    > $(PLOTS_DATA)/diff_sim.log 2>&1 || { cat $(PLOTS_DATA)/diff_sim.log; exit 1; }
 	cat $(DIFF_PLOTS_RUN)/post.log
 	@for curve in $(PLOT_CURVES); do \
 	    test -s $(DIFF_PLOTS_RUN)/diff_$$curve.dat || { echo "no $(DIFF_PLOTS_RUN)/diff_$$curve.dat"; exit 1; }; \
 	    cp $(DIFF_PLOTS_RUN)/diff_$$curve.dat $(PLOTS_DATA)/; \
 	done
-	signoff sim $(DIFF_PLOTS_CONFIG) model --corner tt --samples 0 \
-	    > $(PLOTS_DATA)/diff_model.log 2>&1 || { cat $(PLOTS_DATA)/diff_model.log; exit 1; }
 	test -s $(DIFF_PLOTS_MODEL)/diff_twotone_hg.dat || { echo "no $(DIFF_PLOTS_MODEL)/diff_twotone_hg.dat"; exit 1; }
 	cp $(DIFF_PLOTS_MODEL)/diff_twotone_hg.dat $(PLOTS_DATA)/
 
 	@# differential balance over the mismatch samples
-	signoff sim $(DIFF_CONFIG) diff_ac --corner tt --samples $(BALANCE_SAMPLES) \
-	    > $(PLOTS_DATA)/balance.log 2>&1 || { cat $(PLOTS_DATA)/balance.log; exit 1; }
 	@{ echo "# sample, amplitude imbalance (dB), phase imbalance (deg)"; \
 	  echo "# written by make datasheet from $(BALANCE_RUN)/tt_sample_*/post.log"; \
 	  for sample in $$(seq 1 $(BALANCE_SAMPLES)); do \
@@ -255,10 +262,6 @@ datasheet: layout layout-png layout-diff-png
 	  done; } > $(PLOTS_DATA)/diff_balance.dat
 
 	@# figure of merit from the runs above and the transient power at tt
-	signoff sim signoff/gamma_boost.toml tran --corner tt --samples 0 \
-	    > $(PLOTS_DATA)/tran.log 2>&1 || { cat $(PLOTS_DATA)/tran.log; exit 1; }
-	signoff sim $(DIFF_CONFIG) diff_tran --corner tt --samples 0 \
-	    > $(PLOTS_DATA)/diff_tran.log 2>&1 || { cat $(PLOTS_DATA)/diff_tran.log; exit 1; }
 	{ tclsh meas/fom.tcl single gain=$(PLOTS_RUN)/post.log:gain_hg_db \
 	      s21=$(PLOTS_RUN)/post.log:s21_hg_db iip3=$(PLOTS_MODEL)/command.log:iip3_hg_dbm \
 	      nf=$(PLOTS_RUN)/post.log:nf_hg_db pdc=$(TRAN_RUN)/post.log:power_hg_mw && \

@@ -67,23 +67,6 @@ proc elapsed {folder} {
     return $seconds
 }
 
-# IIP3 of the model's high-gain curve by level, rounded to a whole dBm:
-# rows of input power per tone, tone and product level in dB
-proc model_curve {path} {
-    set curve [dict create]
-    foreach line [split [read_text $path] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]]} {
-            error "$path: unreadable row \"$line\""
-        }
-        lassign $line pin tone product
-        dict set curve [expr {round($pin)}] [expr {$pin + ($tone - $product) / 2.0}]
-    }
-    return $curve
-}
-
 # The run folder of one case, named by signoff from the corner and the
 # parameters that the run sets. Exactly one must match.
 proc case_folder {corner modeHg level} {
@@ -150,16 +133,16 @@ if {[catch {
                 $corner $mode $error]
         }
 
-        # the model's high-gain curve holds the raised level
-        set curve [model_curve [file join $model twotone_hg.dat]]
+        # the model prints the raised level under a name such as iip3_hg_m25_dbm
         set level [lindex $levels end]
-        if {![dict exists $curve $level]} {
-            error "[file join $model twotone_hg.dat] holds no level $level"
+        foreach mode {hg hl} {
+            set name iip3_${mode}_[string map {- m} $level]_dbm
+            set value [figure $values $log $name]
+            lappend lines [format "model %s %s %s: iip3_dbm=%.4g" $corner $mode $level $value]
+            lappend lines [format "agreement %s %s %s: model less transistor %.3f dB" \
+                $corner $mode $level [expr {$value - [dict get $case($corner,$mode,$level) iip3_dbm]}]]
         }
-        set error [expr {[dict get $curve $level] - [dict get $case($corner,hg,$level) iip3_dbm]}]
-        lappend lines [format "model %s hg %s: iip3_dbm=%.4g" $corner $level [dict get $curve $level]]
-        lappend lines [format "agreement %s hg %s: model less transistor %.3f dB" \
-            $corner $level $error]
+
         set path [file join $model timing.txt]
         set timing [dict create]
         foreach {name value} [read_text $path] {

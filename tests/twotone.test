@@ -473,10 +473,9 @@ foreach corner {tt ff_cold} {
     file mkdir $folder
     writeBytes [file join $folder command.log] [join [list "iip3_hg_dbm = 2.5" \
         "iip3_hl_dbm = 7.0" "iip3_step_db = 4.5" "gain_err_hg_db = 0.01" \
-        "gain_err_hl_db = 0.1" "gain_err_lp_db = 0.2"] \n]
+        "gain_err_hl_db = 0.1" "gain_err_lp_db = 0.2" "iip3_hg_m25_dbm = 3.5" \
+        "iip3_hl_m25_dbm = 6.5"] \n]
     writeBytes [file join $folder timing.txt] "twotone_hg_s 60.0\ntwotone_hl_s 40.0"
-    writeBytes [file join $folder twotone_hg.dat] \
-        "# iip3_dbm 2.5\n-30.000 -20.0 -85.0\n-25.000 -15.0 -72.0\n"
 }
 
 proc runRecord {args} {
@@ -496,13 +495,13 @@ test record-1.1 {record gives slopes, agreement and speed ratio} -body {
         [regexp {model ff_cold hg -25: iip3_dbm=3.5\n} $out]
 } -result {0 {} 1 1 1 1 1}
 
-test record-1.5 {a model curve without the raised level fails} -body {
-    set path [file join $recordFolder model tt twotone_hg.dat]
+test record-1.5 {a model run without the raised level fails} -body {
+    set path [file join $recordFolder model tt command.log]
     set saved [readBytes $path]
-    writeBytes $path "# iip3_dbm 2.5\n-30.000 -20.0 -85.0\n"
+    writeBytes $path [regsub -line {^iip3_hl_m25_dbm = .*$} $saved {}]
     lassign [runRecord tt] status out err
     writeBytes $path $saved
-    list [expr {$status != 0}] $out [string match {iip3_record: *holds no level -25*} $err]
+    list [expr {$status != 0}] $out [string match {iip3_record: *prints no iip3_hl_m25_dbm*} $err]
 } -result {1 {} 1}
 
 test record-1.2 {a corner without runs fails} -body {
