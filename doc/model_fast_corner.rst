@@ -83,10 +83,11 @@ to the nine digits that the cards carry.
 The transistor figures are those of the transistor two-tone record (the
 ``twotone`` bench of ``sweeps/iip3_transistor.toml`` on the extracted core,
 tones at 2.449 and 2.451 GHz) run at tt and ff_cold, one case per run. That
-run started on Thu Dec 24 20:05:57 UTC 2026 on commit 4220f55, with local
-changes in ``bench/twotone.sp``, ``meas/post_twotone.tcl``,
-``sweeps/iip3_transistor.toml`` and ``meas/iip3_record.tcl`` that are not on
-this branch.
+run (``make iip3-transistor``) started on Thu Dec 24 20:05:57 UTC 2026 on
+commit 4220f55, with the one-case deck, its post script, the record script
+and the two-corner configuration as local changes, committed after as
+d9927b6 with no change to the circuit. The transistor two-tone record holds
+the run.
 
 The table gives the transistor IIP3 (extracted, dBm).
 
@@ -230,7 +231,8 @@ search open to +10 dBm) found the HL gain still within 1 dB at -2 dBm, and
 the model failed to converge at +2 dBm, where the polynomial is far outside
 its grid. That run failed as a whole, so its HG figure was not printed.
 
-The model's P1dB must not be used as a datasheet figure. A check ran the
+The model's P1dB reads high, so the datasheet gives it only beside this
+check. A check ran the
 same single-tone deck on the extracted transistors in HG at tt, outside any
 bench, with the same search from -16 dBm (scratch script, the deck and
 ``::meas::compression_point`` of commit 50a8107). The table gives it
