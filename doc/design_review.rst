@@ -643,3 +643,85 @@ rows), all on the extracted cells.
      - a failing test would not fail CI
      - The suite exits non-zero when a test fails, as the others do.
      - ``make test``
+
+10. Library procedures, the model at the fast corner and the datasheet
+======================================================================
+
+R10 and R11 come from the review of the drawn core (section 8 holds the
+others of that review). The rest were met while the model gained its terms
+and the datasheet was written for both cells. Transistor figures are from
+``make iip3-transistor`` on the extracted core (started on commit 4220f55,
+its sources committed as d9927b6), model figures from the model half of the
+same target on commit 8018c5b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - ``meas/fit.tcl`` solved the model's least squares by a hand-written
+       elimination (which once let a near-singular fit through, row 24),
+       and ``meas/rf.tcl`` held its own complex arithmetic, where tcllib
+       has both.
+     - the project kept code that a kept library does
+     - ``math::linearalgebra::leastSquaresSVD`` with a floor of 1e-10 on
+       the singular values' ratio, and ``math::complexnumbers``. The model
+       bench at tt printed the same figures and cards to nine digits
+       before and after (commits 4220f55 and 95d268c).
+     - ``tests/model.test``, ``tests/meas.test``; ``model`` at tt before
+       and after (note on the pair model at the fast corner)
+   * - R11
+     - The cubic pair read HG IIP3 0.58 dB above the transistors at
+       ff_cold (-2.80 against -3.38 dBm) and the transistor two-tone ran
+       its four cases in one ngspice, past its time limit on a shared
+       machine.
+     - costs trust in the model's worst corner
+     - The two-tone runs one case a run, eight side by side at tt and
+       ff_cold. The pair holds every order to the fifth in vgs and vbs and
+       gm's dependence on vds from a second grid (d stepped), which the
+       held drain of the first grid could not show. The model reads 0.09
+       to 0.39 dB below the transistors in both modes, at both corners and
+       both levels. Fourth and fifth orders alone moved HG at ff_cold to
+       +0.74 dB, and a fit of degree 7 to +0.62 dB.
+     - ``make iip3-transistor`` at tt and ff_cold (transistor two-tone
+       record); ``model`` at every corner in CI
+   * - D1
+     - The model's input P1dB lies 2.3 dB above the transistors' in HG at
+       tt (-6.68 against -8.95 dBm), because the tone runs more than
+       20 dB above the levels that the grids serve, and in HL the model
+       found none up to 0 dBm.
+     - a datasheet figure that reads high
+     - The datasheet prints the model's P1dB only beside the transistor
+       check and says that it reads high. A transistor P1dB bench is not
+       built.
+     - open; the check was a scratch run outside any bench (note on the
+       pair model at the fast corner, section 5)
+   * - D2
+     - The transistor HL case at ff_cold and -25 dBm per tone has its
+       empty bins 46.8 dB below the product, against 64 to 93 dB in the
+       other seven cases.
+     - up to 0.04 dB on that intercept
+     - not traced; the record gives the floor beside the figure
+     - transistor two-tone record
+   * - D3
+     - The differential half's third-order product rises 2.2 to 2.8 dB per
+       dB between -40 and -20 dBm per tone on the model, against 3.1 to
+       3.6 for the single-ended core.
+     - the differential two-tone curve is not a clean slope-3 line
+     - not traced
+     - ``make datasheet`` (differential two-tone plot)
+   * - D4
+     - The symbols include their cell's netlist, and xschem then orders
+       the pins by the ``.subckt`` line, which would hide a symbol whose
+       own pin numbers are wrong.
+     - a symbol could pass the netlisted bench with a wrong pin order
+     - ``xschem/run_tb.sh`` compares each symbol's pin numbers with its
+       cell's ``.subckt`` line before it netlists, and the netlisted bench
+       must agree with the ``ac`` bench on the schematic within 0.01 dB
+       (a pin on the wrong net moves the gain by whole dB)
+     - ``make xschem-bench`` in CI

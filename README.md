@@ -127,8 +127,8 @@ specification come first, then the project's own rows of the modes.
 | HG power from the supply (mW) | at most 12 at tt | 9.14 | 8.27 | 9.99 | extracted, `tran` |
 | Core current over reference | | 20.15 | 20.28 | 20.01 | extracted, `tran` |
 | HL settling after the mode edge (ns) | at most 300 | 140 | 160 | 120 | extracted, `tran` |
-| HG IIP3 (dBm) | at least -12 | -1.00 | -0.55 | -2.80 | model, `model` |
-| HL less HG IIP3 (dB, stretch) | at least 3 | 4.02 | 4.11 | 3.94 | model, `model` |
+| HG IIP3 (dBm) | at least -12 | -1.15 | -0.93 | -3.55 | model, `model`, 8018c5b (ss_hot 50a8107) |
+| HL less HG IIP3 (dB, stretch) | at least 3 | 4.02 | 4.17 | 4.23 | model, `model`, 8018c5b (ss_hot 50a8107) |
 | HG, HL, LP gain, model less transistors (dB) | at most 1 | 0.000, 0.000, 0.001 | 0.008, 0.001, 0.006 | 0.002, 0.001, 0.002 | model and extracted, `model` |
 | Power-down vdd current, largest of its cases (nA) | at most 1000 | 0.14 | 0.78 | 0.10 | extracted, `off`, ca340ca |
 | Power-down reference-pin current, reference left on (nA) | at most 1000 | 0.22 | 0.60 | 0.09 | extracted, `off`, ca340ca |
@@ -156,13 +156,15 @@ the ratio meet their targets. The core's own row (`core`, drawn core
 alone) reads 5.49, 5.48 and 5.54 mA at the three corners (`signoff run
 signoff/gamma_boost_core.toml` on commit 5e60fa6).
 
-The transistor two-tone (`make iip3-transistor`) was not rerun on this
-core: one run on commit b205dcd timed out at its 60 minutes while the
-crossing runs shared the machine, and a second was stopped to leave the
-machine to CI. Its record in `runs/` still holds the run on the earlier
-core (HL IIP3 4.24 dB above HG at tt), so the transistor check of the HL
-IIP3 step after the step repair is open. The model's step reads 3.94 to
-4.11 dB at the corners. The power-down and low-power designs are recorded
+The transistor two-tone (`make iip3-transistor`, each case its own run,
+recorded in `runs/`) read HG IIP3 -0.84 dBm at tt and -3.38 dBm at ff_cold
+at -30 dBm per tone, and an HL step of 4.10 and 4.27 dB. The model rows now
+come from a pair model with terms to the fifth order and the drain terms of
+a second grid (review R11), which reads 0.09 to 0.39 dB below the
+transistors in both modes, both corners and both levels. The cubic pair
+before it read 0.58 dB high in HG at ff_cold. The note on the pair model at
+the fast corner gives the attempts.
+The power-down and low-power designs are recorded
 in the notes on power-down and the low-power trim. Every figure that is not met or not built yet stands in
 `signoff/pending`.
 
@@ -332,6 +334,15 @@ planted layout slip (s1n strapped to s1p). Its last line read SIGNOFF PASS.
 
 ## 5. Use
 
+The datasheet of both cells is `doc/datasheet.rst`, with pins and their
+levels per mode, every row with its view and run, the printed isolation,
+P1dB, intercepts and figure of merit, and the plots. A receiver drawn in
+xschem places the cells by the symbols `xschem/gamma_boost_core.sym` and
+`xschem/gamma_boost_diff_core.sym`, whose pin order is that of the
+hand-written cells. The symbol includes its cell's netlist from `ip/`, so
+the blocks that the cell instantiates must be included beside it, as
+`xschem/gamma_boost_tb.sch` does.
+
 Two commands cover the daily work. The first runs the `ac` and `tran`
 benches at typical and prints their figures, the second runs the tests of the
 measurement code, which CI calls.
@@ -348,18 +359,24 @@ layout-png` and `make layout-diff-png` redraw their pictures.
 `make crossings` runs `signoff run --only spec` on the crossing
 configuration, every bench at the three corners and the four crossings,
 and keeps signoff's own table in the crossing record of `runs/`.
-`make iip3-transistor` runs the transistor two-tone in both modes at tt
-(about 40 minutes on the extracted core) and records it in `runs/`. Neither
-is part of CI. `make iip3-transistor` also runs the
-model bench at tt and records both run times. `make model-terms` runs the
+`make iip3-transistor` runs the transistor two-tone in both modes at two
+levels at tt and ff_cold, each of the eight cases its own run side by side
+(about 25 minutes on a shared machine), then the model bench at both
+corners, and prints the agreement and the speed ratio that its record in
+`runs/` keeps. Neither is part of CI. `make model-terms` runs the
 model at ss_hot with and without the body terms and the output
-conductances of both halves (recorded in `runs/`). `make datasheet` runs the plot bench and
-the model's two-tone at five levels at tt, and redraws the pictures of
-`doc/datasheet.rst` in `doc/plot/`, also outside CI. `make model` compiles
+conductances of both halves (recorded in `runs/`). `make datasheet` runs
+the plot benches of both cells, the models' two-tones, P1dB and LP
+intercept, the differential balance over 20 mismatch samples and the
+transients for the figure of merit at tt, side by side, and redraws the
+pictures of `doc/datasheet.rst` in `doc/plot/`, also outside CI.
+`make xschem-bench` netlists the xschem testbench with xschem in batch,
+runs it at tt and compares it with the `ac` bench on the schematic, which
+CI does. `make model` compiles
 the Verilog-A model alone. `.ci/run` runs everything that CI runs.
 
 The project needs `signoff` on the PATH, with ngspice 45, OpenVAF, Magic,
-Netgen, KLayout, the SKY130 PDK under `PDK_ROOT`, and tclsh 8.6 with tcltest and
+Netgen, KLayout, xschem, the SKY130 PDK under `PDK_ROOT`, and tclsh 8.6 with tcltest and
 tcllib. `make datasheet` also needs gnuplot with the pngcairo terminal
 (Debian package gnuplot-nox). `signoff run signoff/gamma_boost.toml` runs
 every bench at the three corners and with mismatch on the extracted core,
@@ -378,9 +395,10 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 | `layout/` | the Magic scripts that draw both cells, the drawing procedures they share, and the script that renders their pictures |
 | `model/` | the Verilog-A model of M1 and M3 |
 | `bench/` | ngspice decks `ac`, `noise`, `stab`, `tran`, `off`, `modes`, `core`, `twotone`, `plots`, the testbench network, the benches and own rows shared by the sign-off and crossing configurations, and the `model` bench with its decks; the `diff_*` decks, the differential bench network and the model bench of the halves |
-| `meas/` | Tcl post-processing: raw reader, S11, K and mu, tone amplitude and settling, power-down currents, IIP3, noise shares, worst corner, datasheet curves, wiring capacitance, polynomial fits, netlist split |
+| `meas/` | Tcl post-processing: raw reader, S11, K and mu, tone amplitude and settling, power-down currents, IIP3, P1dB, two-tone record, noise shares, worst corner, datasheet curves, figure of merit, wiring capacitance, polynomial fits, netlist split |
 | `tests/` | tcltest suites, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `sweeps/` | configurations of the runs outside CI (crossings, transistor two-tone, model terms, datasheet plots) |
 | `runs/` | records of the runs outside CI |
-| `doc/` | datasheet and its gnuplot scripts, design review table, notes on design failures, layout picture |
+| `xschem/` | symbols of both cells and of the bench network's parts, the testbench of the single-ended cell and the script that netlists and runs it |
+| `doc/` | datasheet of both cells with its plots and gnuplot scripts, design review table, notes on design failures and on the model, layout pictures |
