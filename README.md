@@ -127,9 +127,9 @@ specification come first, then the project's own rows of the modes.
 | HG power from the supply (mW) | at most 12 at tt | 9.14 | 8.27 | 9.99 | extracted, `tran` |
 | Core current over reference | | 20.15 | 20.28 | 20.01 | extracted, `tran` |
 | HL settling after the mode edge (ns) | at most 300 | 140 | 160 | 120 | extracted, `tran` |
-| HG IIP3 (dBm) | at least -12 | -1.15 | -0.93 | -3.55 | model, `model`, 8018c5b (ss_hot 50a8107) |
-| HL less HG IIP3 (dB, stretch) | at least 3 | 4.02 | 4.17 | 4.23 | model, `model`, 8018c5b (ss_hot 50a8107) |
-| HG, HL, LP gain, model less transistors (dB) | at most 1 | 0.000, 0.000, 0.001 | 0.008, 0.001, 0.006 | 0.002, 0.001, 0.002 | model and extracted, `model` |
+| HG IIP3 (dBm) | at least -12 | -1.15 | -0.93 | -3.55 | model, `model`, CI run of 310f956 |
+| HL less HG IIP3 (dB, stretch) | at least 3 | 4.02 | 4.17 | 4.23 | model, `model`, CI run of 310f956 |
+| HG, HL, LP gain, model less transistors (dB) | at most 1 | 0.000, 0.000, 0.001 | 0.008, 0.001, 0.006 | 0.002, 0.001, 0.002 | model and extracted, `model`, CI run of 310f956 |
 | Power-down vdd current, largest of its cases (nA) | at most 1000 | 0.14 | 0.78 | 0.10 | extracted, `off`, ca340ca |
 | Power-down reference-pin current, reference left on (nA) | at most 1000 | 0.22 | 0.60 | 0.09 | extracted, `off`, ca340ca |
 | Wake-up from the en edge (ns) | at most 1000 | 360 | 460 | 280 | extracted, `modes`, ca340ca |
@@ -260,12 +260,15 @@ line read SIGNOFF PASS, 18 of 18 rows met). The mismatch rows are its 20
 fixed-seed samples at tt. The diff_iip3_hg row is judged on each half's
 model behind 25 ohm into half of the quad, and gives the worse half. The
 half decks of that run loaded each side of the quad with 67 ohm in place of
-its 100 ohm. The rows marked 5281a2f are from `signoff sim
-signoff/gamma_boost_diff.toml model` at each corner on the corrected decks
-of that commit. Against the whole cell on the model at tt, one run of the
-bench with `--whole yes`, the halves read 1.1 dB high in HG IIP3 (2.49
-against 1.40 dBm) and 0.11 dB high in HG gain, which leaves the row 13.4 dB
-of margin on the whole cell (differential model record in `runs/`).
+its 100 ohm. The model rows come from the CI run of commit 310f956
+(`.ci/run` on a clean clone), with the pair model's fifth-order and drain
+terms. With the earlier cubic pair (commit 5281a2f) the halves read HG
+2.49 dBm at tt and HL 12.47 dBm at ff_cold, so the new terms moved HG by
+0.7 dB and the HL figure at ff_cold by 5 dB, which no transistor two-tone
+of this cell checks. Against the whole cell on the cubic model at tt, one
+run of the bench with `--whole yes`, the halves read 1.1 dB high in HG IIP3
+(2.49 against 1.40 dBm) and 0.11 dB high in HG gain (differential model
+record in `runs/`); that comparison was not repeated with the new terms.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -286,9 +289,9 @@ of margin on the whole cell (differential model record in `runs/`).
 | Power-down vdd current, largest of its cases (nA) | at most 1000 | 0.22 | 1.53 | 0.17 | extracted, `diff_off` |
 | Power-down reference-pin current, reference left on (nA, printed) | | 0.30 | 1.54 | 0.15 | extracted, `diff_off` |
 | Wake-up from the en edge (ns) | at most 1000 | 420 | 520 | 340 | extracted, `diff_modes` |
-| HG IIP3 of each half, p and n (dBm) | at least -12 | 2.49, 2.51 | 1.92, 1.94 | 2.53, 2.55 | model, `model`, 5281a2f |
-| HL IIP3 of each half, p and n (dBm, printed) | | 10.40, 10.43 | 8.62, 8.64 | 12.47, 12.49 | model, `model`, 5281a2f |
-| HG gain of each half, model less transistors (dB) | at most 1 | 0.002, 0.002 | 0.004, 0.004 | 0.002, 0.002 | model and extracted, `model`, 5281a2f |
+| HG IIP3 of each half, p and n (dBm) | at least -12 | 3.23, 3.24 | 2.37, 2.39 | 2.62, 2.61 | model, `model`, CI run of 310f956 |
+| HL IIP3 of each half, p and n (dBm, printed) | | 10.76, 10.76 | 8.93, 8.93 | 7.49, 7.47 | model, `model`, CI run of 310f956 |
+| HG gain of each half, model less transistors (dB) | at most 1 | 0.002, 0.002 | 0.004, 0.004 | 0.002, 0.002 | model and extracted, `model`, CI run of 310f956 |
 | LP gain, S11 and noise figure (dB, printed) | | 13.94, -11.99, 4.36 | 13.28, -14.96, 5.65 | 14.37, -8.76, 3.12 | extracted, `diff_ac`, `diff_noise` |
 
 The OFF currents are read at least ten of the bias network's time
