@@ -7,8 +7,16 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
 source [file join $here post.tcl]
 source [file join $here rf.tcl]
+source [file join $here diff.tcl]
 
-set folder [::meas::run_folder post_plots $argv]
+# The differential bench's post script sets prefix to diff_ and sources
+# this one. Its files and curves carry the prefix, and its output is
+# rfoutp less rfoutn.
+if {![info exists prefix]} {
+    set prefix ""
+}
+set script [expr {$prefix eq "" ? "post_plots" : "post_${prefix}plots"}]
+set folder [::meas::run_folder $script $argv]
 
 set centre     2.45e9
 set bandLow    2.4e9
@@ -36,32 +44,39 @@ proc curve {freqs values {f1 0} {f2 Inf}} {
     return $rows
 }
 
+proc outputVector {plot} {
+    if {$::prefix eq ""} {
+        return [::meas::vector $plot v(rfout)]
+    }
+    ::meas::difference [::meas::vector $plot v(rfoutp)] [::meas::vector $plot v(rfoutn)]
+}
+
 proc writeCurve {folder name source unit rows} {
     set channel [open [file join $folder $name.dat] w]
     puts $channel "# $name, frequency (GHz) and $unit"
-    puts $channel "# written by meas/post_plots.tcl from $source"
+    puts $channel "# written by meas/$::script.tcl from $source"
     foreach {f value} $rows {
         puts $channel [format "%.6g %.6g" $f $value]
     }
     close $channel
 }
 
-::meas::report post_plots {
+::meas::report $script {
     set curves {}
 
     # gain and S11
     foreach mode {hg hl} {
-        set plot [readPlot $folder ac_$mode.raw "AC Analysis"]
+        set plot [readPlot $folder ${prefix}ac_$mode.raw "AC Analysis"]
         set freqs [::meas::real_vector $plot frequency]
-        set rfout [::meas::vector $plot v(rfout)]
+        set rfout [outputVector $plot]
         set s11 [lmap vport [::meas::vector $plot v(port)] {
             ::meas::s11_from_port $vport
         }]
 
         set gain [lmap value $rfout { ::meas::db20 $value }]
         set match [lmap value $s11 { ::meas::db20 $value }]
-        lappend curves gain_$mode [list ac_$mode.raw "gain (dB)" [curve $freqs $gain]]
-        lappend curves s11_$mode [list ac_$mode.raw "S11 (dB)" \
+        lappend curves ${prefix}gain_$mode [list ${prefix}ac_$mode.raw "gain (dB)" [curve $freqs $gain]]
+        lappend curves ${prefix}s11_$mode [list ${prefix}ac_$mode.raw "S11 (dB)" \
             [curve $freqs $match $matchLow $matchTop]]
 
         set centreGain($mode) [::meas::db20 [::meas::interp $freqs $rfout $centre]]
@@ -69,33 +84,33 @@ proc writeCurve {folder name source unit rows} {
     }
 
     # noise figure
-    set plot [readPlot $folder noise_hg.raw "Noise Spectral Density Curves"]
+    set plot [readPlot $folder ${prefix}noise_hg.raw "Noise Spectral Density Curves"]
     set freqs [::meas::real_vector $plot frequency]
     set kelvin [::meas::corner_kelvin]
     set figure [lmap total [::meas::real_vector $plot onoise_spectrum] \
             source [::meas::real_vector $plot onoise_rs] {
         ::meas::noise_figure_db $total $source $kelvin
     }]
-    lappend curves nf_hg [list noise_hg.raw "noise figure (dB)" [curve $freqs $figure]]
+    lappend curves ${prefix}nf_hg [list ${prefix}noise_hg.raw "noise figure (dB)" [curve $freqs $figure]]
     set centreNoise [::meas::interp $freqs $figure $centre]
 
     # Rollett K
     foreach mode {hg hl} {
-        set plot [readPlot $folder stab_$mode.raw "SP Analysis"]
+        set plot [readPlot $folder ${prefix}stab_$mode.raw "SP Analysis"]
         set freqs [::meas::real_vector $plot frequency]
         set traces [lmap name {S_1_1 S_1_2 S_2_1 S_2_2} { ::meas::vector $plot $name }]
         set k [lmap f $freqs a [lindex $traces 0] b [lindex $traces 1] \
                 c [lindex $traces 2] d [lindex $traces 3] {
             dict get [::meas::rollett_point $f $a $b $c $d] k
         }]
-        lappend curves k_$mode [list stab_$mode.raw "Rollett K" \
+        lappend curves ${prefix}k_$mode [list ${prefix}stab_$mode.raw "Rollett K" \
             [curve $freqs $k $stableLow $stableTop]]
         set leastK($mode) [dict get [::meas::rollett $freqs {*}$traces \
             $stableLow $stableTop] kmin]
     }
 
     # S21 into 50 ohm at the centre, the gain that the reference paper uses
-    set plot [readPlot $folder stab_centre_hg.raw "SP Analysis"]
+    set plot [readPlot $folder ${prefix}stab_centre_hg.raw "SP Analysis"]
     set s21 [::meas::db20 [::meas::interp [::meas::real_vector $plot frequency] \
         [::meas::vector $plot S_2_1] $centre]]
 
