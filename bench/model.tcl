@@ -557,6 +557,18 @@ proc run_agreement {coresName mode} {
     set cores $updated
 }
 
+# One run of the model's deck under deckKey (twotoneDeck or toneDeck) in
+# one mode at one input level per tone, for run_decks
+proc model_run {job mode level name deckKey} {
+    list [file join [dict get $job folder] $name] [dict get $job $deckKey] \
+        [setup_lines [dict get $job header] \
+            [list [dict get $job modelPath] [dict get $job $mode cardPath]] \
+            [mode_parameters $mode [dict create network [dict get $job network] \
+                tone_dbm $level]] \
+            [dict get $job $mode guess]] \
+        [dict get $job osdi]
+}
+
 # Two-tone runs on the model, each a list of core, mode, input level of a
 # tone and folder name, two at a time with one ngspice each. Returns the
 # record and the wall time of each run, in the order given.
@@ -567,14 +579,7 @@ proc run_two_tones {twoTones} {
         set runs {}
         foreach item $batch {
             lassign $item job mode level name
-            lappend runs [list [file join [dict get $job folder] $name] \
-                [dict get $job twotoneDeck] \
-                [setup_lines [dict get $job header] \
-                    [list [dict get $job modelPath] [dict get $job $mode cardPath]] \
-                    [mode_parameters $mode [dict create network [dict get $job network] \
-                        tone_dbm $level]] \
-                    [dict get $job $mode guess]] \
-                [dict get $job osdi]]
+            lappend runs [model_run $job $mode $level $name twotoneDeck]
         }
         foreach item $batch run $runs result [run_decks $runs] {
             set record [two_tone_record [file join [lindex $run 0] twotone.raw] \
@@ -606,15 +611,8 @@ proc run_tones {job cases} {
         set runs {}
         foreach item [lrange $cases $first [expr {$first + 1}]] {
             lassign $item mode level
-            lappend runs [list [file join [dict get $job folder] \
-                    tone_${mode}_[format %.3f $level]] \
-                [dict get $job toneDeck] \
-                [setup_lines [dict get $job header] \
-                    [list [dict get $job modelPath] [dict get $job $mode cardPath]] \
-                    [mode_parameters $mode [dict create network [dict get $job network] \
-                        tone_dbm $level]] \
-                    [dict get $job $mode guess]] \
-                [dict get $job osdi]]
+            lappend runs [model_run $job $mode $level \
+                tone_${mode}_[format %.3f $level] toneDeck]
         }
         foreach run $runs result [run_decks $runs] {
             set path [file join [lindex $run 0] tone.raw]
