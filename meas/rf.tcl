@@ -263,6 +263,18 @@ proc ::meas::stability_figures {folder prefix f1 f2} {
     return $figures
 }
 
+# abs(S12) in dB of each mode at one frequency, from the single-point runs
+# PREFIX_iso_MODE.raw of a stability bench
+proc ::meas::isolation_figures {folder prefix f} {
+    set figures {}
+    foreach mode {hg hl lp} {
+        set plot [find_plot [read_raw [file join $folder ${prefix}_iso_$mode.raw]] "SP Analysis"]
+        set s12 [interp [real_vector $plot frequency] [Sparameter $plot S_1_2] $f]
+        lappend figures s12_${mode}_db [db20 $s12]
+    }
+    return $figures
+}
+
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
