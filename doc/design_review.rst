@@ -725,3 +725,9 @@ same target on commit 8018c5b.
        must agree with the ``ac`` bench on the schematic within 0.01 dB
        (a pin on the wrong net moves the gain by whole dB)
      - ``make xschem-bench`` in CI
+   * - D5
+     - Bond-wire inductance in series with the single-ended core's vdd
+       and vss: K below 1, match lost, oscillation at ff_cold.
+     - rows hold only on an ideal supply and ground
+     - documents state it; circuit unchanged
+     - no bench

@@ -49,7 +49,7 @@ The table lists the core's ports.
 | lp | in | low power, high (1.2 V or above) to open M3's source; open reads low |
 | hg | in | mode, high (1.2 V or above) for high gain; it only drives the steer pull-down, and open reads low |
 | iref | in | reference current from the supply, 240 uA; the core draws about 20 times it |
-| vdd, vss | supply | 1.8 V and ground |
+| vdd, vss | supply | 1.8 V and ground, ideal at the cell for every row (datasheet, section 5) |
 
 lp and hg are CMOS inputs, high at 1.2 V or above. en is not a logic input.
 It feeds the cascode gate through 2 kohm and the steer feed through 40 kohm,
@@ -238,7 +238,7 @@ section 1, and en must be driven from the LNA's own vdd through at most
 | rfoutp, rfoutn | out | ac-coupled outputs to the mixer quad |
 | en, lp, hg | in | mode pins of the single-ended core |
 | iref | in | reference current from the supply, 240 uA; the core draws about 25 times it |
-| vdd, vss | supply | 1.8 V and ground |
+| vdd, vss | supply | 1.8 V and ground, ideal at the cell for every row (datasheet, section 5) |
 
 The core current over the reference reads 25.4 at tt, not the 32 of Mb
 against both pairs, for the two causes of section 1. The divider's 52 uA
