@@ -648,8 +648,10 @@ rows), all on the extracted cells.
 ======================================================================
 
 R10 and R11 come from the review of the drawn core (section 8 holds the
-others of that review). The rest were met while the model gained its terms
-and the datasheet was written for both cells. Transistor figures are from
+others of that review). D1 to D4 were met while the model gained its terms
+and the datasheet was written for both cells. D5 came from a run with the
+single-ended core's supply and ground bonded, outside any bench of the
+project. Transistor figures are from
 ``make iip3-transistor`` on the extracted core (started on commit 4220f55,
 its sources committed as d9927b6), model figures from the model half of the
 same target on commit 8018c5b.
